@@ -3,6 +3,7 @@ package require tcltest
 set root [file dirname [file dirname [file normalize [info script]]]]
 file mkdir [file join $root build]
 set log [file join $root build tests.log]
+file delete $log
 
 tcltest::configure -testdir [file join $root tests] -tmpdir [file join $root build] \
     -outfile $log {*}$argv
@@ -38,7 +39,7 @@ foreach {match name} [regexp -all -inline -line {^==== (\S+) FAILED$} $text] {
 set listed [lsort -unique $listed]
 set unlisted [lsort -unique $unlisted]
 
-if {![regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text -> total passed skipped failures]} {
+if {![regexp -line {^all.tcl:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text -> total passed skipped failures]} {
     puts stderr "tests: no totals in $log"
     exit 1
 }

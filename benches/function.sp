@@ -1,0 +1,97 @@
+function: whole track-and-hold from power-down release, one period of a full-scale sine at fs/16
+
+.include spice/turret_track.spice
+
+.param period=40n fin='1/(16*period)' amplitude=0.125 vcm=0.5
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vrefsupply refsupply 0 {vdd}
+iiref refsupply iref 10u
+
+* clock and release through 50 ohm
+vclk clksrc 0 pulse(0 {vdd} 20n 0.5n 0.5n 19.5n {period})
+rclk clksrc clk 50
+vpd pdsrc 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
+rpd pdsrc pd 50
+
+* full-scale sine, in phase on each side
+vinp insrcp 0 sin({vcm} {amplitude} {fin})
+vinn insrcn 0 sin({vcm} {-amplitude} {fin})
+rinp insrcp inp 50
+rinn insrcn inn 50
+
+xdut vdd 0 inp inn outp outn clk pd iref sample_valid turret_track
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.save v(inp) v(inn) v(outp) v(outn) v(sample_valid) v(vdd)
++ v(xdut.phi1a) v(xdut.phi1b) v(xdut.phi2b) v(xdut.xsampler.ap) v(xdut.xsampler.an)
+.tran 20p 900n
+
+.control
+run
+let half = mean(v(vdd)) / 2
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+
+* edge that raises sample_valid, on the 40 ns grid of the source
+meas tran valid_time when v(sample_valid)=half rise=1
+let edge = 20e-9 + 40e-9 * floor((valid_time - 20e-9) / 40e-9)
+
+let worst = 0
+let k = 0
+while k < 16
+  let read = edge + k * 40e-9 - 0.2e-9
+  let window = read - 25e-9
+  meas tran sampled when v(xdut.phi1a)=half fall=1 td=$&window
+  meas tran held find vout at=$&read
+  meas tran applied find vin at=$&sampled
+  let miss = abs(held - applied)
+  if miss > worst
+    let worst = miss
+  end
+  let k = k + 1
+end
+let error = 1000 * worst
+
+* largest terminal voltage of a boosted switch
+let stress = 0
+let across = vecmax(abs(v(xdut.phi1b) - v(inp)))
+if across > stress
+  let stress = across
+end
+let across = vecmax(abs(v(xdut.phi1b) - v(inn)))
+if across > stress
+  let stress = across
+end
+let across = vecmax(abs(v(xdut.phi1b) - v(xdut.xsampler.ap)))
+if across > stress
+  let stress = across
+end
+let across = vecmax(abs(v(xdut.phi1b) - v(xdut.xsampler.an)))
+if across > stress
+  let stress = across
+end
+let across = vecmax(abs(v(xdut.phi2b) - v(outp)))
+if across > stress
+  let stress = across
+end
+let across = vecmax(abs(v(xdut.phi2b) - v(outn)))
+if across > stress
+  let stress = across
+end
+let across = vecmax(abs(v(xdut.phi2b) - v(xdut.xsampler.ap)))
+if across > stress
+  let stress = across
+end
+let across = vecmax(abs(v(xdut.phi2b) - v(xdut.xsampler.an)))
+if across > stress
+  let stress = across
+end
+
+echo "error_mv = $&error"
+echo "stress_v = $&stress"
+.endc
+
+.end
