@@ -1,0 +1,126 @@
+Design review
+=============
+
+The architecture was reviewed against the specification before design work began, by reading and
+hand calculation. A second reading of the plan added the cases S1 and S2. Each finding below has
+the test or run that covers it. Where that run belongs to later work (the extracted core, the
+model, the logic bench or the corner crossings), the row says so, and the item stands on the
+pending list in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Settling budgeted as one pole. At 60 degrees of margin the second pole stretches settling
+       from 6.2 to about 8 time constants, and the pair's own capacitance on the summing node
+       lowers beta to 0.82 and raises the load to 0.88 pF. At ss_hot the residual reaches 0.7 mV.
+     - major
+     - Two-pole budget with 70 degrees designed, GBW of 160 MHz into 0.88 pF, loop time constant
+       at most 1.8 ns at every corner and a settling error of 0.15 mV.
+     - stability prints pm_deg and beta at every corner. settle on the extracted core at ss_hot
+       and ss_cold is later work.
+   * - R2
+     - Every hold starts from the reset output, so DC inputs at +FS and -FS carry the settling
+       error with opposite signs and double it in the pedestal spread.
+     - major
+     - Pedestal budget of 0.3 mV gain error, 0.3 mV for twice the settling error and 0.1 mV
+       injection, which sets the settling target of R1.
+     - pedestal and settle at every corner.
+   * - R3
+     - pd is asynchronous. Released just after a clock edge, the first usable edge comes up to
+       40 ns later, and a valid flag on the sixth edge lands past 240 ns.
+     - major
+     - Bias release and CMFB preset are combinational from pd. sample_valid rises on the fifth
+       rising edge after release, counting the synchroniser.
+     - wake releases pd just after an edge, mid-period and just before an edge and prints the
+       worst. The logic bench with random release phases is later work.
+   * - R4
+     - A quarter-area hold capacitor as planted fault leaves the noise row met at every corner,
+       and the model's noise parameter moves no judged figure.
+     - major
+     - The planted slip is the 16-unit Cs array instantiated as one unit. The sampled term is
+       kT/(beta Cs) from the instantiated capacitance. A second entry fails the rebuilt model
+       parameters.
+     - noise forms kT/(beta Cs) from the netlist's Cs. Both fault entries are later work.
+   * - R5
+     - Bottom plate on phi1 as planted fault is harmless, because the bottom-plate gate still
+       turns off first, and the advance was given between the wrong edges.
+     - major
+     - The planted slip swaps phi1a and phi1b at the sampler. The advance is taken between the
+       bottom-plate gate through its threshold and phi1b through Vin + Vtn at +FS, at least
+       0.3 ns at every corner.
+     - pedestal prints advance_ns, held to 0.3 ns by the project's advance row. The fault entry
+       is later work.
+   * - R6
+     - In hold the summing nodes and the CMFB node have no DC path, so the operating point of an
+       .ac or .noise run is set by open-loop current balance and can sit volts away from the
+       real state.
+     - major
+     - Those nodes get a DC path that is open at crossover and reproduces the end-of-hold state.
+       Both common modes are printed, and no figure is printed when they differ by more than
+       20 mV.
+     - stability and noise print the operating-point and transient common modes.
+   * - R7
+     - With the summing node reset to ground, the flip kicks it below ground and the off
+       bottom-plate switch conducts on the high side only.
+     - major
+     - Summing nodes return to vsum = 0.2 V from the bias block. The input common-mode window
+       is Vocm +- 0.05 V.
+     - sfdr and pedestal at ff_hot with the input common mode at 0.45 V and 0.55 V belong to
+       the corner crossings, which are later work.
+   * - R8
+     - A booster sized for +0.4 V at 1.2 V reaches about 1.68 V at ff_hot, and the pull-down of
+       the boosted node holds that for a whole phase.
+     - minor
+     - Pull-down and precharge devices of the boosters are stacked. Every VGS, VGD and VDS stays
+       at or below 1.5 V at ff_hot.
+     - function prints stress_v, held to 1.5 V by the project's function_stress row at every
+       corner.
+   * - R9
+     - The offset estimate counted the input pair only. The NMOS sinks add 1.6 to 2.2 mV at the
+       input and the total reaches 6 to 8.5 mV at 3 sigma.
+     - minor
+     - Sinks and sources are sized by their input-referred weight, or the stretch row is
+       printed unmet with its figure.
+     - offset with 20 mismatch samples. startup at ss_cold loads the bias with the final OTA.
+   * - R10
+     - The CPU budget left out the mismatch rows and extraction.
+     - minor
+     - SFDR warm-up kept short and the offset run short. Every transient bench starts from
+       power-down, because the sequencer flip-flops must be cleared, so the warm-up is the
+       four clocks of wake-up and the record starts at the edge that raises sample_valid.
+     - CI prints its wall time. The timed extracted SFDR run at ss_hot is later work.
+   * - R11
+     - The CM loop was checked in hold only. In track each output carries less capacitance and
+       the CM crossover moves up.
+     - minor
+     - cm_pm_deg is the lower of the track and hold states.
+     - stability runs both states.
+   * - R12
+     - Held samples of a near-Nyquist sine compared with the input spend 2 to 4 mV of the 5 mV
+       on tracking and aperture lag alone.
+     - major
+     - The function stimulus is one period of a full-scale sine at fs/16 over 16 samples,
+       compared with the input at the bottom-plate turn-off.
+     - function at every corner.
+   * - S1
+     - A sample flagged by sample_valid can be off by a few millivolts while the wake time still
+       passes, because the wake figure alone does not compare the flag with the output.
+     - major
+     - wake applies a full-scale DC input and counts every sample at or after the edge that
+       raises sample_valid that is more than 1 mV from steady state, at each release phase.
+     - the project's valid_unsettled row, at most 0, at every corner.
+   * - S2
+     - The 1.5 V stress bound had no row, and a release in the hold half of the clock could fire
+       the flip booster while the outputs still rest near 0 V.
+     - major
+     - The clock generator starts with a whole track phase after the synchroniser, so no hold
+       phase fires before the outputs are reset to Vocm.
+     - the project's wake_stress row, at most 1.5 V over all three release phases, at every
+       corner.

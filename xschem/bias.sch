@@ -1,0 +1,287 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {power-down logic} 40 -920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 0 {name=Mon_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -770 0 1 {name=l1 lab=on}
+C {devices/lab_pin.sym} 80 -800 0 0 {name=l2 lab=bias_pd}
+C {devices/lab_pin.sym} 120 -830 0 1 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 120 -800 0 1 {name=l4 lab=vdd}
+T {drives gates only} 40 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -660 0 0 {name=Mon_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -690 0 1 {name=l5 lab=on}
+C {devices/lab_pin.sym} 80 -660 0 0 {name=l6 lab=bias_pd}
+C {devices/lab_pin.sym} 120 -630 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 120 -660 0 1 {name=l8 lab=vss}
+T {minimum device} 40 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -520 0 0 {name=Mlate_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -490 0 1 {name=l9 lab=pd_late}
+C {devices/lab_pin.sym} 80 -520 0 0 {name=l10 lab=on}
+C {devices/lab_pin.sym} 120 -550 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 120 -520 0 1 {name=l12 lab=vdd}
+T {doubled, carries the 0.6 pF of kick capacitors} 40 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -380 0 0 {name=Mlate_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -410 0 1 {name=l13 lab=pd_late}
+C {devices/lab_pin.sym} 80 -380 0 0 {name=l14 lab=on}
+C {devices/lab_pin.sym} 120 -350 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 120 -380 0 1 {name=l16 lab=vss}
+T {holds the kick capacitors at vss in active} 40 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -240 0 0 {name=Mon_late_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -210 0 1 {name=l17 lab=on_late}
+C {devices/lab_pin.sym} 80 -240 0 0 {name=l18 lab=pd_late}
+C {devices/lab_pin.sym} 120 -270 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 120 -240 0 1 {name=l20 lab=vdd}
+T {holds Ckick_nc at vdd in active} 40 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=Mon_late_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -130 0 1 {name=l21 lab=on_late}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=l22 lab=pd_late}
+C {devices/lab_pin.sym} 120 -70 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 120 -100 0 1 {name=l24 lab=vss}
+T {minimum device} 40 -60 0 0 0.2 0.2 {}
+T {Clamps release on bias_pd and on. The kicks and the charge sharing follow on pd_late and on_late,
+so no precharge device conducts while a share switch is closing.} 40 40 0 0 0.2 0.2 {}
+T {reference} 440 -920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -800 0 0 {name=Mref l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 -830 0 1 {name=l25 lab=iref}
+C {devices/lab_pin.sym} 480 -800 0 0 {name=l26 lab=iref}
+C {devices/lab_pin.sym} 520 -770 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 520 -800 0 1 {name=l28 lab=vss}
+T {10 uA diode, biased in power-down too; l=2u keeps the mirror error from vds small} 440 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -640 0 0 {name=Cref model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
+C {devices/lab_pin.sym} 500 -670 0 1 {name=l29 lab=iref}
+C {devices/lab_pin.sym} 500 -610 0 1 {name=l30 lab=vss}
+T {0.5 pF holds the reference gate while Mfeed_p leaves triode at release} 440 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -480 0 0 {name=Mfeed_p l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 -510 0 1 {name=l31 lab=feed_p}
+C {devices/lab_pin.sym} 480 -480 0 0 {name=l32 lab=iref}
+C {devices/lab_pin.sym} 520 -450 0 1 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 520 -480 0 1 {name=l34 lab=vss}
+T {same 2 um fingers as Mref, 2.5 times for 25 uA} 440 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -340 0 0 {name=Mgate_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 -370 0 1 {name=l35 lab=vbp}
+C {devices/lab_pin.sym} 480 -340 0 0 {name=l36 lab=on}
+C {devices/lab_pin.sym} 520 -310 0 1 {name=l37 lab=feed_p}
+C {devices/lab_pin.sym} 520 -340 0 1 {name=l38 lab=vss}
+T {short, takes the full vds in power-down} 440 -300 0 0 0.2 0.2 {}
+T {Only one mirror hangs on iref. Its drain jumps at release and
+couples into the reference gate, which recovers slowly at 10 uA.} 440 -240 0 0 0.2 0.2 {}
+T {pmos diode and mirrors} 840 -920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=Mdiode_p l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -770 0 1 {name=l39 lab=vbp}
+C {devices/lab_pin.sym} 880 -800 0 0 {name=l40 lab=vbp}
+C {devices/lab_pin.sym} 920 -830 0 1 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 920 -800 0 1 {name=l42 lab=vdd}
+T {one 12 um finger of the ota tail and sources at 25 uA} 840 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -660 0 0 {name=Mfeed_n l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -630 0 1 {name=l43 lab=vbn}
+C {devices/lab_pin.sym} 880 -660 0 0 {name=l44 lab=vbp}
+C {devices/lab_pin.sym} 920 -690 0 1 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 920 -660 0 1 {name=l46 lab=vdd}
+T {copy of Mdiode_p, 25 uA} 840 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -520 0 0 {name=Mfeed_nc l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -490 0 1 {name=l47 lab=vbnc}
+C {devices/lab_pin.sym} 880 -520 0 0 {name=l48 lab=vbp}
+C {devices/lab_pin.sym} 920 -550 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 920 -520 0 1 {name=l50 lab=vdd}
+T {copy of Mdiode_p, 25 uA} 840 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -380 0 0 {name=Mfeed_cm l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -350 0 1 {name=l51 lab=vcmref}
+C {devices/lab_pin.sym} 880 -380 0 0 {name=l52 lab=vbp}
+C {devices/lab_pin.sym} 920 -410 0 1 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 920 -380 0 1 {name=l54 lab=vdd}
+T {copy of Mdiode_p, 25 uA} 840 -340 0 0 0.2 0.2 {}
+T {nmos diodes and cascode replicas} 1240 -920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -800 0 0 {name=Mdiode_n l=1.25u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -830 0 1 {name=l55 lab=vbn}
+C {devices/lab_pin.sym} 1280 -800 0 0 {name=l56 lab=vbn}
+C {devices/lab_pin.sym} 1320 -770 0 1 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 1320 -800 0 1 {name=l58 lab=vss}
+T {one 15 um finger of the 90/1.25 sinks at 25 uA} 1240 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -660 0 0 {name=Mdiode_cm l=1.25u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -690 0 1 {name=l59 lab=vcmref}
+C {devices/lab_pin.sym} 1280 -660 0 0 {name=l60 lab=vcmref}
+C {devices/lab_pin.sym} 1320 -630 0 1 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 1320 -660 0 1 {name=l62 lab=vss}
+T {copy of Mdiode_n, the cm sinks run at the same density} 1240 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -520 0 0 {name=Mrep_nc l=0.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -550 0 1 {name=l63 lab=vbnc}
+C {devices/lab_pin.sym} 1280 -520 0 0 {name=l64 lab=vbnc}
+C {devices/lab_pin.sym} 1320 -490 0 1 {name=l65 lab=fold_rep}
+C {devices/lab_pin.sym} 1320 -520 0 1 {name=l66 lab=vss}
+T {one finger of the 40/0.3 nmos cascode at 25 uA, same body effect} 1240 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -380 0 0 {name=Rrep_nc w=1e-6 l=30.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 -410 0 1 {name=l67 lab=fold_rep}
+C {devices/lab_pin.sym} 1300 -350 0 1 {name=l68 lab=vss}
+T {8 kohm at 25 uA sets the fold node to 0.2 V} 1240 -340 0 0 0.2 0.2 {}
+T {pmos cascode replica} 1640 -920 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1700 -800 0 0 {name=Rrep_pc w=1e-6 l=46.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1700 -830 0 1 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 1700 -770 0 1 {name=l70 lab=source_rep}
+T {12 kohm at 25 uA leaves 0.3 V across the branch sources} 1640 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -660 0 0 {name=Mrep_pc l=0.3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -630 0 1 {name=l71 lab=vbpc}
+C {devices/lab_pin.sym} 1680 -660 0 0 {name=l72 lab=vbpc}
+C {devices/lab_pin.sym} 1720 -690 0 1 {name=l73 lab=source_rep}
+C {devices/lab_pin.sym} 1720 -660 0 1 {name=l74 lab=vdd}
+T {one finger of the 40/0.3 pmos cascode at 25 uA} 1640 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -520 0 0 {name=Mgate_pc l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -550 0 1 {name=l75 lab=vbpc}
+C {devices/lab_pin.sym} 1680 -520 0 0 {name=l76 lab=on}
+C {devices/lab_pin.sym} 1720 -490 0 1 {name=l77 lab=sink_pc}
+C {devices/lab_pin.sym} 1720 -520 0 1 {name=l78 lab=vss}
+T {short, keeps the full vds off the long sink} 1640 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -380 0 0 {name=Msink_pc l=1.25u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -410 0 1 {name=l79 lab=sink_pc}
+C {devices/lab_pin.sym} 1680 -380 0 0 {name=l80 lab=vbn}
+C {devices/lab_pin.sym} 1720 -350 0 1 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 1720 -380 0 1 {name=l82 lab=vss}
+T {copy of Mdiode_n, 25 uA} 1640 -340 0 0 0.2 0.2 {}
+T {power-down clamps} 2040 -920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -800 0 0 {name=Mclamp_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -770 0 1 {name=l83 lab=vbp}
+C {devices/lab_pin.sym} 2080 -800 0 0 {name=l84 lab=on}
+C {devices/lab_pin.sym} 2120 -830 0 1 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 2120 -800 0 1 {name=l86 lab=vdd}
+T {the line carries no dc in power-down, 2 um is plenty} 2040 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -660 0 0 {name=Mclamp_pc l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -630 0 1 {name=l87 lab=vbpc}
+C {devices/lab_pin.sym} 2080 -660 0 0 {name=l88 lab=on}
+C {devices/lab_pin.sym} 2120 -690 0 1 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 2120 -660 0 1 {name=l90 lab=vdd}
+T {as Mclamp_p} 2040 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -520 0 0 {name=Mclamp_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -550 0 1 {name=l91 lab=vbn}
+C {devices/lab_pin.sym} 2080 -520 0 0 {name=l92 lab=bias_pd}
+C {devices/lab_pin.sym} 2120 -490 0 1 {name=l93 lab=vss}
+C {devices/lab_pin.sym} 2120 -520 0 1 {name=l94 lab=vss}
+T {short, leaks little from vbn in active} 2040 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -380 0 0 {name=Mclamp_nc l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -410 0 1 {name=l95 lab=vbnc}
+C {devices/lab_pin.sym} 2080 -380 0 0 {name=l96 lab=bias_pd}
+C {devices/lab_pin.sym} 2120 -350 0 1 {name=l97 lab=vss}
+C {devices/lab_pin.sym} 2120 -380 0 1 {name=l98 lab=vss}
+T {as Mclamp_n} 2040 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -240 0 0 {name=Mclamp_cm l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -270 0 1 {name=l99 lab=vcmref}
+C {devices/lab_pin.sym} 2080 -240 0 0 {name=l100 lab=bias_pd}
+C {devices/lab_pin.sym} 2120 -210 0 1 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 2120 -240 0 1 {name=l102 lab=vss}
+T {as Mclamp_n, also holds the cm sinks off through the preset} 2040 -200 0 0 0.2 0.2 {}
+T {restart charge} 2440 -920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -800 0 0 {name=Mcharge_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -770 0 1 {name=l103 lab=store_n}
+C {devices/lab_pin.sym} 2480 -800 0 0 {name=l104 lab=on}
+C {devices/lab_pin.sym} 2520 -830 0 1 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 2520 -800 0 1 {name=l106 lab=vdd}
+T {charges Cstore_n over the whole power-down} 2440 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -660 0 0 {name=Mshare_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -690 0 1 {name=l107 lab=vbn}
+C {devices/lab_pin.sym} 2480 -660 0 0 {name=l108 lab=on_late}
+C {devices/lab_pin.sym} 2520 -630 0 1 {name=l109 lab=store_n}
+C {devices/lab_pin.sym} 2520 -660 0 1 {name=l110 lab=vss}
+T {shares in about 1 ns, then leaves Cstore_n as a decoupling cap on vbn} 2440 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 -520 0 0 {name=Cstore_n model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
+C {devices/lab_pin.sym} 2500 -550 0 1 {name=l111 lab=store_n}
+C {devices/lab_pin.sym} 2500 -490 0 1 {name=l112 lab=vss}
+T {lands vbn near 0.3 V with the 2 pF of ota sinks} 2440 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -380 0 0 {name=Mcharge_cm l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -350 0 1 {name=l113 lab=store_cm}
+C {devices/lab_pin.sym} 2480 -380 0 0 {name=l114 lab=on}
+C {devices/lab_pin.sym} 2520 -410 0 1 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 2520 -380 0 1 {name=l116 lab=vdd}
+T {as Mcharge_n} 2440 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -240 0 0 {name=Mshare_cm l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -270 0 1 {name=l117 lab=vcmref}
+C {devices/lab_pin.sym} 2480 -240 0 0 {name=l118 lab=on_late}
+C {devices/lab_pin.sym} 2520 -210 0 1 {name=l119 lab=store_cm}
+C {devices/lab_pin.sym} 2520 -240 0 1 {name=l120 lab=vss}
+T {half of Mshare_n for the smaller store} 2440 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 -100 0 0 {name=Cstore_cm model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
+C {devices/lab_pin.sym} 2500 -130 0 1 {name=l121 lab=store_cm}
+C {devices/lab_pin.sym} 2500 -70 0 1 {name=l122 lab=vss}
+T {sized for the cm sinks and the cmfb capacitors in preset} 2440 -60 0 0 0.2 0.2 {}
+T {The kick and store capacitors are sized against the ota gate load.
+Resize them when the ota devices change.} 2440 20 0 0 0.2 0.2 {}
+T {restart kicks} 2840 -920 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 -800 0 0 {name=Ckick_p model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
+C {devices/lab_pin.sym} 2900 -830 0 1 {name=l123 lab=vbp}
+C {devices/lab_pin.sym} 2900 -770 0 1 {name=l124 lab=pd_late}
+T {pulls vbp about 0.5 V below vdd when pd_late falls} 2840 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 -660 0 0 {name=Ckick_pc model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
+C {devices/lab_pin.sym} 2900 -690 0 1 {name=l125 lab=vbpc}
+C {devices/lab_pin.sym} 2900 -630 0 1 {name=l126 lab=pd_late}
+T {takes vbpc most of the way, Msink_pc finishes it} 2840 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 -520 0 0 {name=Ckick_nc model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
+C {devices/lab_pin.sym} 2900 -550 0 1 {name=l127 lab=vbnc}
+C {devices/lab_pin.sym} 2900 -490 0 1 {name=l128 lab=on_late}
+T {lifts vbnc about 0.5 V when on_late rises} 2840 -480 0 0 0.2 0.2 {}
+T {A share switch would pass 0.6 V or more here and barely conduct at ss_cold,
+so these lines get a kick from a logic edge instead.} 2840 -420 0 0 0.2 0.2 {}
+T {common-mode divider} 3240 -920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -800 0 0 {name=Mdiv l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -770 0 1 {name=l129 lab=div_top}
+C {devices/lab_pin.sym} 3280 -800 0 0 {name=l130 lab=bias_pd}
+C {devices/lab_pin.sym} 3320 -830 0 1 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 3320 -800 0 1 {name=l132 lab=vdd}
+T {about 400 ohm, taken out of Rdiv_top} 3240 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3300 -660 0 0 {name=Rdiv_top w=1e-6 l=65.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3300 -690 0 1 {name=l133 lab=div_top}
+C {devices/lab_pin.sym} 3300 -630 0 1 {name=l134 lab=vocm}
+T {17.1 kohm, 40 uA string} 3240 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3300 -520 0 0 {name=Rdiv_mid w=1e-6 l=28.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3300 -550 0 1 {name=l135 lab=vocm}
+C {devices/lab_pin.sym} 3300 -490 0 1 {name=l136 lab=vsum}
+T {7.5 kohm} 3240 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3300 -380 0 0 {name=Rdiv_bot w=1e-6 l=19.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3300 -410 0 1 {name=l137 lab=vsum}
+C {devices/lab_pin.sym} 3300 -350 0 1 {name=l138 lab=vss}
+T {5 kohm, vsum source impedance 4.2 kohm} 3240 -340 0 0 0.2 0.2 {}
+T {vocm and vsum are fixed fractions of vdd (0.417 and 0.167),
+so they move by 25 mV and 10 mV over the supply range.} 3240 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 -160 0 0 {name=Cocm model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
+C {devices/lab_pin.sym} 3300 -190 0 1 {name=l139 lab=vocm}
+C {devices/lab_pin.sym} 3300 -130 0 1 {name=l140 lab=vss}
+T {0.5 pF absorbs the cmfb refresh charge} 3240 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 -20 0 0 {name=Csum model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
+C {devices/lab_pin.sym} 3300 -50 0 1 {name=l141 lab=vsum}
+C {devices/lab_pin.sym} 3300 10 0 1 {name=l142 lab=vss}
+T {1.2 pF, larger would hold the summing-node reset better but slows the restart past 60 ns} 3240 20 0 0 0.2 0.2 {}
+T {estimated wire loads} 3640 -920 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 3700 -800 0 0 {name=Cwire_p model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 3700 -830 0 1 {name=l143 lab=vbp}
+C {devices/lab_pin.sym} 3700 -770 0 1 {name=l144 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3780 -800 0 0 {name=Cwire_pc model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 3780 -830 0 1 {name=l145 lab=vbpc}
+C {devices/lab_pin.sym} 3780 -770 0 1 {name=l146 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3860 -800 0 0 {name=Cwire_nc model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 3860 -830 0 1 {name=l147 lab=vbnc}
+C {devices/lab_pin.sym} 3860 -770 0 1 {name=l148 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3940 -800 0 0 {name=Cwire_n model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 3940 -830 0 1 {name=l149 lab=vbn}
+C {devices/lab_pin.sym} 3940 -770 0 1 {name=l150 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4020 -800 0 0 {name=Cwire_cm model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -830 0 1 {name=l151 lab=vcmref}
+C {devices/lab_pin.sym} 4020 -770 0 1 {name=l152 lab=vss}
+T {routing to the ota on each line} 3640 -740 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 40 -1100 0 0 {name=p1 lab=iref}
+C {devices/ipin.sym} 40 -1070 0 0 {name=p2 lab=bias_pd}
+C {devices/opin.sym} 240 -1100 0 0 {name=p3 lab=vbp}
+C {devices/opin.sym} 240 -1070 0 0 {name=p4 lab=vbpc}
+C {devices/opin.sym} 240 -1040 0 0 {name=p5 lab=vbnc}
+C {devices/opin.sym} 240 -1010 0 0 {name=p6 lab=vbn}
+C {devices/opin.sym} 440 -1100 0 0 {name=p7 lab=vcmref}
+C {devices/opin.sym} 440 -1070 0 0 {name=p8 lab=vocm}
+C {devices/opin.sym} 440 -1040 0 0 {name=p9 lab=vsum}
+C {devices/iopin.sym} 640 -1100 0 0 {name=p10 lab=vdd}
+C {devices/iopin.sym} 640 -1070 0 0 {name=p11 lab=vss}
