@@ -22,13 +22,13 @@ C {devices/lab_pin.sym} 120 -490 0 1 {name=l9 lab=pd_late}
 C {devices/lab_pin.sym} 80 -520 0 0 {name=l10 lab=on}
 C {devices/lab_pin.sym} 120 -550 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 120 -520 0 1 {name=l12 lab=vdd}
-T {doubled, carries the 0.6 pF of kick capacitors} 40 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -380 0 0 {name=Mlate_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 um, recharges the kick capacitors at power-down entry} 40 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -380 0 0 {name=Mlate_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -410 0 1 {name=l13 lab=pd_late}
 C {devices/lab_pin.sym} 80 -380 0 0 {name=l14 lab=on}
 C {devices/lab_pin.sym} 120 -350 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 120 -380 0 1 {name=l16 lab=vss}
-T {holds the kick capacitors at vss in active} 40 -340 0 0 0.2 0.2 {}
+T {4 um, delivers the 2 pF of kicks within about 2 ns} 40 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -240 0 0 {name=Mon_late_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -210 0 1 {name=l17 lab=on_late}
 C {devices/lab_pin.sym} 80 -240 0 0 {name=l18 lab=pd_late}
@@ -41,59 +41,57 @@ C {devices/lab_pin.sym} 80 -100 0 0 {name=l22 lab=pd_late}
 C {devices/lab_pin.sym} 120 -70 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l24 lab=vss}
 T {minimum device} 40 -60 0 0 0.2 0.2 {}
-T {Clamps release on bias_pd and on. The kicks and the charge sharing follow on pd_late and on_late,
-so no precharge device conducts while a share switch is closing.} 40 40 0 0 0.2 0.2 {}
+T {clamps release on bias_pd and on. kicks and charge sharing follow on pd_late and on_late, so no precharge device still conducts when a share switch closes.} 40 40 0 0 0.2 0.2 {}
 T {reference} 440 -920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -800 0 0 {name=Mref l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -830 0 1 {name=l25 lab=iref}
 C {devices/lab_pin.sym} 480 -800 0 0 {name=l26 lab=iref}
 C {devices/lab_pin.sym} 520 -770 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 520 -800 0 1 {name=l28 lab=vss}
-T {10 uA diode, biased in power-down too; l=2u keeps the mirror error from vds small} 440 -760 0 0 0.2 0.2 {}
+T {l=2u halves the mirror error from unequal vds} 440 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 -640 0 0 {name=Cref model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
 C {devices/lab_pin.sym} 500 -670 0 1 {name=l29 lab=iref}
 C {devices/lab_pin.sym} 500 -610 0 1 {name=l30 lab=vss}
-T {0.5 pF holds the reference gate while Mfeed_p leaves triode at release} 440 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -480 0 0 {name=Mfeed_p l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 -510 0 1 {name=l31 lab=feed_p}
+T {0.5 pF holds the reference gate while Mmirror leaves triode at release} 440 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -480 0 0 {name=Mmirror l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 -510 0 1 {name=l31 lab=mirror_out}
 C {devices/lab_pin.sym} 480 -480 0 0 {name=l32 lab=iref}
 C {devices/lab_pin.sym} 520 -450 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 520 -480 0 1 {name=l34 lab=vss}
 T {same 2 um fingers as Mref, 2.5 times for 25 uA} 440 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -340 0 0 {name=Mgate_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 -370 0 1 {name=l35 lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -340 0 0 {name=Mgate_f l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 -370 0 1 {name=l35 lab=feed_gate}
 C {devices/lab_pin.sym} 480 -340 0 0 {name=l36 lab=on}
-C {devices/lab_pin.sym} 520 -310 0 1 {name=l37 lab=feed_p}
+C {devices/lab_pin.sym} 520 -310 0 1 {name=l37 lab=mirror_out}
 C {devices/lab_pin.sym} 520 -340 0 1 {name=l38 lab=vss}
 T {short, takes the full vds in power-down} 440 -300 0 0 0.2 0.2 {}
-T {Only one mirror hangs on iref. Its drain jumps at release and
-couples into the reference gate, which recovers slowly at 10 uA.} 440 -240 0 0 0.2 0.2 {}
-T {pmos diode and mirrors} 840 -920 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=Mdiode_p l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {the reference stays biased in power-down. only one mirror hangs on it, since every mirror drain that jumps at release kicks the gate, which recovers slowly at 10 uA.} 440 -240 0 0 0.2 0.2 {}
+T {pmos diodes and feeds} 840 -920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=Mdiode_p l=1u w=70.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -770 0 1 {name=l39 lab=vbp}
 C {devices/lab_pin.sym} 880 -800 0 0 {name=l40 lab=vbp}
 C {devices/lab_pin.sym} 920 -830 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 920 -800 0 1 {name=l42 lab=vdd}
-T {one 12 um finger of the ota tail and sources at 25 uA} 840 -760 0 0 0.2 0.2 {}
+T {six fingers of the ota tail, 50 uA so vbp recovers from its kick quickly. 70.5 um instead of 72 um makes up for the larger vsd than in the cascoded ota sources} 840 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -660 0 0 {name=Mfeed_n l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -630 0 1 {name=l43 lab=vbn}
-C {devices/lab_pin.sym} 880 -660 0 0 {name=l44 lab=vbp}
+C {devices/lab_pin.sym} 880 -660 0 0 {name=l44 lab=feed_gate}
 C {devices/lab_pin.sym} 920 -690 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 920 -660 0 1 {name=l46 lab=vdd}
-T {copy of Mdiode_p, 25 uA} 840 -620 0 0 0.2 0.2 {}
+T {copy of Mdiode_f, 25 uA} 840 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -520 0 0 {name=Mfeed_nc l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -490 0 1 {name=l47 lab=vbnc}
-C {devices/lab_pin.sym} 880 -520 0 0 {name=l48 lab=vbp}
+C {devices/lab_pin.sym} 880 -520 0 0 {name=l48 lab=feed_gate}
 C {devices/lab_pin.sym} 920 -550 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 920 -520 0 1 {name=l50 lab=vdd}
-T {copy of Mdiode_p, 25 uA} 840 -480 0 0 0.2 0.2 {}
+T {copy of Mdiode_f, 25 uA} 840 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -380 0 0 {name=Mfeed_cm l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -350 0 1 {name=l51 lab=vcmref}
-C {devices/lab_pin.sym} 880 -380 0 0 {name=l52 lab=vbp}
+C {devices/lab_pin.sym} 880 -380 0 0 {name=l52 lab=feed_gate}
 C {devices/lab_pin.sym} 920 -410 0 1 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 920 -380 0 1 {name=l54 lab=vdd}
-T {copy of Mdiode_p, 25 uA} 840 -340 0 0 0.2 0.2 {}
+T {copy of Mdiode_f, 25 uA} 840 -340 0 0 0.2 0.2 {}
 T {nmos diodes and cascode replicas} 1240 -920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -800 0 0 {name=Mdiode_n l=1.25u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -830 0 1 {name=l55 lab=vbn}
@@ -107,27 +105,27 @@ C {devices/lab_pin.sym} 1280 -660 0 0 {name=l60 lab=vcmref}
 C {devices/lab_pin.sym} 1320 -630 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1320 -660 0 1 {name=l62 lab=vss}
 T {copy of Mdiode_n, the cm sinks run at the same density} 1240 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -520 0 0 {name=Mrep_nc l=0.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -520 0 0 {name=Mrep_nc l=0.3u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -550 0 1 {name=l63 lab=vbnc}
 C {devices/lab_pin.sym} 1280 -520 0 0 {name=l64 lab=vbnc}
 C {devices/lab_pin.sym} 1320 -490 0 1 {name=l65 lab=fold_rep}
 C {devices/lab_pin.sym} 1320 -520 0 1 {name=l66 lab=vss}
-T {one finger of the 40/0.3 nmos cascode at 25 uA, same body effect} 1240 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -380 0 0 {name=Rrep_nc w=1e-6 l=30.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {three 10/0.3 fingers of the reference follower at 8.33 uA each, same body effect} 1240 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -380 0 0 {name=Rrep_nc w=1e-6 l=25.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1300 -410 0 1 {name=l67 lab=fold_rep}
 C {devices/lab_pin.sym} 1300 -350 0 1 {name=l68 lab=vss}
-T {8 kohm at 25 uA sets the fold node to 0.2 V} 1240 -340 0 0 0.2 0.2 {}
+T {6.6 kohm, puts the ota fold reference at 0.2 V at tt} 1240 -340 0 0 0.2 0.2 {}
 T {pmos cascode replica} 1640 -920 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1700 -800 0 0 {name=Rrep_pc w=1e-6 l=46.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 -800 0 0 {name=Rrep_pc w=1e-6 l=43.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1700 -830 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 1700 -770 0 1 {name=l70 lab=source_rep}
-T {12 kohm at 25 uA leaves 0.3 V across the branch sources} 1640 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -660 0 0 {name=Mrep_pc l=0.3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {11.2 kohm leaves 0.3 V across the replica branch source at tt} 1640 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -660 0 0 {name=Mrep_pc l=0.5u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -630 0 1 {name=l71 lab=vbpc}
 C {devices/lab_pin.sym} 1680 -660 0 0 {name=l72 lab=vbpc}
 C {devices/lab_pin.sym} 1720 -690 0 1 {name=l73 lab=source_rep}
 C {devices/lab_pin.sym} 1720 -660 0 1 {name=l74 lab=vdd}
-T {one finger of the 40/0.3 pmos cascode at 25 uA} 1640 -620 0 0 0.2 0.2 {}
+T {three 10/0.5 fingers of the pmos cascode at 8.33 uA each} 1640 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -520 0 0 {name=Mgate_pc l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -550 0 1 {name=l75 lab=vbpc}
 C {devices/lab_pin.sym} 1680 -520 0 0 {name=l76 lab=on}
@@ -206,26 +204,24 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
 C {devices/lab_pin.sym} 2500 -130 0 1 {name=l121 lab=store_cm}
 C {devices/lab_pin.sym} 2500 -70 0 1 {name=l122 lab=vss}
 T {sized for the cm sinks and the cmfb capacitors in preset} 2440 -60 0 0 0.2 0.2 {}
-T {The kick and store capacitors are sized against the ota gate load.
-Resize them when the ota devices change.} 2440 20 0 0 0.2 0.2 {}
+T {kick and store capacitors are sized against the ota gate load and must follow any change of the ota devices.} 2440 20 0 0 0.2 0.2 {}
 T {restart kicks} 2840 -920 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 -800 0 0 {name=Ckick_p model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2900 -800 0 0 {name=Ckick_p model=cap_cmim w=31e-6 l=31e-6 m=1 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
 C {devices/lab_pin.sym} 2900 -830 0 1 {name=l123 lab=vbp}
 C {devices/lab_pin.sym} 2900 -770 0 1 {name=l124 lab=pd_late}
 T {pulls vbp about 0.5 V below vdd when pd_late falls} 2840 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 -660 0 0 {name=Ckick_pc model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2900 -660 0 0 {name=Ckick_pc model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
 C {devices/lab_pin.sym} 2900 -690 0 1 {name=l125 lab=vbpc}
 C {devices/lab_pin.sym} 2900 -630 0 1 {name=l126 lab=pd_late}
 T {takes vbpc most of the way, Msink_pc finishes it} 2840 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 -520 0 0 {name=Ckick_nc model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2900 -520 0 0 {name=Ckick_nc model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
 C {devices/lab_pin.sym} 2900 -550 0 1 {name=l127 lab=vbnc}
 C {devices/lab_pin.sym} 2900 -490 0 1 {name=l128 lab=on_late}
 T {lifts vbnc about 0.5 V when on_late rises} 2840 -480 0 0 0.2 0.2 {}
-T {A share switch would pass 0.6 V or more here and barely conduct at ss_cold,
-so these lines get a kick from a logic edge instead.} 2840 -420 0 0 0.2 0.2 {}
+T {a share switch on these lines would pass 0.55 V or more and barely conduct at ss_cold. they get a kick from a logic edge instead.} 2840 -280 0 0 0.2 0.2 {}
 T {common-mode divider} 3240 -920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -800 0 0 {name=Mdiv l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3320 -770 0 1 {name=l129 lab=div_top}
@@ -245,8 +241,7 @@ C {sg13g2_pr/rppd.sym} 3300 -380 0 0 {name=Rdiv_bot w=1e-6 l=19.08e-6 model=rppd
 C {devices/lab_pin.sym} 3300 -410 0 1 {name=l137 lab=vsum}
 C {devices/lab_pin.sym} 3300 -350 0 1 {name=l138 lab=vss}
 T {5 kohm, vsum source impedance 4.2 kohm} 3240 -340 0 0 0.2 0.2 {}
-T {vocm and vsum are fixed fractions of vdd (0.417 and 0.167),
-so they move by 25 mV and 10 mV over the supply range.} 3240 -280 0 0 0.2 0.2 {}
+T {vocm and vsum are fixed fractions of vdd (0.417 and 0.167), so they move by 25 mV and 10 mV over the supply range.} 3240 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3300 -160 0 0 {name=Cocm model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
 C {devices/lab_pin.sym} 3300 -190 0 1 {name=l139 lab=vocm}
@@ -274,6 +269,41 @@ C {sg13g2_pr/cap_cpara.sym} 4020 -800 0 0 {name=Cwire_cm model=cparasitic C=30f 
 C {devices/lab_pin.sym} 4020 -830 0 1 {name=l151 lab=vcmref}
 C {devices/lab_pin.sym} 4020 -770 0 1 {name=l152 lab=vss}
 T {routing to the ota on each line} 3640 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -240 0 0 {name=Mdiode_f l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -210 0 1 {name=l153 lab=feed_gate}
+C {devices/lab_pin.sym} 880 -240 0 0 {name=l154 lab=feed_gate}
+C {devices/lab_pin.sym} 920 -270 0 1 {name=l155 lab=vdd}
+C {devices/lab_pin.sym} 920 -240 0 1 {name=l156 lab=vdd}
+T {internal 25 uA diode, keeps the feeds off the heavy vbp line} 840 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -240 0 0 {name=Mcascode_p l=0.3u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -270 0 1 {name=l157 lab=sink_top}
+C {devices/lab_pin.sym} 1680 -240 0 0 {name=l158 lab=vbnc}
+C {devices/lab_pin.sym} 1720 -210 0 1 {name=l159 lab=sink_p}
+C {devices/lab_pin.sym} 1720 -240 0 1 {name=l160 lab=vss}
+T {two copies of Mrep_nc, hold sink_p at 0.2 V like the ota sinks} 1640 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=Msink_p l=1.25u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -130 0 1 {name=l161 lab=sink_p}
+C {devices/lab_pin.sym} 1680 -100 0 0 {name=l162 lab=vbn}
+C {devices/lab_pin.sym} 1720 -70 0 1 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 1720 -100 0 1 {name=l164 lab=vss}
+T {two copies of Mdiode_n. the ota balances when each finger here carries what a sink finger carries} 1640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -100 0 0 {name=Mclamp_f l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -70 0 1 {name=l165 lab=feed_gate}
+C {devices/lab_pin.sym} 2080 -100 0 0 {name=l166 lab=on}
+C {devices/lab_pin.sym} 2120 -130 0 1 {name=l167 lab=vdd}
+C {devices/lab_pin.sym} 2120 -100 0 1 {name=l168 lab=vdd}
+T {as Mclamp_p} 2040 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 -380 0 0 {name=Ckick_f model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
+C {devices/lab_pin.sym} 2900 -410 0 1 {name=l169 lab=feed_gate}
+C {devices/lab_pin.sym} 2900 -350 0 1 {name=l170 lab=pd_late}
+T {pulls the feed diode most of the way on} 2840 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 40 0 0 {name=Mgate_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 10 0 1 {name=l171 lab=vbp}
+C {devices/lab_pin.sym} 2080 40 0 0 {name=l172 lab=on}
+C {devices/lab_pin.sym} 2120 70 0 1 {name=l173 lab=sink_top}
+C {devices/lab_pin.sym} 2120 40 0 1 {name=l174 lab=vss}
+T {short switch keeps the full vds off the 60 um cascode, which would leak about 1 uA} 2040 80 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 40 -1100 0 0 {name=p1 lab=iref}
 C {devices/ipin.sym} 40 -1070 0 0 {name=p2 lab=bias_pd}
 C {devices/opin.sym} 240 -1100 0 0 {name=p3 lab=vbp}

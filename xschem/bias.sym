@@ -22,7 +22,7 @@ L 4 80 20 100 20 {}
 L 4 80 40 100 40 {}
 L 4 0 -160 0 -140 {}
 L 4 0 140 0 160 {}
-B 5 -102.5 -102.5 -97.5 -97.5 {name=iref dir=inout}
+B 5 -102.5 -102.5 -97.5 -97.5 {name=iref dir=in}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=bias_pd dir=in}
 B 5 97.5 -122.5 102.5 -117.5 {name=vbp dir=out}
 B 5 97.5 -102.5 102.5 -97.5 {name=vbpc dir=out}
