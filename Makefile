@@ -16,6 +16,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# the clock generator schematic is typed out by its own script
+xschem/clkgen.sch xschem/clkgen.sym &: xschem/clkgen.tcl
+	tclsh xschem/clkgen.tcl
+
 rtl: build/rtl/sequencer.spice
 
 build/rtl/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl

@@ -27,6 +27,8 @@ cloadn outn 0 0.5p
 
 .save v(inp) v(inn) v(outp) v(outn) v(sample_valid) v(vdd)
 + v(xdut.phi1a) v(xdut.phi1b) v(xdut.phi2b) v(xdut.xsampler.ap) v(xdut.xsampler.an)
++ v(xdut.xclkgen.boost1_top) v(xdut.xclkgen.boost1_gate) v(xdut.xclkgen.boost1_foot)
++ v(xdut.xclkgen.boost2_top) v(xdut.xclkgen.boost2_gate) v(xdut.xclkgen.boost2_foot)
 .tran 20p 900n
 
 .control
@@ -55,40 +57,48 @@ while k < 16
 end
 let error = 1000 * worst
 
-* largest terminal voltage of a boosted switch
+* largest terminal voltage of a boosted switch or booster device
 let stress = 0
 let across = vecmax(abs(v(xdut.phi1b) - v(inp)))
-if across > stress
-  let stress = across
-end
+let stress = (stress + across + abs(stress - across)) / 2
 let across = vecmax(abs(v(xdut.phi1b) - v(inn)))
-if across > stress
-  let stress = across
-end
+let stress = (stress + across + abs(stress - across)) / 2
 let across = vecmax(abs(v(xdut.phi1b) - v(xdut.xsampler.ap)))
-if across > stress
-  let stress = across
-end
+let stress = (stress + across + abs(stress - across)) / 2
 let across = vecmax(abs(v(xdut.phi1b) - v(xdut.xsampler.an)))
-if across > stress
-  let stress = across
-end
+let stress = (stress + across + abs(stress - across)) / 2
 let across = vecmax(abs(v(xdut.phi2b) - v(outp)))
-if across > stress
-  let stress = across
-end
+let stress = (stress + across + abs(stress - across)) / 2
 let across = vecmax(abs(v(xdut.phi2b) - v(outn)))
-if across > stress
-  let stress = across
-end
+let stress = (stress + across + abs(stress - across)) / 2
 let across = vecmax(abs(v(xdut.phi2b) - v(xdut.xsampler.ap)))
-if across > stress
-  let stress = across
-end
+let stress = (stress + across + abs(stress - across)) / 2
 let across = vecmax(abs(v(xdut.phi2b) - v(xdut.xsampler.an)))
-if across > stress
-  let stress = across
-end
+let stress = (stress + across + abs(stress - across)) / 2
+let across = vecmax(abs(v(xdut.xclkgen.boost1_top) - v(xdut.xclkgen.boost1_gate)))
+let stress = (stress + across + abs(stress - across)) / 2
+let across = vecmax(abs(v(xdut.phi1b) - v(xdut.xclkgen.boost1_gate)))
+let stress = (stress + across + abs(stress - across)) / 2
+let across = vecmax(abs(v(xdut.xclkgen.boost1_top) - v(xdut.phi1b)))
+let stress = (stress + across + abs(stress - across)) / 2
+let across = vecmax(abs(v(xdut.xclkgen.boost1_top) - v(vdd)))
+let stress = (stress + across + abs(stress - across)) / 2
+let across = vecmax(abs(v(xdut.phi1b) - v(vdd)))
+let stress = (stress + across + abs(stress - across)) / 2
+let across = vecmax(abs(v(xdut.phi1b) - v(xdut.xclkgen.boost1_foot)))
+let stress = (stress + across + abs(stress - across)) / 2
+let across = vecmax(abs(v(xdut.xclkgen.boost2_top) - v(xdut.xclkgen.boost2_gate)))
+let stress = (stress + across + abs(stress - across)) / 2
+let across = vecmax(abs(v(xdut.phi2b) - v(xdut.xclkgen.boost2_gate)))
+let stress = (stress + across + abs(stress - across)) / 2
+let across = vecmax(abs(v(xdut.xclkgen.boost2_top) - v(xdut.phi2b)))
+let stress = (stress + across + abs(stress - across)) / 2
+let across = vecmax(abs(v(xdut.xclkgen.boost2_top) - v(vdd)))
+let stress = (stress + across + abs(stress - across)) / 2
+let across = vecmax(abs(v(xdut.phi2b) - v(vdd)))
+let stress = (stress + across + abs(stress - across)) / 2
+let across = vecmax(abs(v(xdut.phi2b) - v(xdut.xclkgen.boost2_foot)))
+let stress = (stress + across + abs(stress - across)) / 2
 
 echo "error_mv = $&error"
 echo "stress_v = $&stress"

@@ -45,8 +45,14 @@ cloadn3 outn3 0 0.5p
 
 .save v(vdd)
 + v(inp1) v(inn1) v(outp1) v(outn1) v(valid1) v(xdut1.phi1b) v(xdut1.phi2b) v(xdut1.xsampler.ap) v(xdut1.xsampler.an)
++ v(xdut1.xclkgen.boost1_top) v(xdut1.xclkgen.boost1_gate) v(xdut1.xclkgen.boost1_foot)
++ v(xdut1.xclkgen.boost2_top) v(xdut1.xclkgen.boost2_gate) v(xdut1.xclkgen.boost2_foot)
 + v(inp2) v(inn2) v(outp2) v(outn2) v(valid2) v(xdut2.phi1b) v(xdut2.phi2b) v(xdut2.xsampler.ap) v(xdut2.xsampler.an)
++ v(xdut2.xclkgen.boost1_top) v(xdut2.xclkgen.boost1_gate) v(xdut2.xclkgen.boost1_foot)
++ v(xdut2.xclkgen.boost2_top) v(xdut2.xclkgen.boost2_gate) v(xdut2.xclkgen.boost2_foot)
 + v(inp3) v(inn3) v(outp3) v(outn3) v(valid3) v(xdut3.phi1b) v(xdut3.phi2b) v(xdut3.xsampler.ap) v(xdut3.xsampler.an)
++ v(xdut3.xclkgen.boost1_top) v(xdut3.xclkgen.boost1_gate) v(xdut3.xclkgen.boost1_foot)
++ v(xdut3.xclkgen.boost2_top) v(xdut3.xclkgen.boost2_gate) v(xdut3.xclkgen.boost2_foot)
 .tran 20p 621n
 
 * sample_valid marks the first good sample, so count every later sample that is more than 1 mV off
@@ -79,38 +85,47 @@ foreach dut 1 2 3
     let read = read + 40e-9
   end
 
+  * largest terminal voltage of a boosted switch or booster device
   let across = vecmax(abs(v(xdut$dut.phi1b) - v(inp$dut)))
-  if across > stress
-    let stress = across
-  end
+  let stress = (stress + across + abs(stress - across)) / 2
   let across = vecmax(abs(v(xdut$dut.phi1b) - v(inn$dut)))
-  if across > stress
-    let stress = across
-  end
+  let stress = (stress + across + abs(stress - across)) / 2
   let across = vecmax(abs(v(xdut$dut.phi1b) - v(xdut$dut.xsampler.ap)))
-  if across > stress
-    let stress = across
-  end
+  let stress = (stress + across + abs(stress - across)) / 2
   let across = vecmax(abs(v(xdut$dut.phi1b) - v(xdut$dut.xsampler.an)))
-  if across > stress
-    let stress = across
-  end
+  let stress = (stress + across + abs(stress - across)) / 2
   let across = vecmax(abs(v(xdut$dut.phi2b) - v(outp$dut)))
-  if across > stress
-    let stress = across
-  end
+  let stress = (stress + across + abs(stress - across)) / 2
   let across = vecmax(abs(v(xdut$dut.phi2b) - v(outn$dut)))
-  if across > stress
-    let stress = across
-  end
+  let stress = (stress + across + abs(stress - across)) / 2
   let across = vecmax(abs(v(xdut$dut.phi2b) - v(xdut$dut.xsampler.ap)))
-  if across > stress
-    let stress = across
-  end
+  let stress = (stress + across + abs(stress - across)) / 2
   let across = vecmax(abs(v(xdut$dut.phi2b) - v(xdut$dut.xsampler.an)))
-  if across > stress
-    let stress = across
-  end
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut$dut.xclkgen.boost1_top) - v(xdut$dut.xclkgen.boost1_gate)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut$dut.phi1b) - v(xdut$dut.xclkgen.boost1_gate)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut$dut.xclkgen.boost1_top) - v(xdut$dut.phi1b)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut$dut.xclkgen.boost1_top) - v(vdd)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut$dut.phi1b) - v(vdd)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut$dut.phi1b) - v(xdut$dut.xclkgen.boost1_foot)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut$dut.xclkgen.boost2_top) - v(xdut$dut.xclkgen.boost2_gate)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut$dut.phi2b) - v(xdut$dut.xclkgen.boost2_gate)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut$dut.xclkgen.boost2_top) - v(xdut$dut.phi2b)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut$dut.xclkgen.boost2_top) - v(vdd)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut$dut.phi2b) - v(vdd)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut$dut.phi2b) - v(xdut$dut.xclkgen.boost2_foot)))
+  let stress = (stress + across + abs(stress - across)) / 2
 end
 
 echo "wake_ns = $&wake"

@@ -47,18 +47,18 @@ C {devices/lab_pin.sym} 1040 -780 0 0 {name=l18 lab=vbp}
 C {devices/lab_pin.sym} 1080 -810 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1080 -780 0 1 {name=l20 lab=vdd}
 T {100 uA at low density, long for output resistance} 1000 -735 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -600 0 0 {name=Mpcp l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -600 0 0 {name=Mpcp l=0.5u w=180u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -570 0 1 {name=l21 lab=outp}
 C {devices/lab_pin.sym} 740 -600 0 0 {name=l22 lab=vbpc}
 C {devices/lab_pin.sym} 780 -630 0 1 {name=l23 lab=srcp}
 C {devices/lab_pin.sym} 780 -600 0 1 {name=l24 lab=vdd}
-T {wide for a low vsd at the top of the swing} 700 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -600 0 0 {name=Mpcn l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide for a low vsd at the top of the swing, 180 um for gain at ss_hot} 700 -555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -600 0 0 {name=Mpcn l=0.5u w=180u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -570 0 1 {name=l25 lab=outn}
 C {devices/lab_pin.sym} 1040 -600 0 0 {name=l26 lab=vbpc}
 C {devices/lab_pin.sym} 1080 -630 0 1 {name=l27 lab=srcn}
 C {devices/lab_pin.sym} 1080 -600 0 1 {name=l28 lab=vdd}
-T {wide for a low vsd at the top of the swing} 1000 -555 0 0 0.2 0.2 {}
+T {wide for a low vsd at the top of the swing, 180 um for gain at ss_hot} 1000 -555 0 0 0.2 0.2 {}
 T {boosted nmos cascodes} 700 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 -380 0 0 {name=Mncp l=0.3u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -410 0 1 {name=l29 lab=outp}

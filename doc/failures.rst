@@ -1,0 +1,81 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix that
+was made. Figures come from the block decks named in each entry, on schematics.
+
+OTA gain of a plain folded cascode
+----------------------------------
+
+A plain PMOS-input folded cascode reached only 43 dB of open-loop gain against 66 dB needed. The
+cause is the low intrinsic gain of the kit's LV devices at the low drain voltages of the NMOS
+side (gm/gds of about 20 for the sinks at 0.2 V, about 15 for the cascodes). The NMOS cascodes
+were given one gain-boosting amplifier per side, and the PMOS side was made wide at low current
+density. The open-loop gain at +-0.25 V differential output is now 2038 to 2691 (66.2 to 68.6 dB)
+over the four corners.
+
+Phase margin short of the design target
+---------------------------------------
+
+With 0.88 pF of load and beta of 0.82 the hold loop had 65 degrees and a unity-gain frequency of
+174 MHz at tt, against 70 degrees designed. A 0.2 pF cap_cmim was added on each output, which
+brings the margin to 70 degrees at every corner. A wider input pair (96/0.3 um) lowered beta to
+0.73 and was returned to 68/0.3 um.
+
+Operating point of the hold loop in .ac and .noise
+--------------------------------------------------
+
+A fixed 1 Gohm DC path on the summing nodes let nanoampere leakage move them by 50 mV, and a
+fixed level on vcmfb gave an operating-point common mode of 405 mV against 511 mV in the
+transient, because the common-mode gain from vcmfb is about 1000. The DC paths are now 1 Mohm to
+levels that follow the outputs, which sets the operating point to the transient state within
+0.2 mV and leaves the loop untouched above a few hundred kilohertz.
+
+Synthesised sequencer with undriven outputs
+-------------------------------------------
+
+Yosys reported undriven outputs after mapping, because it did not know the kit cells. The
+Liberty file is now read with read_liberty -lib before the design. Mapping also gave one pd
+inverter per flip-flop, which opt_merge before abc folds into one.
+
+Boosted phases too high
+-----------------------
+
+The first boosters reached 1.81 V and 1.88 V at tt. The boost capacitors were cut from 14 and
+12 um squares to 11.6 and 10.8 um, which gives 1.63 V at tt and 1.75 V at ff_hot on the boosted
+nodes, with every booster device at or below 1.44 V between its terminals.
+
+Non-overlap gaps too short
+--------------------------
+
+The first gaps between the two phase families were 0.45 to 0.6 ns against 1 ns. The delay
+devices were lengthened (PMOS L of 2.3 and 2.6 um, NMOS L of 1.5 um), which gives 1.39 to 2.03 ns
+over the corners.
+
+Floating pass gate in the booster
+---------------------------------
+
+Parking the pass device's gate after the kick left it floating, and the falling kick pulled it to
+-0.45 V, which put 1.71 V across the pass device at ff_hot. The gate is again held by its
+pull-down, whose turn-on is delayed instead.
+
+Slow drift of the PMOS bias after release
+-----------------------------------------
+
+At ss_cold vbp drifted by 1 % over 1 us after release. A charge-sharing switch on vbp was barely
+on (VSG of 0.56 V) and left a capacitor hanging off the line through a subthreshold device. The
+PMOS lines are now restored by kick capacitors driven from a delayed pd inverter, and charge
+sharing is used only on vbn and vcmref, whose levels are low.
+
+Mirror error in the bias
+------------------------
+
+A 4 um reference against a 10 um mirror with other finger widths gave 35 uA instead of 25 uA.
+Every mirror now uses the same 2 um fingers as the reference diode, with L = 2 um.
+
+Reference gate kicked at release
+--------------------------------
+
+The drains of the mirrors on iref jump from 0 V at release and kicked the reference gate by
+30 mV, which took 10 ns to recover. Only one NMOS mirror now hangs on iref, and the sink of the
+PMOS cascode replica is a copy of the vbn diode behind a short switch.
