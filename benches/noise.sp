@@ -46,7 +46,7 @@ btemp tkelvin 0 v=temper+273.15
 
 * dc paths for the floating nodes
 * they stay open (1e12 ohm) in the transient and close to 1 Mohm for op and ac, a corner near 150 kHz.
-* A fixed target leaves both loops open at dc, where a microvolt on vcmfb moves the output common
+* a fixed target leaves both loops open at dc, where a microvolt on vcmfb moves the output common
 * mode by millivolts, so the summing nodes follow the outputs by the capacitive ratio and vcmfb follows
 * the output common mode less the level shift the transient left on the sensing capacitors.
 rdcsp sp dcsp 1e12 noisy=0

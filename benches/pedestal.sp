@@ -48,12 +48,13 @@ let input_gate = v(ramp) - 0.625
 meas tran vtn_bottom find bottom_gate when i(vbottomdrain)=-7.6923e-6
 meas tran vtn_input find input_gate when i(vinputdrain)=-15.385e-6
 
+* each input is read just before the falling edge that samples it
 meas tran low_held find vout at=259.8n
-meas tran low_input find vin at=259.8n
+meas tran low_input find vin at=239.8n
 meas tran zero_held find vout at=379.8n
-meas tran zero_input find vin at=379.8n
+meas tran zero_input find vin at=359.8n
 meas tran high_held find vout at=499.8n
-meas tran high_input find vin at=499.8n
+meas tran high_input find vin at=479.8n
 let low = 1000 * (low_held - low_input)
 let zero = 1000 * (zero_held - zero_input)
 let high = 1000 * (high_held - high_input)

@@ -38,10 +38,10 @@ cloadn outn 0 0.5p
 .tran 20p 590n
 
 * each stretched hold read at its normal end and at its stretched end
-.meas tran high_normal find v(outp,outn) at=299.8n
-.meas tran high_long find v(outp,outn) at=359.8n
-.meas tran low_normal find v(outp,outn) at=479.8n
-.meas tran low_long find v(outp,outn) at=539.8n
+.meas tran high_normal find par('v(outp)-v(outn)') at=299.8n
+.meas tran high_long find par('v(outp)-v(outn)') at=359.8n
+.meas tran low_normal find par('v(outp)-v(outn)') at=479.8n
+.meas tran low_long find par('v(outp)-v(outn)') at=539.8n
 .meas tran error_high_mv param='1000*abs(high_normal-high_long)'
 .meas tran error_low_mv param='1000*abs(low_normal-low_long)'
 .meas tran error_mv param='max(error_high_mv,error_low_mv)'
