@@ -16,9 +16,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# the clock generator schematic is typed out by its own script
+# these schematics are typed out by their own scripts
 xschem/clkgen.sch xschem/clkgen.sym &: xschem/clkgen.tcl
 	tclsh xschem/clkgen.tcl
+
+xschem/ota.sch xschem/ota.sym &: xschem/ota.tcl xschem/schematic.tcl
+	tclsh xschem/ota.tcl
+
+xschem/cmfb.sch xschem/cmfb.sym &: xschem/cmfb.tcl xschem/schematic.tcl
+	tclsh xschem/cmfb.tcl
 
 rtl: build/rtl/sequencer.spice
 
