@@ -86,45 +86,45 @@ foreach dut 1 2 3
   end
 
   * largest terminal voltage of a boosted switch or booster device
-  let across = vecmax(abs(v(xdut$dut.phi1b) - v(inp$dut)))
+  let across = vecmax(abs(v(xdut{$dut}.phi1b) - v(inp$dut)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.phi1b) - v(inn$dut)))
+  let across = vecmax(abs(v(xdut{$dut}.phi1b) - v(inn$dut)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.phi1b) - v(xdut$dut.xsampler.ap)))
+  let across = vecmax(abs(v(xdut{$dut}.phi1b) - v(xdut{$dut}.xsampler.ap)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.phi1b) - v(xdut$dut.xsampler.an)))
+  let across = vecmax(abs(v(xdut{$dut}.phi1b) - v(xdut{$dut}.xsampler.an)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.phi2b) - v(outp$dut)))
+  let across = vecmax(abs(v(xdut{$dut}.phi2b) - v(outp$dut)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.phi2b) - v(outn$dut)))
+  let across = vecmax(abs(v(xdut{$dut}.phi2b) - v(outn$dut)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.phi2b) - v(xdut$dut.xsampler.ap)))
+  let across = vecmax(abs(v(xdut{$dut}.phi2b) - v(xdut{$dut}.xsampler.ap)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.phi2b) - v(xdut$dut.xsampler.an)))
+  let across = vecmax(abs(v(xdut{$dut}.phi2b) - v(xdut{$dut}.xsampler.an)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.xclkgen.boost1_top) - v(xdut$dut.xclkgen.boost1_gate)))
+  let across = vecmax(abs(v(xdut{$dut}.xclkgen.boost1_top) - v(xdut{$dut}.xclkgen.boost1_gate)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.phi1b) - v(xdut$dut.xclkgen.boost1_gate)))
+  let across = vecmax(abs(v(xdut{$dut}.phi1b) - v(xdut{$dut}.xclkgen.boost1_gate)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.xclkgen.boost1_top) - v(xdut$dut.phi1b)))
+  let across = vecmax(abs(v(xdut{$dut}.xclkgen.boost1_top) - v(xdut{$dut}.phi1b)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.xclkgen.boost1_top) - v(vdd)))
+  let across = vecmax(abs(v(xdut{$dut}.xclkgen.boost1_top) - v(vdd)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.phi1b) - v(vdd)))
+  let across = vecmax(abs(v(xdut{$dut}.phi1b) - v(vdd)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.phi1b) - v(xdut$dut.xclkgen.boost1_foot)))
+  let across = vecmax(abs(v(xdut{$dut}.phi1b) - v(xdut{$dut}.xclkgen.boost1_foot)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.xclkgen.boost2_top) - v(xdut$dut.xclkgen.boost2_gate)))
+  let across = vecmax(abs(v(xdut{$dut}.xclkgen.boost2_top) - v(xdut{$dut}.xclkgen.boost2_gate)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.phi2b) - v(xdut$dut.xclkgen.boost2_gate)))
+  let across = vecmax(abs(v(xdut{$dut}.phi2b) - v(xdut{$dut}.xclkgen.boost2_gate)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.xclkgen.boost2_top) - v(xdut$dut.phi2b)))
+  let across = vecmax(abs(v(xdut{$dut}.xclkgen.boost2_top) - v(xdut{$dut}.phi2b)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.xclkgen.boost2_top) - v(vdd)))
+  let across = vecmax(abs(v(xdut{$dut}.xclkgen.boost2_top) - v(vdd)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.phi2b) - v(vdd)))
+  let across = vecmax(abs(v(xdut{$dut}.phi2b) - v(vdd)))
   let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut$dut.phi2b) - v(xdut$dut.xclkgen.boost2_foot)))
+  let across = vecmax(abs(v(xdut{$dut}.phi2b) - v(xdut{$dut}.xclkgen.boost2_foot)))
   let stress = (stress + across + abs(stress - across)) / 2
 end
 
