@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl function test tcltest signoff clean
+.PHONY: all netlist rtl function test tcltest signoff plots clean
 
 all: netlist rtl function
 
@@ -48,6 +48,18 @@ signoff: netlist rtl
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; exit $$status
+
+# datasheet plots from the last sign-off run at tt
+RUNS := build/signoff/turret_track/spec
+
+plots:
+	@mkdir -p build/plots doc/plots
+	tclsh scripts/plot_spectrum.tcl -file $(RUNS)/sfdr/tt/samples.txt \
+	  -title "sfdr bench at tt, schematic" -output build/plots/sfdr_spectrum.svg
+	tclsh scripts/plot_wake.tcl -file $(RUNS)/wake/tt/wake_samples.txt \
+	  -title "wake bench at tt, schematic, +FS dc input" -output build/plots/wake.svg
+	convert build/plots/sfdr_spectrum.svg doc/plots/sfdr_spectrum.png
+	convert build/plots/wake.svg doc/plots/wake.png
 
 clean:
 	rm -rf build

@@ -60,6 +60,7 @@ cloadn3 outn3 0 0.5p
 run
 let half = mean(v(vdd)) / 2
 compose release values 61e-9 80e-9 99.5e-9
+shell rm -f wake_samples.txt
 let wake = 0
 let unsettled = 0
 let stress = 0
@@ -82,6 +83,16 @@ foreach dut 1 2 3
     if abs(held - steady) > 1e-3
       let unsettled = unsettled + 1
     end
+    let read = read + 40e-9
+  end
+
+  * every sample from release on, for the datasheet plot
+  let read = 20e-9 + 40e-9 * ceil((released - 20e-9) / 40e-9) - 0.2e-9
+  while read < 620e-9
+    meas tran held find vout at=$&read
+    let since = 1e9 * (read + 0.2e-9 - released)
+    let miss = 1000 * (held - steady)
+    echo "$dut $&since $&miss" >> wake_samples.txt
     let read = read + 40e-9
   end
 
