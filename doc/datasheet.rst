@@ -120,3 +120,181 @@ The table lists each row of the specification with the figure of the last sign-o
 figure comes from the schematics of the five blocks with the sequencer as kit cells; none comes
 from an extracted layout or from the model yet.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - held-sample error, fs/16 full-scale sine (function)
+     - at most 5 mV
+     - 0.68
+     - 1.00
+     - 0.80
+     - 0.58
+   * - hold settling after a full-scale step (settle)
+     - at most 0.5 mV
+     - 0.00006
+     - 0.054
+     - 0.045
+     - 0.019
+   * - SFDR at 11.33 MHz (sfdr)
+     - at least 58 dB
+     - 86.8
+     - 68.6
+     - 78.6
+     - 94.7
+   * - pedestal spread, -FS to +FS (pedestal)
+     - at most 1 mV
+     - 0.35
+     - 0.47
+     - 0.51
+     - 0.33
+   * - first settled sample after release (wake)
+     - at most 240 ns
+     - 199
+     - 199
+     - 199
+     - 199
+   * - power-down current (power_down)
+     - at most 5 uA
+     -
+     -
+     -
+     - 0.53
+   * - active current (active)
+     - at most 1.6 mA
+     - 0.74
+     -
+     -
+     -
+   * - hold-mode noise at 85 C, estimate (noise)
+     - at most 300 uV
+     - 264
+     - 256
+     - 256
+     - 274
+   * - differential phase margin (stability)
+     - at least 60 deg
+     - 70.9
+     - 70.7
+     - 71.9
+     - 70.0
+   * - common-mode phase margin (stability)
+     - at least 45 deg
+     - 83.4
+     - 81.6
+     - 82.9
+     - 83.8
+   * - bias start-up to 1 % (startup)
+     - at most 100 ns
+     - 50.9
+     - 54.2
+     - 58.7
+     - 46.6
+   * - largest boosted-device voltage over the wake-up (wake)
+     - at most 1.5 V
+     - 1.40
+     - 1.41
+     - 1.34
+     - 1.48
+   * - bottom-plate advance (pedestal)
+     - at least 0.3 ns
+     - 0.62
+     - 0.71
+     - 0.86
+     - 0.56
+
+Under mismatch the SFDR of five fixed seeds at tt lies between 85.9 dB and 87.3 dB. The untrimmed
+offset is 4.66 mV at 3 sigma of 20 fixed seeds at tt, which misses the 4 mV stretch goal. The
+noise figure is an estimate, because ngspice has no periodic noise analysis: it is the output
+noise of the hold configuration from .noise plus the sampled term 2kT/(beta Cs) for both sides.
+The plain top-plate reference switch (10/0.13 um on 1 pF) steps by -7.9 mV at 0.5 V input at tt,
+against -2.4 mV from dV' = -Cox W L (VDD - Vtn - Vin)/(2 Chld) with the kit's oxide and the
+threshold measured at that input. The formula leaves out the overlap capacitance and the clock
+feedthrough, which account for most of the difference.
+
+.. image:: plots/sfdr_spectrum.png
+
+.. image:: plots/wake.png
+
+Benches
+-------
+
+Every bench is a plain ngspice deck in benches/. Inputs, clock and pd are driven through 50 ohm
+with 0.5 ns edges, every output carries 0.5 pF, and iref comes from its own supply so that it is
+not counted in the supply current. The transient benches start in power-down and release pd at
+2 ns, except wake, which releases three copies just after a rising edge (61 ns), in mid-period
+(80 ns) and 0.5 ns before an edge (99.5 ns). The sample is read 0.2 ns before the rising edge of
+clk that ends its hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Prints
+     - CPU time at tt
+   * - function
+     - error_mv, stress_v
+     - 3.9 min
+   * - settle
+     - error_mv
+     - 3.2 min
+   * - sfdr
+     - sfdr_db, from scripts/sfdr.tcl on the 64 held samples
+     - 14 min per run
+   * - pedestal
+     - spread_mv, advance_ns
+     - 2.6 min
+   * - wake
+     - wake_ns, valid_unsettled, stress_v
+     - 11.5 min
+   * - power_down
+     - idd_ua
+     - 13 s
+   * - active
+     - idd_ma
+     - 2.3 min
+   * - noise
+     - noise_uvrms
+     - 6 s
+   * - stability
+     - pm_deg, cm_pm_deg, beta
+     - 8 s
+   * - startup
+     - settle_ns
+     - 10 s
+   * - offset
+     - offset_mv
+     - 70 s per run
+   * - reference
+     - pedestal_mv, formula_mv
+     - 13 s
+
+The CPU times are the user times of `signoff sim` at tt on this machine, taken once. The last CI
+run, with every corner and the mismatch samples, took 1619 s of wall time on 8 cores.
+
+Known limitations
+-----------------
+
+* Vocm and vsum are fixed fractions of vdd, so the output common mode follows the supply: it
+  is 452 mV at ss_cold (1.14 V) and 548 mV at ff_hot (1.26 V) in the stability bench of the last
+  CI run. An input
+  common mode of 0.5 V then lies up to 48 mV from Vocm, close to the edge of the +-0.05 V window.
+* The OTA's unity-gain frequency into 0.88 pF is 148 MHz at ss_hot and 152 MHz at ff_hot, below
+  the 160 MHz that the settling budget assumed. These figures come from an open-loop block deck
+  of the OTA schematic with ideal bias sources, run outside CI. Settling in the settle bench is
+  still within 0.054 mV at every corner.
+* The boosted phases reach only VDD + 0.27 to 0.29 V at ss_cold in a block deck of the clock
+  generator schematic with the sampler as its load, run outside CI, because the boost scales with
+  the supply. This is the corner with the lowest SFDR (68.6 dB). The boost is not raised,
+  because the wake-up stress at ff_hot is already 1.48 V against the 1.5 V bound.
+* The OTA contributes 235 to 249 uV of the noise in the noise bench, against about 170 uV in the
+  budget. The total stays within the 300 uV limit.
+* The bias block draws 226 uA at tt in the startup bench, above the 0.2 mA of the budget. The total active current is
+  0.74 mA against 1.6 mA.
+* Every figure here is from schematics. The drawn and extracted OTA and CMFB, the real-number
+  model, the logic bench and the sequencer's place-and-route are later work.

@@ -29,11 +29,34 @@ described in doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/turret_track.toml` on the transistor netlists
-of the five schematics in xschem/ and the sequencer mapped to sg13g2_stdcell, with no extracted
-layout and no model. The rows marked pending stand in signoff/pending with their reasons.
+Every figure below comes from the last CI run, `.ci/run` in a clean clone, whose
+`signoff run signoff/turret_track.toml` ended with SIGNOFF OPEN. The netlists are the schematics of
+the five blocks in xschem/ with the sequencer mapped to sg13g2_stdcell, so every figure is from the
+schematic. No figure comes from an extracted layout or from the model yet. Rows that are not met
+or not built stand in signoff/pending with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| function_typical, function: largest held-sample error | <= 5 mV | 0.68 | 1.00 | 0.80 | 0.58 | function |
+| hold_settling: error after a full-scale step | <= 0.5 mV | 0.00006 | 0.054 | 0.045 | 0.019 | settle |
+| sfdr: 29 cycles in 64 samples, 11.33 MHz | >= 58 dB | 86.8 | 68.6 | 78.6 | 94.7 | sfdr |
+| sfdr_mismatch: five fixed seeds at tt | >= 58 dB | 85.9 to 87.3 | | | | sfdr |
+| sfdr_typical (stretch) | >= 66 dB | 86.8 | | | | sfdr |
+| pedestal_spread: -FS, 0 and +FS | <= 1 mV | 0.35 | 0.47 | 0.51 | 0.33 | pedestal |
+| wake: release to the first settled sample | <= 240 ns | 199 | 199 | 199 | 199 | wake |
+| power_down_current | <= 5 uA | | | | 0.53 | power_down |
+| active_current | <= 1.6 mA | 0.74 | | | | active |
+| noise at 85 C, estimate from .noise and kT/(beta Cs) | <= 300 uV | 264 | 256 | 256 | 274 | noise |
+| stability: differential phase margin | >= 60 deg | 70.9 | 70.7 | 71.9 | 70.0 | stability |
+| cm_stability: common-mode phase margin | >= 45 deg | 83.4 | 81.6 | 82.9 | 83.8 | stability |
+| startup: bias within 1 % | <= 100 ns | 50.9 | 54.2 | 58.7 | 46.6 | startup |
+| offset (stretch): 3 sigma of 20 fixed seeds | +-4 mV | 4.66, unmet | | | | offset |
+| reference_pedestal (stretch, printed): plain switch at 0.5 V | none | -7.92 | -6.39 | -6.41 | -9.90 | reference |
+| valid_unsettled (project): unsettled samples flagged valid | 0 | 0 | 0 | 0 | 0 | wake |
+| wake_stress (project): boosted devices over the wake-up | <= 1.5 V | 1.40 | 1.41 | 1.34 | 1.48 | wake |
+| function_stress (project): boosted devices in operation | <= 1.5 V | 1.35 | 1.41 | 1.31 | 1.45 | function |
+| advance (project): bottom plate ahead of the input switch | >= 0.3 ns | 0.62 | 0.71 | 0.86 | 0.56 | pedestal |
+| model_agreement, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | pending, not built | | | | |
 
 ## Set-up
 
