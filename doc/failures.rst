@@ -79,3 +79,32 @@ Reference gate kicked at release
 The drains of the mirrors on iref jump from 0 V at release and kicked the reference gate by
 30 mV, which took 10 ns to recover. Only one NMOS mirror now hangs on iref, and the sink of the
 PMOS cascode replica is a copy of the vbn diode behind a short switch.
+
+Power-down leakage of the vbp cascode
+-------------------------------------
+
+The bias block leaked 0.35 uA at ff_hot in power-down, because the new 60 um cascode on vbp saw
+the full supply across it. A short switch was placed above it, which brings the block to
+0.075 uA.
+
+Slow tail on vbp
+----------------
+
+With 25 uA in its diode, vbp took about 25 ns longer than the other lines to settle, because it
+drives the gates of the OTA tail and sources. The vbp diode now carries 50 uA, and the start-up
+bench settles in 46.6 to 58.7 ns over the corners.
+
+Overshoot of the NMOS bias lines at release
+-------------------------------------------
+
+vbn, vbnc and vcmref overshot after release because the kick into the feed diode was too large.
+Its capacitor was cut from 8 um to 3 um.
+
+Operating point of the floating sampler plates
+----------------------------------------------
+
+In the clock generator's block deck the operating point failed at ss_cold, because the sampler's
+plates are connected only to capacitors and off switches, and at -40 C their leakage is too small
+to define them. Every sign-off simulation now adds 1 Tohm from each node to ground (rshunt). At
+tt this moved the function error from 0.682 mV to 0.680 mV and the SFDR from 86.73 dB to
+86.79 dB.
