@@ -70,7 +70,8 @@ make          # netlists, the sequencer and the function bench at tt
 make test     # tcltest suite and signoff run on every configuration in signoff/
 ```
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. `make plots` redraws the
+datasheet plots in doc/plots from the last sign-off run, with ImageMagick's convert.
 
 ## Layout of the repository
 
