@@ -2,7 +2,7 @@ Design review
 =============
 
 The architecture was reviewed against the specification before design work began, by reading and
-hand calculation. A second reading of the plan added the cases S1 and S2. Each finding below has
+hand calculation. A second reading of the architecture added the cases S1 and S2. Each finding below has
 the test or run that covers it. Where that run belongs to later work (the extracted core, the
 model, the logic bench or the corner crossings), the row says so, and the item stands on the
 pending list in signoff/pending.
