@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was designed, with its cause and the fix that
-was made. Figures come from the block decks named in each entry, on schematics.
+was made. The figures come from block decks of the schematics, run by hand outside CI, except
+where an entry names a sign-off bench, whose figures are from the last CI run on the schematics.
 
 OTA gain of a plain folded cascode
 ----------------------------------
@@ -91,8 +92,8 @@ Slow tail on vbp
 ----------------
 
 With 25 uA in its diode, vbp took about 25 ns longer than the other lines to settle, because it
-drives the gates of the OTA tail and sources. The vbp diode now carries 50 uA, and the start-up
-bench settles in 46.6 to 58.7 ns over the corners.
+drives the gates of the OTA tail and sources. The vbp diode now carries 50 uA, and the startup
+bench of the last CI run settles in 46.6 to 58.7 ns over the corners.
 
 Overshoot of the NMOS bias lines at release
 -------------------------------------------
