@@ -77,19 +77,15 @@ foreach dut 1 2 3
     let wake = delay
   end
 
-  let read = edge - 0.2e-9
-  while read < 620e-9
-    meas tran held find vout at=$&read
-    if abs(held - steady) > 1e-3
-      let unsettled = unsettled + 1
-    end
-    let read = read + 40e-9
-  end
-
-  * every sample from release on, for the datasheet plot
+  * every sample from release on, counted from the one that raises sample_valid
   let read = 20e-9 + 40e-9 * ceil((released - 20e-9) / 40e-9) - 0.2e-9
   while read < 620e-9
     meas tran held find vout at=$&read
+    if read >= edge - 1e-9
+      if abs(held - steady) > 1e-3
+        let unsettled = unsettled + 1
+      end
+    end
     let since = 1e9 * (read + 0.2e-9 - released)
     let miss = 1000 * (held - steady)
     echo "$dut $&since $&miss" >> wake_samples.txt
