@@ -1,12 +1,14 @@
 SHELL    := /bin/bash
 CELLS    := sampler ota cmfb bias clkgen
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS  := build/layout/cmfb.gds
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl function test tcltest signoff plots clean
+.PHONY: all netlist rtl layout rules function test tcltest signoff plots crossings clean
 
-all: netlist rtl function
+all: netlist rtl layout function
 
 netlist: $(NETLISTS)
 
@@ -26,6 +28,20 @@ xschem/ota.sch xschem/ota.sym &: xschem/ota.tcl xschem/schematic.tcl
 xschem/cmfb.sch xschem/cmfb.sym &: xschem/cmfb.tcl xschem/schematic.tcl
 	tclsh xschem/cmfb.tcl
 
+layout: $(LAYOUTS)
+
+# magic exits 0 after an error in its script, so the log is searched and the GDS must be new
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@! grep -q '^Error' build/layout/$*.log || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for $<"; exit 1; }
+
+# the project's own measurement of LU.b and the wide-metal spacing on the drawn cells
+rules: $(LAYOUTS)
+	tclsh scripts/rules.tcl $(LAYOUTS)
+
 rtl: build/rtl/sequencer.spice
 
 build/rtl/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
@@ -38,12 +54,12 @@ build/rtl/sequencer.spice: build/rtl/sequencer.v scripts/netlist_spice.tcl
 function: netlist rtl
 	signoff sim signoff/turret_track.toml function --corner tt
 
-test: netlist rtl tcltest signoff
+test: netlist rtl layout rules tcltest signoff
 
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
@@ -60,6 +76,24 @@ plots:
 	  -title "wake bench at tt, schematic, +FS dc input" -output build/plots/wake.svg
 	convert build/plots/sfdr_spectrum.svg doc/plots/sfdr_spectrum.png
 	convert build/plots/wake.svg doc/plots/wake.png
+	for cell in $(LAYOUTS:build/layout/%.gds=%); do \
+	  klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png; done
+
+# crossings of the ranges, outside CI: make -j4 crossings, then read build/crossings/*.log
+CROSS_CORNERS := ss_cold_bcs ff_hot_low ff_cold_high ss_hot_bcs
+CROSS_BENCHES := stability noise startup pedestal power_down function
+CROSS_RUNS    := $(foreach corner,$(CROSS_CORNERS),$(CROSS_BENCHES:%=build/crossings/%-$(corner).log)) \
+                 $(foreach corner,ss_cold ff_hot,$(foreach vcm,0.45 0.55,\
+                   build/crossings/sfdr-$(corner)-vcm$(vcm).log build/crossings/pedestal-$(corner)-vcm$(vcm).log))
+
+crossings: $(CROSS_RUNS)
+	@grep -h -E '^row |^[a-z_]+ [a-z_0-9.=]+: ' $^ | tee build/crossings/summary.txt
+
+build/crossings/%.log: netlist rtl
+	@mkdir -p build/crossings
+	@set -- $(subst -, ,$*); bench=$$1; corner=$$2; at=$${3:+--at vcm=$${3#vcm}}; \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner -j 1 $$at \
+	    --out build/crossings/$* > $@ 2>&1 || { echo "crossing run $* failed"; exit 1; }
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ active: supply current at 25 MS/s with a full-scale input near nyquist
 
 .include spice/turret_track.spice
 
-.param period=40n fin='29/(64*period)' amplitude=0.125 vcm=0.5
+.param period=40n fin='29/(64*period)' amplitude=0.125 vcm=0.5 step=20p
 
 * the reference has its own supply, so it stays out of the figure
 vdd vdd 0 {vdd}
@@ -26,7 +26,7 @@ cloadn outn 0 0.5p
 
 * six whole periods once sample_valid is up, clock generator and sequencer included
 .save i(vdd)
-.tran 20p 421n
+.tran {step} 421n
 .meas tran idd_ma avg par('-1e3*i(vdd)') from=180n to=420n
 
 .end

@@ -1,8 +1,8 @@
-offset: held differential output at zero input, read at the edge that raises sample_valid
+offset: held differential output at zero input, the first sample that sample_valid qualifies
 
 .include spice/turret_track.spice
 
-.param period=40n
+.param period=40n step=20p
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -25,14 +25,14 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 .save v(outp) v(outn) v(sample_valid) v(vdd)
-.tran 20p 221n
+.tran {step} 221n
 
 .control
 run
 let half = mean(v(vdd)) / 2
 let vout = v(outp) - v(outn)
 meas tran valid_time when v(sample_valid)=half rise=1
-let read = 20e-9 + 40e-9 * floor((valid_time - 20e-9) / 40e-9) - 0.2e-9
+let read = 20e-9 + 40e-9 * ceil((valid_time - 20e-9) / 40e-9) - 0.2e-9
 meas tran held find vout at=$&read
 let offset = 1000 * held
 echo "offset_mv = $&offset"

@@ -3,6 +3,10 @@ reference: plain top-plate single nmos switch
 * five copies at inputs across and beyond the full scale
 .param wsw=10u lsw=0.13u chld=1p
 .param cox='3.9*8.854e-12/(2.2404e-9*sg13g2_lv_nmos_toxo)'
+* overlap capacitance per width from the model's lov and toxov, 0.45 fF/um at tt
+.param cov='3.9*8.854e-12*2.9423e-8/(2.2404e-9*sg13g2_lv_nmos_toxovo)'
+* the overlap term is the gate's swing below Vin + Vtn, after the channel is gone, shared
+* between the overlap capacitance and the hold capacitor
 * threshold current into each drain source, which reads negative
 .param ith='-1e-7*wsw/lsw'
 
@@ -81,13 +85,18 @@ vs5 st5 0 0.7
 
 .meas tran pedestal_300mv_mv param='1000*(held1-0.3)'
 .meas tran formula_300mv_mv param='-1000*cox*wsw*lsw*(vdd-vtn1-0.3)/(2*chld)'
+.meas tran overlap_300mv_mv param='-1000*cov*wsw*(0.3+vtn1)/(chld+cov*wsw)'
 .meas tran pedestal_400mv_mv param='1000*(held2-0.4)'
 .meas tran formula_400mv_mv param='-1000*cox*wsw*lsw*(vdd-vtn2-0.4)/(2*chld)'
+.meas tran overlap_400mv_mv param='-1000*cov*wsw*(0.4+vtn2)/(chld+cov*wsw)'
 .meas tran pedestal_mv param='1000*(held3-0.5)'
 .meas tran formula_mv param='-1000*cox*wsw*lsw*(vdd-vtn3-0.5)/(2*chld)'
+.meas tran overlap_mv param='-1000*cov*wsw*(0.5+vtn3)/(chld+cov*wsw)'
 .meas tran pedestal_600mv_mv param='1000*(held4-0.6)'
 .meas tran formula_600mv_mv param='-1000*cox*wsw*lsw*(vdd-vtn4-0.6)/(2*chld)'
+.meas tran overlap_600mv_mv param='-1000*cov*wsw*(0.6+vtn4)/(chld+cov*wsw)'
 .meas tran pedestal_700mv_mv param='1000*(held5-0.7)'
 .meas tran formula_700mv_mv param='-1000*cox*wsw*lsw*(vdd-vtn5-0.7)/(2*chld)'
+.meas tran overlap_700mv_mv param='-1000*cov*wsw*(0.7+vtn5)/(chld+cov*wsw)'
 
 .end

@@ -2,6 +2,8 @@ settle: full-scale steps, holds at 280 ns and 460 ns stretched to four times
 
 .include spice/turret_track.spice
 
+.param step=20p
+
 * supplies and reference
 vdd vdd 0 {vdd}
 vrefsupply refsupply 0 {vdd}
@@ -35,7 +37,7 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 .save v(outp) v(outn)
-.tran 20p 590n
+.tran {step} 590n
 
 * each stretched hold read at its normal end and at its stretched end
 .meas tran high_normal find par('v(outp)-v(outn)') at=299.8n

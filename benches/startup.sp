@@ -1,76 +1,89 @@
-startup: bias outputs and mirrored currents after power-down release
+startup: every bias line, vsum, vocm, vcmfb and the output common mode of the whole circuit after power-down release
 
-.options method=gear reltol=1e-4
+.include spice/turret_track.spice
 
-* the reference and the load have their own supplies, so i(vdd) is the bias block alone
+.param period=40n step=20p
+
+* supplies and reference
 vdd vdd 0 {vdd}
-vload load 0 {vdd}
-iiref load iref 10u
+vrefsupply refsupply 0 {vdd}
+iiref refsupply iref 10u
 
-vpd pdsrc 0 pwl(0 {vdd} 200n {vdd} 201n 0)
-rpd pdsrc bias_pd 50
+* clock running from the start, release 0.5 ns before an edge, each through 50 ohm
+vclk clksrc 0 pulse(0 {vdd} 20n 0.5n 0.5n 19.5n {period})
+rclk clksrc clk 50
+vpd pdsrc 0 pwl(0 {vdd} 59.5n {vdd} 60n 0)
+rpd pdsrc pd 50
 
-xbias iref bias_pd vbp vbpc vbnc vbn vcmref vocm vsum vdd 0 bias
+* +fs dc input through 50 ohm
+vinp insrcp 0 0.625
+vinn insrcn 0 0.375
+rinp insrcp inp 50
+rinn insrcn inn 50
 
-* ota as the load, with its cm sinks on vcmref as in the cmfb preset
-* the inputs sit at the summing-node level and the outputs are held at the output common mode.
-* the cmfb capacitors on vocm and vcmref are estimated.
-vota ota_supply 0 {vdd}
-vcm cm 0 0.2
-vout out 0 0.5
-xota cm cm out out vcmref vbp vbpc vbnc vbn ota_supply 0 ota
-ccmfb vcmref 0 150f
-cocm vocm 0 150f
+xdut vdd 0 inp inn outp outn clk pd iref sample_valid turret_track
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
 
-* open bottom-plate switches on vsum
-csum vsum 0 50f
+* output common mode as a probe node, no load on the outputs
+boutcm outcm 0 v=(v(outp)+v(outn))/2
 
+.save v(vdd) v(pdsrc) v(outcm) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn)
++ v(xdut.vcmref) v(xdut.vocm) v(xdut.vsum) v(xdut.vcmfb)
+.tran {step} 1.56u
+
+* each line is compared with itself 1 us (25 clocks) later, at the same phase of the clock, so
+* the switching ripple cancels; the pmos lines are judged on their distance from vdd
 .control
-save v(bias_pd) v(vdd) v(vbp) v(vbpc) v(vbnc) v(vbn) v(vcmref) v(vocm) v(vsum) i(vdd) i(vota) i(vout)
-tran 0.1n 1.3u
+run
+let half = mean(v(vdd)) / 2
+meas tran release when v(pdsrc)=half fall=1
+set released = "$&release"
+linearize
 
-let pd_level = v(bias_pd)/v(vdd)
-meas tran release when pd_level=0.5 fall=1
-let final_time = release + 1u
-
-* supply current before release and after settling
-meas tran idd_pd avg i(vdd) from=100n to=190n
-meas tran idd_active avg i(vdd) from=1.1u to=1.19u
-let pd_current_ua = -idd_pd*1e6
-let active_current_ua = -idd_active*1e6
-
-* band of 1% around the value 1 us after release
-* the pmos lines are judged on their distance from vdd, which sets their current.
-foreach line vbn vbnc vcmref vocm vsum
-  meas tran final_$line find v($line) at=$&final_time
-  let error_$line = abs(v($line) - final_$line)/abs(final_$line)
-  meas tran last_$line when error_$line=0.01 cross=last
-end
-foreach line vbp vbpc
-  meas tran final_$line find v($line) at=$&final_time
-  let error_$line = abs(v($line) - final_$line)/abs(v(vdd) - final_$line)
-  meas tran last_$line when error_$line=0.01 cross=last
-end
-let ota_current = -i(vota)
-meas tran final_ota_current find ota_current at=$&final_time
-let error_ota_current = abs(ota_current - final_ota_current)/abs(final_ota_current)
-meas tran last_ota_current when error_ota_current=0.01 cross=last
-
-* current the ota outputs push into the output common mode, both sides together
-meas tran imbalance find i(vout) at=$&final_time
-let imbalance_ua = imbalance*1e6
-
+let release = $released
+let points = length(time)
+let dt = time[1] - time[0]
+let later_points = floor(1e-6 / dt + 0.5)
+let last = points - 1 - later_points
+let index = vector(last + 1)
+let now_time = time[0,last]
+let after_release = now_time gt release
+let supply = v(vdd)[0,last]
 let latest = release
-foreach name last_vbp last_vbpc last_vbnc last_vbn last_vcmref last_vocm last_vsum last_ota_current
-  if $name > latest
-    let latest = $name
-  end
+
+* the pmos lines are judged on their distance from vdd, which sets their current
+let tr_vbp = v(xdut.vbp)
+let tr_vbpc = v(xdut.vbpc)
+let tr_vbnc = v(xdut.vbnc)
+let tr_vbn = v(xdut.vbn)
+let tr_vcmref = v(xdut.vcmref)
+let tr_vocm = v(xdut.vocm)
+let tr_vsum = v(xdut.vsum)
+let tr_vcmfb = v(xdut.vcmfb)
+let tr_outcm = v(outcm)
+let supply_vbp = 1
+let supply_vbpc = 1
+foreach line vbnc vbn vcmref vocm vsum vcmfb outcm
+  let supply_$line = 0
 end
-let settle_ns = (latest - release)*1e9
-echo "settle_ns = $&settle_ns"
-echo "pd_current_ua = $&pd_current_ua"
-echo "active_current_ua = $&active_current_ua"
-echo "imbalance_ua = $&imbalance_ua"
+foreach line vbp vbpc vbnc vbn vcmref vocm vsum vcmfb outcm
+  let from_supply = supply_$line
+  let trace = tr_$line
+  let now = trace[0,last]
+  let later = trace[later_points,points - 1]
+  let error = abs(now - later) / abs(later - from_supply * supply)
+  let bad = index * (error gt 0.01) * after_release
+  let worst = time[vecmax(bad)] + dt
+  if worst > latest
+    let latest = worst
+  end
+  let settle = 1e9 * (worst - release)
+  echo "settle_$line""_ns = $&settle"
+end
+
+let settle = 1e9 * (latest - release)
+echo "settle_ns = $&settle"
 .endc
 
 .end

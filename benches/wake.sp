@@ -1,143 +1,119 @@
-wake: full-scale dc input, power-down released just after a rising edge, mid-period and just before an edge
+wake: full-scale dc input of either sign, power-down released at four phases of the clock
 
 .include spice/turret_track.spice
 
-.param period=40n
+.param period=40n step=20p
 
 * supplies and reference
 vdd vdd 0 {vdd}
 vrefsupply refsupply 0 {vdd}
-iiref1 refsupply iref1 10u
-iiref2 refsupply iref2 10u
-iiref3 refsupply iref3 10u
 
-* one clock, three releases, each through 50 ohm
+* one clock, edges from 20 ns on, 0.5 ns ramps
 vclk clksrc 0 pulse(0 {vdd} 20n 0.5n 0.5n 19.5n {period})
-rclk1 clksrc clk1 50
-rclk2 clksrc clk2 50
-rclk3 clksrc clk3 50
-vpd1 pdsrc1 0 pwl(0 {vdd} 61n {vdd} 61.5n 0)
-vpd2 pdsrc2 0 pwl(0 {vdd} 80n {vdd} 80.5n 0)
-vpd3 pdsrc3 0 pwl(0 {vdd} 99.5n {vdd} 100n 0)
-rpd1 pdsrc1 pd1 50
-rpd2 pdsrc2 pd2 50
-rpd3 pdsrc3 pd3 50
 
-* +fs dc input, one source pair through 50 ohm per copy
-vinp insrcp 0 0.625
-vinn insrcn 0 0.375
-rinp1 insrcp inp1 50
-rinn1 insrcn inn1 50
-rinp2 insrcp inp2 50
-rinn2 insrcn inn2 50
-rinp3 insrcp inp3 50
-rinn3 insrcn inn3 50
+* releases through 50 ohm, pd at half swing at 21.25 ns (1 ns after an edge), 40.25 ns (mid-period),
+* 59.75 ns (0.5 ns before an edge) and 100.05 ns (0.2 ns before an edge)
+vpda pdsrca 0 pwl(0 {vdd} 21n {vdd} 21.5n 0)
+vpdb pdsrcb 0 pwl(0 {vdd} 40n {vdd} 40.5n 0)
+vpdc pdsrcc 0 pwl(0 {vdd} 59.5n {vdd} 60n 0)
+vpdd pdsrcd 0 pwl(0 {vdd} 99.8n {vdd} 100.3n 0)
 
-xdut1 vdd 0 inp1 inn1 outp1 outn1 clk1 pd1 iref1 valid1 turret_track
-xdut2 vdd 0 inp2 inn2 outp2 outn2 clk2 pd2 iref2 valid2 turret_track
-xdut3 vdd 0 inp3 inn3 outp3 outn3 clk3 pd3 iref3 valid3 turret_track
-cloadp1 outp1 0 0.5p
-cloadn1 outn1 0 0.5p
-cloadp2 outp2 0 0.5p
-cloadn2 outn2 0 0.5p
-cloadp3 outp3 0 0.5p
-cloadn3 outn3 0 0.5p
+* +fs and -fs dc inputs
+vinhp inhp 0 0.625
+vinhn inhn 0 0.375
 
-.save v(vdd)
-+ v(inp1) v(inn1) v(outp1) v(outn1) v(valid1) v(xdut1.phi1b) v(xdut1.phi2b) v(xdut1.xsampler.ap) v(xdut1.xsampler.an)
-+ v(xdut1.xclkgen.boost1_top) v(xdut1.xclkgen.boost1_gate) v(xdut1.xclkgen.boost1_foot)
-+ v(xdut1.xclkgen.boost2_top) v(xdut1.xclkgen.boost2_gate) v(xdut1.xclkgen.boost2_foot)
-+ v(inp2) v(inn2) v(outp2) v(outn2) v(valid2) v(xdut2.phi1b) v(xdut2.phi2b) v(xdut2.xsampler.ap) v(xdut2.xsampler.an)
-+ v(xdut2.xclkgen.boost1_top) v(xdut2.xclkgen.boost1_gate) v(xdut2.xclkgen.boost1_foot)
-+ v(xdut2.xclkgen.boost2_top) v(xdut2.xclkgen.boost2_gate) v(xdut2.xclkgen.boost2_foot)
-+ v(inp3) v(inn3) v(outp3) v(outn3) v(valid3) v(xdut3.phi1b) v(xdut3.phi2b) v(xdut3.xsampler.ap) v(xdut3.xsampler.an)
-+ v(xdut3.xclkgen.boost1_top) v(xdut3.xclkgen.boost1_gate) v(xdut3.xclkgen.boost1_foot)
-+ v(xdut3.xclkgen.boost2_top) v(xdut3.xclkgen.boost2_gate) v(xdut3.xclkgen.boost2_foot)
-.tran 20p 621n
+* one copy for each phase and sign: clock, release and inputs each through 50 ohm
+.subckt copy pdsrc clksrc inhp inhn refsupply vdd outp outn valid
+rclk clksrc clk 50
+rpd pdsrc pd 50
+rinp inhp inp 50
+rinn inhn inn 50
+iiref refsupply iref 10u
+xdut vdd 0 inp inn outp outn clk pd iref valid turret_track
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+.ends
 
-* sample_valid marks the first good sample, so count every later sample that is more than 1 mV off
+x1 pdsrca clksrc inhp inhn refsupply vdd outp1 outn1 valid1 copy
+x2 pdsrcb clksrc inhp inhn refsupply vdd outp2 outn2 valid2 copy
+x3 pdsrcc clksrc inhp inhn refsupply vdd outp3 outn3 valid3 copy
+x4 pdsrcd clksrc inhp inhn refsupply vdd outp4 outn4 valid4 copy
+x5 pdsrca clksrc inhn inhp refsupply vdd outp5 outn5 valid5 copy
+x6 pdsrcb clksrc inhn inhp refsupply vdd outp6 outn6 valid6 copy
+x7 pdsrcc clksrc inhn inhp refsupply vdd outp7 outn7 valid7 copy
+x8 pdsrcd clksrc inhn inhp refsupply vdd outp8 outn8 valid8 copy
+
+.save v(vdd) v(pdsrca) v(pdsrcb) v(pdsrcc) v(pdsrcd)
++ v(outp1) v(outn1) v(valid1) v(outp2) v(outn2) v(valid2) v(outp3) v(outn3) v(valid3)
++ v(outp4) v(outn4) v(valid4) v(outp5) v(outn5) v(valid5) v(outp6) v(outn6) v(valid6)
++ v(outp7) v(outn7) v(valid7) v(outp8) v(outn8) v(valid8)
+.tran {step} 461n
+
+* samples are read 0.2 ns before each rising edge, where a consumer latches outp, outn and
+* sample_valid together; steady state is the last sample of the run
 .control
 run
 let half = mean(v(vdd)) / 2
-compose release values 61e-9 80e-9 99.5e-9
+let first_edge = 20e-9
+let last_read = 460e-9 - 0.2e-9
+meas tran release_a when v(pdsrca)=half fall=1
+meas tran release_b when v(pdsrcb)=half fall=1
+meas tran release_c when v(pdsrcc)=half fall=1
+meas tran release_d when v(pdsrcd)=half fall=1
+compose release values $&release_a $&release_b $&release_c $&release_d
+
 shell rm -f wake_samples.txt
 let wake = 0
+let consumer_wake = 0
 let unsettled = 0
-let stress = 0
 
-foreach dut 1 2 3
-  let index = $dut - 1
+foreach dut 1 2 3 4 5 6 7 8
+  let index = $dut - 1 - 4 * floor(($dut - 1) / 4)
   let released = release[index]
   let vout = v(outp$dut) - v(outn$dut)
-  meas tran steady find vout at=619.8e-9
-  meas tran valid_time when v(valid$dut)=half rise=1
-  let edge = 20e-9 + 40e-9 * floor((valid_time - 20e-9) / 40e-9)
-  let delay = 1e9 * (edge - released)
-  if delay > wake
-    let wake = delay
-  end
+  meas tran steady find vout at=$&last_read
 
-  * every sample from release on, counted from the one that raises sample_valid
-  let read = 20e-9 + 40e-9 * ceil((released - 20e-9) / 40e-9) - 0.2e-9
-  while read < 620e-9
+  * first read after release, then every later sample: settled_from is the edge after
+  * the last sample more than 1 mV off, accepted the first edge with the flag high
+  let read = first_edge + 40e-9 * ceil((released - first_edge) / 40e-9) - 0.2e-9
+  let settled_from = read + 0.2e-9
+  let accepted = 0
+  while read <= last_read
     meas tran held find vout at=$&read
-    if read >= edge - 1e-9
-      if abs(held - steady) > 1e-3
+    meas tran flag find v(valid$dut) at=$&read
+    let edge = read + 0.2e-9
+    let off = abs(held - steady) gt 1e-3
+    if off
+      let settled_from = edge + 40e-9
+    end
+    if flag > half
+      if accepted = 0
+        let accepted = edge
+      end
+      if off
         let unsettled = unsettled + 1
       end
     end
-    let since = 1e9 * (read + 0.2e-9 - released)
+    let since = 1e9 * (edge - released)
     let miss = 1000 * (held - steady)
     echo "$dut $&since $&miss" >> wake_samples.txt
     let read = read + 40e-9
   end
 
-  * largest terminal voltage of a boosted switch or booster device
-  let across = vecmax(abs(v(xdut{$dut}.phi1b) - v(inp$dut)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.phi1b) - v(inn$dut)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.phi1b) - v(xdut{$dut}.xsampler.ap)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.phi1b) - v(xdut{$dut}.xsampler.an)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.phi2b) - v(outp$dut)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.phi2b) - v(outn$dut)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.phi2b) - v(xdut{$dut}.xsampler.ap)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.phi2b) - v(xdut{$dut}.xsampler.an)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.xclkgen.boost1_top) - v(xdut{$dut}.xclkgen.boost1_gate)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.phi1b) - v(xdut{$dut}.xclkgen.boost1_gate)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.xclkgen.boost1_top) - v(xdut{$dut}.phi1b)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.xclkgen.boost1_top) - v(vdd)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.phi1b) - v(vdd)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.phi1b) - v(xdut{$dut}.xclkgen.boost1_foot)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.xclkgen.boost2_top) - v(xdut{$dut}.xclkgen.boost2_gate)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.phi2b) - v(xdut{$dut}.xclkgen.boost2_gate)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.xclkgen.boost2_top) - v(xdut{$dut}.phi2b)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.xclkgen.boost2_top) - v(vdd)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.phi2b) - v(vdd)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut{$dut}.phi2b) - v(xdut{$dut}.xclkgen.boost2_foot)))
-  let stress = (stress + across + abs(stress - across)) / 2
+  let delay = 1e9 * (settled_from - released)
+  let wake = (wake + delay + abs(wake - delay)) / 2
+  if accepted = 0
+    echo "wake: copy $dut never raised sample_valid"
+    let consumer_wake = 1e6
+  else
+    let delay = 1e9 * (accepted - released)
+    let consumer_wake = (consumer_wake + delay + abs(consumer_wake - delay)) / 2
+  end
 end
 
 echo "wake_ns = $&wake"
+echo "consumer_wake_ns = $&consumer_wake"
 echo "valid_unsettled = $&unsettled"
-echo "stress_v = $&stress"
 .endc
 
 .end

@@ -8,7 +8,7 @@ module sequencer (
 );
 
   logic [1:0] sync;
-  logic [1:0] count;
+  logic       armed;
 
   assign bias_pd = pd;
 
@@ -22,14 +22,15 @@ module sequencer (
   // pd is ORed in directly so that the preset does not wait for the flop reset
   assign cm_init = pd | ~run;
 
-  // edges three to five after release
+  // the flag is set by the fourth edge after release, so a consumer latching on the
+  // fifth edge sees it together with the first settled sample
   always_ff @(posedge clk or posedge pd)
     if (pd) begin
-      count        <= 2'd0;
+      armed        <= 1'b0;
       sample_valid <= 1'b0;
     end else if (run) begin
-      if (count != 2'd2) count <= count + 2'd1;
-      if (count == 2'd2) sample_valid <= 1'b1;
+      armed        <= 1'b1;
+      sample_valid <= armed;
     end
 
 endmodule

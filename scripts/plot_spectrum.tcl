@@ -5,7 +5,7 @@ package require cmdline
 source [file join [file dirname [info script]] sfdr.tcl]
 
 # bar chart of the held-sample spectrum in dBc, written as svg
-proc plot_spectrum {values title} {
+proc plot_spectrum {values title {rate_mhz 25.0}} {
     set powers [sfdr::bin_powers $values]
     set fundamental [tcl::mathfunc::max {*}$powers]
     set floor -140.0
@@ -14,7 +14,7 @@ proc plot_spectrum {values title} {
     set height 360
     set left 60
     set right 20
-    set top 40
+    set top 56
     set bottom 50
     set plot_width [expr {$width - $left - $right}]
     set plot_height [expr {$height - $top - $bottom}]
@@ -43,8 +43,18 @@ proc plot_spectrum {values title} {
         incr bin
     }
 
-    lappend svg "<text x=\"[expr {$left + $plot_width / 2}]\" y=\"[expr {$height - 12}]\" font-family=\"DejaVu Sans\" font-size=\"12\" text-anchor=\"middle\">bin of 64 (fs/64 each)</text>"
-    lappend svg "<text x=\"16\" y=\"[expr {$top + $plot_height / 2}]\" font-family=\"DejaVu Sans\" font-size=\"12\" text-anchor=\"middle\" transform=\"rotate(-90 16 [expr {$top + $plot_height / 2}])\">dBc</text>"
+    # frequency ticks every 2 MHz, bin k lies at k fs/64
+    set bin_mhz [expr {$rate_mhz / $count / 2.0}]
+    for {set mhz 0} {$mhz <= $rate_mhz / 2.0} {incr mhz 2} {
+        set x [expr {$left + ($mhz / $bin_mhz - 0.5) * $pitch}]
+        if {$x < $left} {set x $left}
+        lappend svg "<line x1=\"$x\" y1=\"[expr {$top + $plot_height}]\" x2=\"$x\" y2=\"[expr {$top + $plot_height + 4}]\" stroke=\"black\" stroke-width=\"1\"/>"
+        lappend svg "<text x=\"$x\" y=\"[expr {$top + $plot_height + 16}]\" font-family=\"DejaVu Sans\" font-size=\"11\" text-anchor=\"middle\">$mhz</text>"
+    }
+
+    # axis names are set level, because the png converter drops rotated text
+    lappend svg "<text x=\"[expr {$left + $plot_width / 2}]\" y=\"[expr {$height - 12}]\" font-family=\"DejaVu Sans\" font-size=\"12\" text-anchor=\"middle\">frequency (MHz), 25 MS/s, 64 samples</text>"
+    lappend svg "<text x=\"[expr {$left - 6}]\" y=\"[expr {$top - 10}]\" font-family=\"DejaVu Sans\" font-size=\"12\" text-anchor=\"end\">dBc</text>"
     lappend svg "</svg>"
     return [join $svg \n]
 }

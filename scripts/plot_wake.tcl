@@ -24,17 +24,17 @@ proc read_wake {path} {
 
 proc plot_wake {traces title labels} {
     set width 640
-    set height 360
+    set height 400
     set left 70
     set right 20
-    set top 40
+    set top 56
     set bottom 50
     set plot_width [expr {$width - $left - $right}]
     set plot_height [expr {$height - $top - $bottom}]
-    set time_span 560.0
-    set decade_low -3
+    set time_span 440.0
+    set decade_low -6
     set decade_high 3
-    set colours {#1f4e9a #b5412a #3f8f3f}
+    set colours {#1f4e9a #b5412a #3f8f3f #8a5a00 #6a3d9a #1a8a8a #c0307a #555555}
 
     set to_x {apply {{time left plot_width time_span} {expr {$left + $plot_width * $time / $time_span}}}}
     set to_y {apply {{miss top plot_height low high} {
@@ -62,7 +62,7 @@ proc plot_wake {traces title labels} {
 
     set index 0
     dict for {copy points} $traces {
-        set colour [lindex $colours [expr {$index % 3}]]
+        set colour [lindex $colours [expr {$index % [llength $colours]}]]
         set previous {}
         foreach point $points {
             lassign $point time miss
@@ -82,7 +82,7 @@ proc plot_wake {traces title labels} {
     }
 
     lappend svg "<text x=\"[expr {$left + $plot_width / 2}]\" y=\"[expr {$height - 12}]\" font-family=\"DejaVu Sans\" font-size=\"12\" text-anchor=\"middle\">time from pd release to the edge that reads the sample (ns)</text>"
-    lappend svg "<text x=\"18\" y=\"[expr {$top + $plot_height / 2}]\" font-family=\"DejaVu Sans\" font-size=\"12\" text-anchor=\"middle\" transform=\"rotate(-90 18 [expr {$top + $plot_height / 2}])\">|sample - steady| (mV)</text>"
+    lappend svg "<text x=\"[expr {$left - 6}]\" y=\"[expr {$top - 10}]\" font-family=\"DejaVu Sans\" font-size=\"12\" text-anchor=\"start\">|sample - steady| (mV), floor 1 nV</text>"
     lappend svg "</svg>"
     return [join $svg \n]
 }
@@ -101,7 +101,10 @@ if {$option(file) eq "" || $option(output) eq ""} {
     puts stderr $usage
     exit 1
 }
-set labels {"released just after an edge" "released mid-period" "released just before an edge"}
+set labels {
+    "+FS, 1 ns after an edge" "+FS, mid-period" "+FS, 0.5 ns before an edge" "+FS, 0.2 ns before an edge"
+    "-FS, 1 ns after an edge" "-FS, mid-period" "-FS, 0.5 ns before an edge" "-FS, 0.2 ns before an edge"
+}
 if {[catch {read_wake $option(file)} traces]} {
     puts stderr $traces
     exit 1

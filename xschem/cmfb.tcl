@@ -14,7 +14,6 @@ proc cmfb::build {} {
     heading "sensing capacitors" 60 -900
     cmim Ccp {150 -780} vcmfb outp 8.1 "100 fF, bottom plate on the output"
     cmim Ccn {600 -780} vcmfb outn 8.1 "100 fF, bottom plate on the output"
-    cpara Cwc {1050 -780} vcmfb 5f "vcmfb wiring to the cm sink gates"
 
     foreach tag {a b} charge {phi1 phi2} share {phi2 phi1} y {-560 -40} {
         heading "set $tag: charged on $charge, shared on $share" 60 [expr {$y - 100}]
@@ -23,8 +22,6 @@ proc cmfb::build {} {
             set bottom b$tag$side
             set lower [expr {$y + 200}]
             cmim Cr$tag$side [list $x $y] $top $bottom 5.72 "50 fF"
-            cpara Cb$tag$side [list $x $lower] $bottom 1f \
-                [expr {"$tag$side" eq "ap" ? "bottom plate" : ""}]
             nmos Mso$tag$side [list [expr {$x + 450}] $y] $bottom $share $output 2 0.13 1 \
                 "output side, under 2 ns with 50 fF at 0.6 V and ss_cold"
             nmos Msf$tag$side [list [expr {$x + 900}] $y] $top $share vcmfb 0.3 0.13 1 \

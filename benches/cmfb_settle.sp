@@ -1,0 +1,65 @@
+* cmfb common-mode settling after the preset and after a step at the outputs
+.include build/xschem/ota.spice
+.include build/xschem/bias.spice
+.include build/xschem/sampler.spice
+.param vbst = {vdd + 0.4}
+
+* supply and bias
+vvdd vdd 0 {vdd}
+iiref vdd iref 10u
+vbiaspd bias_pd 0 0
+xbias iref bias_pd vbp vbpc vbnc vbn vcmref vocm vsum vdd 0 bias
+
+* inputs at the common mode through 50 ohm
+vinp inps 0 0.5
+vinn inns 0 0.5
+rinp inps inp 50
+rinn inns inn 50
+
+* phases at 25 MHz with the clock generator's gaps, ideal sources outside the block under test
+* cm_init stays high for two clocks as after a power-down release
+vphi1 phi1 0 pulse({vdd} 0 20n 0.3n 0.3n 19.7n 40n)
+vphi1a phi1a 0 pulse({vdd} 0 20n 0.3n 0.3n 19.7n 40n)
+vphi1b phi1b 0 pulse({vbst} 0 20.6n 0.3n 0.3n 19.1n 40n)
+vphi2 phi2 0 pulse(0 {vdd} 21.5n 0.3n 0.3n 16.9n 40n)
+vphi2b phi2b 0 pulse(0 {vbst} 21.5n 0.3n 0.3n 16.9n 40n)
+vcminit cm_init 0 pwl(0 {vdd} 80n {vdd} 80.3n 0)
+
+* hold loop
+xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b 0 sampler
+xota sn sp outp outn vcmfb vbp vbpc vbnc vbn vdd 0 ota
+xcmfb outp outn vcmfb vocm vcmref phi1 phi2 cm_init vdd 0 cmfb
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+* common-mode step: 50 fC into each output early in the hold of the seventh clock
+istepp 0 outp pwl(0 0 262n 0 262.1n 50u 263n 50u 263.1n 0)
+istepn 0 outn pwl(0 0 262n 0 262.1n 50u 263n 50u 263.1n 0)
+
+.control
+set noaskquit
+save outp outn vocm vcmfb
+tran 0.02n 600n
+
+* ends of hold: three clocks after the preset, before the step, three clocks after it, and eight after it
+* the error is taken against the settled common mode, and its static offset from vocm is printed apart
+let cm = (v(outp) + v(outn))/2
+meas tran cm_release find cm at=198.5n > /dev/null
+meas tran cm_before find cm at=238.5n > /dev/null
+meas tran cm_after find cm at=358.5n > /dev/null
+meas tran cm_final find cm at=558.5n > /dev/null
+meas tran vocm_final find v(vocm) at=558.5n > /dev/null
+meas tran cm_peak max cm from=262n to=280n > /dev/null
+
+let release_mv = 1e3*abs(cm_release - cm_final)
+let step_mv = 1e3*(cm_peak - cm_before)
+let residue_mv = 1e3*abs(cm_after - cm_final)
+let offset_mv = 1e3*(cm_final - vocm_final)
+
+echo step_mv = $&step_mv
+echo release_mv = $&release_mv
+echo residue_mv = $&residue_mv
+echo offset_mv = $&offset_mv
+echo error_mv = $&residue_mv
+.endc
+.end

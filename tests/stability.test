@@ -1,0 +1,87 @@
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [info script]] .. scripts stability.tcl]
+
+set cases [file join [file dirname [info script]] cases]
+set netlist [stability::read_text [file join $cases stability_ota.spice] netlist]
+
+proc device {lines name} {
+    foreach line $lines {
+        if {[lindex $line 0] eq $name} {return $line}
+    }
+    return ""
+}
+
+test stability-cut-gates "only the nmos gated by gbp and gbn move to the new ports" -body {
+    set opened [stability::open_boosters [stability::subckt $netlist ota]]
+    list [lrange [device $opened XMncp] 0 4] [lrange [device $opened XMncn] 0 4] \
+        [lrange [device $opened XMmop] 0 4] [lrange [device $opened XMaop] 0 4] [device $opened C1]
+} -result {{XMncp outp gbp_gate foldp vss} {XMncn outn gbn_gate foldn vss} {XMmop gbp adp vss vss} {XMaop gbp foldp atp vdd} {C1 gbp foldp 0.4f}}
+
+test stability-open-ports "the opened subckt keeps its ports and adds both sides of each cut" -body {
+    lindex [stability::open_boosters [stability::subckt $netlist ota]] 0
+} -result {.subckt ota_open inp inn outp outn vcmfb vbp vbpc vbnc vbn vdd vss gbp gbp_gate gbn gbn_gate}
+
+test stability-whole-block "the block ends at its own .ends, not at the next cell's" -body {
+    set lines [stability::subckt $netlist ota]
+    list [llength $lines] [lindex $lines end]
+} -result {11 .ends}
+
+test stability-no-booster "an ota without a gate on gbn cannot be cut" -body {
+    regsub -all -line {^XMncn.*$} $netlist {} broken
+    stability::open_boosters [stability::subckt $broken ota]
+} -returnCodes error -match glob -result {*no nmos gate on gbn*}
+
+test stability-missing-cell "a netlist without the ota fails" -body {
+    stability::subckt ".subckt bias iref vbp\n.ends\n" ota
+} -returnCodes error -match glob -result {*no complete .subckt ota*}
+
+test stability-missing-netlist "a missing netlist fails" -body {
+    stability::read_text [file join $cases no_such_netlist.spice] netlist
+} -returnCodes error -match glob -result {*netlist not found*}
+
+set deck {* stability
+vvdd vdd 0 1.2
+xota sn sp otap otan vcmfb vbp vbpc vbnc vbn vdd 0 ota
+.control
+save vdd outp
+tran 0.02n 80n
+* hold state
+alter vspdc dc = 0.2
+op
+let x = 1
+ac dec 40 1k 10g
+.endc
+.end}
+
+test stability-deck-instance "the ota instance takes the four cut nodes and the opened cell" -body {
+    set text [stability::booster_deck $deck]
+    regexp -line -inline {^xota .*$} $text
+} -result {{xota sn sp otap otan vcmfb vbp vbpc vbnc vbn vdd 0 gbpd gbpg gbnd gbng ota_open}}
+
+test stability-deck-order "the booster runs follow the hold-state op and come before the deck's own ac" -body {
+    set lines [split [stability::booster_deck $deck] \n]
+    set op [lsearch -exact $lines op]
+    set first [lsearch -glob $lines {alter @vbstp*}]
+    set own [lsearch -exact $lines {let x = 1}]
+    expr {$op < $first && $first < $own}
+} -result 1
+
+test stability-deck-save "the cut nodes and probe currents are saved" -body {
+    regexp -line -inline {^save .*$} [stability::booster_deck $deck]
+} -result {{save vdd outp gbpd gbpg gbnd gbng vbstp#branch vbstn#branch}}
+
+test stability-deck-no-hold "a deck without a hold-state op fails" -body {
+    stability::booster_deck [string map {"* hold state" "* track state"} $deck]
+} -returnCodes error -match glob -result {*no op after*}
+
+test stability-deck-two-otas "a deck with two ota instances fails" -body {
+    stability::booster_deck [string map {"vvdd vdd 0 1.2" "xota a b c d e f g h i j k ota"} $deck]
+} -returnCodes error -match glob -result {*2 ota instances*}
+
+test stability-figures-garbled "a figure that is not a number fails" -body {
+    stability::figures "pm_deg = 70.1\nbeta = nan(x)\n" {.}
+} -returnCodes error -match glob -result {*beta is not a number*}
+
+cleanupTests
