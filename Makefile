@@ -2,7 +2,7 @@ SHELL    := /bin/bash
 CELLS    := sampler ota cmfb bias clkgen
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS  := build/layout/cmfb.gds
+LAYOUTS  := build/layout/ota.gds build/layout/cmfb.gds
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
@@ -56,7 +56,7 @@ function: netlist rtl
 
 test: netlist rtl layout rules tcltest signoff
 
-tcltest:
+tcltest: layout
 	tclsh tests/all.tcl
 
 signoff: netlist rtl layout
@@ -71,9 +71,9 @@ RUNS := build/signoff/turret_track/spec
 plots:
 	@mkdir -p build/plots doc/plots
 	tclsh scripts/plot_spectrum.tcl -file $(RUNS)/sfdr/tt/samples.txt \
-	  -title "sfdr bench at tt, schematic" -output build/plots/sfdr_spectrum.svg
+	  -title "sfdr bench at tt" -output build/plots/sfdr_spectrum.svg
 	tclsh scripts/plot_wake.tcl -file $(RUNS)/wake/tt/wake_samples.txt \
-	  -title "wake bench at tt, schematic, +FS dc input" -output build/plots/wake.svg
+	  -title "wake bench at tt, +FS and -FS dc inputs, four release phases" -output build/plots/wake.svg
 	convert build/plots/sfdr_spectrum.svg doc/plots/sfdr_spectrum.png
 	convert build/plots/wake.svg doc/plots/wake.png
 	for cell in $(LAYOUTS:build/layout/%.gds=%); do \

@@ -5,7 +5,8 @@
 vvdd vdd 0 {vdd}
 iiref vdd iref 10u
 vbiaspd bias_pd 0 0
-xbias iref bias_pd vbp vbpc vbnc vbn vcmref vocm vsum vdd 0 bias
+* the restart string is off (restart_n high), as once sample_valid is up
+xbias iref bias_pd vdd vbp vbpc vbnc vbn vcmref vocm vsum vdd 0 bias
 
 * inputs at the common mode through 50 ohm
 vinp inps 0 dc 0.5 ac 0

@@ -2,7 +2,7 @@ offset: held differential output at zero input, the first sample that sample_val
 
 .include spice/turret_track.spice
 
-.param period=40n step=20p
+.param period=40n step=80p
 
 * supplies and reference
 vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@ settle: full-scale steps, holds at 280 ns and 460 ns stretched to four times
 
 .include spice/turret_track.spice
 
-.param step=20p
+.param step=80p
 
 * supplies and reference
 vdd vdd 0 {vdd}

@@ -79,7 +79,7 @@ foreach line vbp vbpc vbnc vbn vcmref vocm vsum vcmfb outcm
     let latest = worst
   end
   let settle = 1e9 * (worst - release)
-  echo "settle_$line""_ns = $&settle"
+  echo "settle_{$line}_ns = $&settle"
 end
 
 let settle = 1e9 * (latest - release)

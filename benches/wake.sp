@@ -2,7 +2,7 @@ wake: full-scale dc input of either sign, power-down released at four phases of 
 
 .include spice/turret_track.spice
 
-.param period=40n step=20p
+.param period=40n step=80p
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -47,7 +47,7 @@ x8 pdsrcd clksrc inhn inhp refsupply vdd outp8 outn8 valid8 copy
 + v(outp1) v(outn1) v(valid1) v(outp2) v(outn2) v(valid2) v(outp3) v(outn3) v(valid3)
 + v(outp4) v(outn4) v(valid4) v(outp5) v(outn5) v(valid5) v(outp6) v(outn6) v(valid6)
 + v(outp7) v(outn7) v(valid7) v(outp8) v(outn8) v(valid8)
-.tran {step} 461n
+.tran {step} 421n
 
 * samples are read 0.2 ns before each rising edge, where a consumer latches outp, outn and
 * sample_valid together; steady state is the last sample of the run
@@ -55,7 +55,7 @@ x8 pdsrcd clksrc inhn inhp refsupply vdd outp8 outn8 valid8 copy
 run
 let half = mean(v(vdd)) / 2
 let first_edge = 20e-9
-let last_read = 460e-9 - 0.2e-9
+let last_read = 420e-9 - 0.2e-9
 meas tran release_a when v(pdsrca)=half fall=1
 meas tran release_b when v(pdsrcb)=half fall=1
 meas tran release_c when v(pdsrcc)=half fall=1

@@ -4,7 +4,8 @@ module sequencer (
   output logic bias_pd,
   output logic cm_init,
   output logic run,
-  output logic sample_valid
+  output logic sample_valid,
+  output logic restart_n
 );
 
   logic [1:0] sync;
@@ -21,6 +22,9 @@ module sequencer (
 
   // pd is ORed in directly so that the preset does not wait for the flop reset
   assign cm_init = pd | ~run;
+
+  // the bias holds its stiff restart path from release until the flag
+  assign restart_n = pd | sample_valid;
 
   // the flag is set by the fourth edge after release, so a consumer latching on the
   // fifth edge sees it together with the first settled sample

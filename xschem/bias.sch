@@ -116,28 +116,28 @@ C {devices/lab_pin.sym} 1300 -410 0 1 {name=l67 lab=fold_rep}
 C {devices/lab_pin.sym} 1300 -350 0 1 {name=l68 lab=vss}
 T {6.6 kohm, puts the ota fold reference at 0.2 V at tt} 1240 -340 0 0 0.2 0.2 {}
 T {pmos cascode replica} 1640 -920 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1700 -800 0 0 {name=Rrep_pc w=1e-6 l=43.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 -800 0 0 {name=Rrep_pc w=4e-6 l=43.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1700 -830 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 1700 -770 0 1 {name=l70 lab=source_rep}
-T {11.2 kohm leaves 0.3 V across the replica branch source at tt} 1640 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -660 0 0 {name=Mrep_pc l=0.5u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.8 kohm leaves 0.3 V across the replica branch source at tt} 1640 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -660 0 0 {name=Mrep_pc l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -630 0 1 {name=l71 lab=vbpc}
 C {devices/lab_pin.sym} 1680 -660 0 0 {name=l72 lab=vbpc}
 C {devices/lab_pin.sym} 1720 -690 0 1 {name=l73 lab=source_rep}
 C {devices/lab_pin.sym} 1720 -660 0 1 {name=l74 lab=vdd}
-T {three 10/0.5 fingers of the pmos cascode at 8.33 uA each} 1640 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -520 0 0 {name=Mgate_pc l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {twelve 10/0.5 fingers of the pmos cascode at 8.33 uA each, 100 uA slews the 1.8 pF of cascode gates in 15 ns} 1640 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -520 0 0 {name=Mgate_pc l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -550 0 1 {name=l75 lab=vbpc}
 C {devices/lab_pin.sym} 1680 -520 0 0 {name=l76 lab=on}
 C {devices/lab_pin.sym} 1720 -490 0 1 {name=l77 lab=sink_pc}
 C {devices/lab_pin.sym} 1720 -520 0 1 {name=l78 lab=vss}
 T {short, keeps the full vds off the long sink} 1640 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -380 0 0 {name=Msink_pc l=1.25u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -380 0 0 {name=Msink_pc l=1.25u w=60u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -410 0 1 {name=l79 lab=sink_pc}
 C {devices/lab_pin.sym} 1680 -380 0 0 {name=l80 lab=vbn}
 C {devices/lab_pin.sym} 1720 -350 0 1 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 1720 -380 0 1 {name=l82 lab=vss}
-T {copy of Mdiode_n, 25 uA} 1640 -340 0 0 0.2 0.2 {}
+T {four copies of Mdiode_n, 100 uA} 1640 -340 0 0 0.2 0.2 {}
 T {power-down clamps} 2040 -920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -800 0 0 {name=Mclamp_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -770 0 1 {name=l83 lab=vbp}
@@ -315,3 +315,58 @@ C {devices/opin.sym} 440 -1070 0 0 {name=p8 lab=vocm}
 C {devices/opin.sym} 440 -1040 0 0 {name=p9 lab=vsum}
 C {devices/iopin.sym} 640 -1100 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} 640 -1070 0 0 {name=p11 lab=vss}
+T {restart divider} 4380 -920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4440 -800 0 0 {name=Mfast l=0.13u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4460 -770 0 1 {name=l175 lab=fast_top}
+C {devices/lab_pin.sym} 4420 -800 0 0 {name=l176 lab=restart_n}
+C {devices/lab_pin.sym} 4460 -830 0 1 {name=l177 lab=vdd}
+C {devices/lab_pin.sym} 4460 -800 0 1 {name=l178 lab=vdd}
+T {16 times Mdiv, so the two strings keep one ratio} 4380 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4440 -660 0 0 {name=Rfast_top w=16e-6 l=65.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4440 -690 0 1 {name=l179 lab=fast_top}
+C {devices/lab_pin.sym} 4440 -630 0 1 {name=l180 lab=fast_ocm}
+T {each resistor 16 times as wide as its partner in the main string} 4380 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4440 -520 0 0 {name=Rfast_mid w=16e-6 l=28.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4440 -550 0 1 {name=l181 lab=fast_ocm}
+C {devices/lab_pin.sym} 4440 -490 0 1 {name=l182 lab=fast_sum}
+C {sg13g2_pr/rppd.sym} 4440 -380 0 0 {name=Rfast_bot w=16e-6 l=19.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4440 -410 0 1 {name=l183 lab=fast_sum}
+C {devices/lab_pin.sym} 4440 -350 0 1 {name=l184 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4840 -800 0 0 {name=Mtap_ocm l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4860 -830 0 1 {name=l185 lab=vocm}
+C {devices/lab_pin.sym} 4820 -800 0 0 {name=l186 lab=restart}
+C {devices/lab_pin.sym} 4860 -770 0 1 {name=l187 lab=fast_ocm}
+C {devices/lab_pin.sym} 4860 -800 0 1 {name=l188 lab=vss}
+T {carries only the ota's common-mode current, both ends sit at one level} 4780 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4840 -660 0 0 {name=Mtap_sum l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4860 -690 0 1 {name=l189 lab=vsum}
+C {devices/lab_pin.sym} 4820 -660 0 0 {name=l190 lab=restart}
+C {devices/lab_pin.sym} 4860 -630 0 1 {name=l191 lab=fast_sum}
+C {devices/lab_pin.sym} 4860 -660 0 1 {name=l192 lab=vss}
+T {the summing nodes' first charge comes from here} 4780 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4840 -520 0 0 {name=Mrestart_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4860 -490 0 1 {name=l193 lab=restart}
+C {devices/lab_pin.sym} 4820 -520 0 0 {name=l194 lab=restart_n}
+C {devices/lab_pin.sym} 4860 -550 0 1 {name=l195 lab=vdd}
+C {devices/lab_pin.sym} 4860 -520 0 1 {name=l196 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4840 -380 0 0 {name=Mrestart_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4860 -410 0 1 {name=l197 lab=restart}
+C {devices/lab_pin.sym} 4820 -380 0 0 {name=l198 lab=restart_n}
+C {devices/lab_pin.sym} 4860 -350 0 1 {name=l199 lab=vss}
+C {devices/lab_pin.sym} 4860 -380 0 1 {name=l200 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5240 -800 0 0 {name=Mdummy_ocm l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5260 -830 0 1 {name=l201 lab=vocm}
+C {devices/lab_pin.sym} 5220 -800 0 0 {name=l202 lab=restart_n}
+C {devices/lab_pin.sym} 5260 -770 0 1 {name=l203 lab=vocm}
+C {devices/lab_pin.sym} 5260 -800 0 1 {name=l204 lab=vss}
+T {half of Mtap_ocm on the opposite phase, takes back the charge it leaves on vocm} 5180 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5240 -660 0 0 {name=Mdummy_sum l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5260 -690 0 1 {name=l205 lab=vsum}
+C {devices/lab_pin.sym} 5220 -660 0 0 {name=l206 lab=restart_n}
+C {devices/lab_pin.sym} 5260 -630 0 1 {name=l207 lab=vsum}
+C {devices/lab_pin.sym} 5260 -660 0 1 {name=l208 lab=vss}
+T {From release until sample_valid (restart_n low) vocm and vsum are tied to a string of a sixteenth of the main one's resistance,
+460 and 260 ohm. The preset then holds the outputs at vocm against the ota's common-mode current while its bias starts, and vsum
+stays up when the summing nodes first connect. The string draws 0.64 mA in that time only. Out of it, the tap switches see no
+gate drive and the string falls to vss.} 4380 -300 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 40 -1040 0 0 {name=p12 lab=restart_n}

@@ -62,20 +62,14 @@ proc ota::build {} {
         pmos Mao$side [list [expr {$x + 450}] -600] gb$side fold$side at$side 40 1 2 \
             "weak inversion for gain, small gate load on the fold node"
         nmos Mmd$side [list $x -380] ad$side ad$side vss 1 0.5 1 \
-            "short mirror, its pole was the booster loop's second"
+            "short, its pole was second in the booster loop"
         nmos Mmo$side [list [expr {$x + 450}] -380] gb$side ad$side vss 1 0.5 1 \
-            "short mirror, its pole was the booster loop's second"
+            "short, its pole was second in the booster loop"
     }
 
-    heading "compensation and wire loads" 2100 -260
+    heading "compensation" 2100 -260
     cmim Ccop {2190 -160} outp vss 11.5 "0.2 pF sets the hold-loop margin near 70 deg"
     cmim Ccon {2640 -160} outn vss 11.5 "0.2 pF sets the hold-loop margin near 70 deg"
-    cmim Cbp {3090 -160} gbp vss 6 "54 fF for 56 deg of booster-loop margin at ss_cold"
-    cmim Cbn {3540 -160} gbn vss 6 "54 fF for 56 deg of booster-loop margin at ss_cold"
-    cpara Cwfp {2190 20} foldp 20f "fold node, pair, sink and cascode drains"
-    cpara Cwfn {2640 20} foldn 20f ""
-    cpara Cwop {3090 20} outp 15f "output wiring to sampler and cmfb"
-    cpara Cwon {3540 20} outn 15f ""
     note "the fold node is held at ref by the boosters, which replace vbnc on the cascode gates" 60 160
 }
 
