@@ -2,7 +2,7 @@ active: supply current at 25 MS/s with a full-scale input near nyquist
 
 .include spice/turret_track.spice
 
-.param period=40n fin='29/(64*period)' amplitude=0.125 vcm=0.5 step=20p
+.param period=40n fin='29/(64*period)' amplitude=0.125 vcm=0.5 step=80p
 
 * the reference has its own supply, so it stays out of the figure
 vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@ startup: every bias line, vsum, vocm, vcmfb and the output common mode of the wh
 
 .include spice/turret_track.spice
 
-.param period=40n step=20p
+.param period=40n step=100p
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -28,57 +28,53 @@ cloadn outn 0 0.5p
 * output common mode as a probe node, no load on the outputs
 boutcm outcm 0 v=(v(outp)+v(outn))/2
 
-.save v(vdd) v(pdsrc) v(outcm) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn)
-+ v(xdut.vcmref) v(xdut.vocm) v(xdut.vsum) v(xdut.vcmfb)
+* the inner lines under short names for the loop below
+evbp vbp 0 xdut.vbp 0 1
+evbpc vbpc 0 xdut.vbpc 0 1
+evbnc vbnc 0 xdut.vbnc 0 1
+evbn vbn 0 xdut.vbn 0 1
+evcmref vcmref 0 xdut.vcmref 0 1
+evocm vocm 0 xdut.vocm 0 1
+evsum vsum 0 xdut.vsum 0 1
+evcmfb vcmfb 0 xdut.vcmfb 0 1
+
+.save v(vdd) v(pdsrc) v(outcm) v(vbp) v(vbpc) v(vbnc) v(vbn) v(vcmref) v(vocm) v(vsum) v(vcmfb)
 .tran {step} 1.56u
 
-* each line is compared with itself 1 us (25 clocks) later, at the same phase of the clock, so
-* the switching ripple cancels; the pmos lines are judged on their distance from vdd
+* each line is read just before every clock edge, at the end of each track and hold phase where the
+* sampling capacitors and the outputs take their values, and compared with itself at the same instant
+* 1 us (25 clocks) later; the pmos lines are judged on their distance from vdd, which sets their current
 .control
 run
 let half = mean(v(vdd)) / 2
 meas tran release when v(pdsrc)=half fall=1
-set released = "$&release"
-linearize
-
-let release = $released
-let points = length(time)
-let dt = time[1] - time[0]
-let later_points = floor(1e-6 / dt + 0.5)
-let last = points - 1 - later_points
-let index = vector(last + 1)
-let now_time = time[0,last]
-let after_release = now_time gt release
-let supply = v(vdd)[0,last]
-let latest = release
-
-* the pmos lines are judged on their distance from vdd, which sets their current
-let tr_vbp = v(xdut.vbp)
-let tr_vbpc = v(xdut.vbpc)
-let tr_vbnc = v(xdut.vbnc)
-let tr_vbn = v(xdut.vbn)
-let tr_vcmref = v(xdut.vcmref)
-let tr_vocm = v(xdut.vocm)
-let tr_vsum = v(xdut.vsum)
-let tr_vcmfb = v(xdut.vcmfb)
-let tr_outcm = v(outcm)
-let supply_vbp = 1
-let supply_vbpc = 1
+let first = 20e-9 + 20e-9 * ceil((release - 20e-9) / 20e-9) - 0.2e-9
+let window = release + 440e-9
+let latest = first
+let from_supply_vbp = 1
+let from_supply_vbpc = 1
 foreach line vbnc vbn vcmref vocm vsum vcmfb outcm
-  let supply_$line = 0
+  let from_supply_$line = 0
 end
+
 foreach line vbp vbpc vbnc vbn vcmref vocm vsum vcmfb outcm
-  let from_supply = supply_$line
-  let trace = tr_$line
-  let now = trace[0,last]
-  let later = trace[later_points,points - 1]
-  let error = abs(now - later) / abs(later - from_supply * supply)
-  let bad = index * (error gt 0.01) * after_release
-  let worst = time[vecmax(bad)] + dt
-  if worst > latest
-    let latest = worst
+  let settled = first
+  let read = first
+  while read < window
+    let later_read = read + 1e-6
+    meas tran now find v($line) at=$&read > /dev/null
+    meas tran later find v($line) at=$&later_read > /dev/null
+    meas tran supply find v(vdd) at=$&later_read > /dev/null
+    let scale = abs(later - from_supply_$line * supply)
+    if abs(now - later) > 0.01 * scale
+      let settled = read + 20e-9
+    end
+    let read = read + 20e-9
   end
-  let settle = 1e9 * (worst - release)
+  if settled > latest
+    let latest = settled
+  end
+  let settle = 1e9 * (settled - release)
   echo "settle_{$line}_ns = $&settle"
 end
 

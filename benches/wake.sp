@@ -71,7 +71,7 @@ foreach dut 1 2 3 4 5 6 7 8
   let index = $dut - 1 - 4 * floor(($dut - 1) / 4)
   let released = release[index]
   let vout = v(outp$dut) - v(outn$dut)
-  meas tran steady find vout at=$&last_read
+  meas tran steady find vout at=$&last_read > /dev/null
 
   * first read after release, then every later sample: settled_from is the edge after
   * the last sample more than 1 mV off, accepted the first edge with the flag high
@@ -79,8 +79,8 @@ foreach dut 1 2 3 4 5 6 7 8
   let settled_from = read + 0.2e-9
   let accepted = 0
   while read <= last_read
-    meas tran held find vout at=$&read
-    meas tran flag find v(valid$dut) at=$&read
+    meas tran held find vout at=$&read > /dev/null
+    meas tran flag find v(valid$dut) at=$&read > /dev/null
     let edge = read + 0.2e-9
     let off = abs(held - steady) gt 1e-3
     if off

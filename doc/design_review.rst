@@ -124,3 +124,93 @@ pending list in signoff/pending.
        phase fires before the outputs are reset to Vocm.
      - the project's wake_stress row, at most 1.5 V over all three release phases, at every
        corner.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed against the specification and the architecture by reading its
+schematics, benches and sign-off logs and by hand calculation, and a second reading ran a few of
+the project's benches at other stimuli and corners. Each finding has the test or run below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - sample_valid was set by the fifth rising edge, so a consumer latching the output and the
+       flag on the same edge rejected the first settled sample and accepted the next, up to
+       240.7 ns after a release inside the synchroniser's recovery window. The wake figure was
+       the sequencer's edge count, not an analog figure.
+     - major
+     - The flag is set by the fourth edge and is high at the fifth, which ends the first settled
+       hold. wake prints the analog figure (end of the first hold within 1 mV that stays there)
+       and the time to the first sample that a consumer accepts, with a fourth release 0.2 ns
+       before an edge and both signs of full scale.
+     - wake at every corner: wake_ns (wake row), consumer_wake_ns (project row consumer_wake,
+       at most 240 ns) and valid_unsettled (project row, at most 0). The logic bench with
+       random release phases belongs to the model and logic work.
+   * - D2
+     - The startup bench held the OTA with ideal sources. In the whole circuit the OTA's
+       common-mode current during the preset flowed through the preset switches into vocm, whose
+       source impedance was 7.3 kohm, and the summing nodes pulled vsum down when they first
+       connected.
+     - major
+     - From release until the preset ends, vocm and vsum are tied to a second divider string of a
+       sixteenth of the main one's resistance (restart_n from the sequencer), the cascode bias
+       replica carries four times its current so that vbpc settles in about 20 ns, the preset
+       lasts until the third edge, and vocm and vsum carry 1.9 pF and 2.4 pF.
+     - startup in the whole circuit at every corner, judging every bias line, vsum, vocm, vcmfb
+       and the output common mode against its value 1 us later.
+   * - D3
+     - The booster precharge PMOS had its drain on the boosted plate and its well on vdd, so its
+       junction was forward-biased by up to 0.49 V in every boosted phase. The gain-boost
+       amplifiers of the OTA are feedback loops whose margin was not shown.
+     - major
+     - See the booster and bootstrap rows of the datasheet for the well connections. The
+       booster loops are cut at the cascode gates in the stability bench, and the booster
+       mirrors were shortened from 4/2 um to 1/0.5 um, which moved their pole away from the
+       booster loop's crossover.
+     - function and wake print the largest forward bias of each booster well. stability prints
+       booster_pm_deg, held to 45 degrees by the project row booster_stability at every corner.
+   * - D4
+     - The wake and SFDR plots had no readable axis labels or tick values, and the wake plot's
+       floor hid samples below 1 uV.
+     - minor
+     - Both axes are labelled with units and tick values, level text only because the PNG
+       converter drops rotated text, and the wake plot's floor is 1 nV.
+     - the plots in doc/plots, redrawn by make plots.
+   * - D5
+     - The reference bench printed the plain switch's pedestal beside the channel-charge formula,
+       but the datasheet showed one point and named overlap capacitance without a figure.
+     - minor
+     - reference prints the overlap feedthrough term from the model's overlap length and oxide
+       (0.45 fF/um at tt) at each input level, and the datasheet tabulates the pedestal against
+       input.
+     - reference at every corner.
+   * - D6
+     - The input switch's gate was boosted to a fixed level, so its resistance followed the
+       input. The SFDR was lowest at ss_cold and fell by about 4 dB with the input common mode at
+       0.55 V.
+     - major
+     - See the datasheet for the input-tracking bootstrap of the input switches.
+     - sfdr at every corner and under five mismatch samples. sfdr and pedestal at ss_cold and
+       ff_hot with the input common mode at 0.45 V and 0.55 V, and the other crossings, by make
+       crossings, recorded in the datasheet.
+   * - D7
+     - The clock generator's script wrote its own schematic while the OTA and CMFB scripts shared
+       xschem/schematic.tcl.
+     - minor
+     - One writer serves every generated schematic.
+     - duplicates over the tree.
+   * - D8
+     - CI took 31 minutes on 8 cores before extraction, faults, the model and the flow. The SFDR
+       bench alone took about 126 CPU minutes.
+     - minor
+     - Each transient bench's time step is chosen by a convergence run at tt.
+     - the datasheet's bench table gives each step, its figure at half the step and the CPU
+       time. CI prints its wall time.

@@ -20,8 +20,10 @@ module sequencer (
 
   assign run = sync[1];
 
-  // pd is ORed in directly so that the preset does not wait for the flop reset
-  assign cm_init = pd | ~run;
+  // pd is ORed in directly so that the preset does not wait for the flop reset. The preset
+  // lasts until the third edge, through the first track and hold, because the ota's bias
+  // needs that long to balance its common-mode current; that first sample is never flagged
+  assign cm_init = pd | ~armed;
 
   // the bias holds its stiff restart path from release until the flag
   assign restart_n = pd | sample_valid;

@@ -242,16 +242,16 @@ C {devices/lab_pin.sym} 3300 -410 0 1 {name=l137 lab=vsum}
 C {devices/lab_pin.sym} 3300 -350 0 1 {name=l138 lab=vss}
 T {5 kohm, vsum source impedance 4.2 kohm} 3240 -340 0 0 0.2 0.2 {}
 T {vocm and vsum are fixed fractions of vdd (0.417 and 0.167), so they move by 25 mV and 10 mV over the supply range.} 3240 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3300 -160 0 0 {name=Cocm model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 3300 -160 0 0 {name=Cocm model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
 C {devices/lab_pin.sym} 3300 -190 0 1 {name=l139 lab=vocm}
 C {devices/lab_pin.sym} 3300 -130 0 1 {name=l140 lab=vss}
-T {0.5 pF absorbs the cmfb refresh charge} 3240 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3300 -20 0 0 {name=Csum model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X
+T {1.9 pF keeps the cmfb refresh spikes under 1% of vocm once the restart string is off} 3240 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 -20 0 0 {name=Csum model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
 C {devices/lab_pin.sym} 3300 -50 0 1 {name=l141 lab=vsum}
 C {devices/lab_pin.sym} 3300 10 0 1 {name=l142 lab=vss}
-T {1.2 pF, larger would hold the summing-node reset better but slows the restart past 60 ns} 3240 20 0 0 0.2 0.2 {}
+T {2.4 pF, charged through the restart string at release} 3240 20 0 0 0.2 0.2 {}
 T {estimated wire loads} 3640 -920 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 3700 -800 0 0 {name=Cwire_p model=cparasitic C=30f spiceprefix=X}
 C {devices/lab_pin.sym} 3700 -830 0 1 {name=l143 lab=vbp}
@@ -318,7 +318,7 @@ C {devices/iopin.sym} 640 -1070 0 0 {name=p11 lab=vss}
 T {restart divider} 4380 -920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4440 -800 0 0 {name=Mfast l=0.13u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4460 -770 0 1 {name=l175 lab=fast_top}
-C {devices/lab_pin.sym} 4420 -800 0 0 {name=l176 lab=restart_n}
+C {devices/lab_pin.sym} 4420 -800 0 0 {name=l176 lab=restart_late_n}
 C {devices/lab_pin.sym} 4460 -830 0 1 {name=l177 lab=vdd}
 C {devices/lab_pin.sym} 4460 -800 0 1 {name=l178 lab=vdd}
 T {16 times Mdiv, so the two strings keep one ratio} 4380 -760 0 0 0.2 0.2 {}
@@ -356,15 +356,26 @@ C {devices/lab_pin.sym} 4860 -350 0 1 {name=l199 lab=vss}
 C {devices/lab_pin.sym} 4860 -380 0 1 {name=l200 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5240 -800 0 0 {name=Mdummy_ocm l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5260 -830 0 1 {name=l201 lab=vocm}
-C {devices/lab_pin.sym} 5220 -800 0 0 {name=l202 lab=restart_n}
+C {devices/lab_pin.sym} 5220 -800 0 0 {name=l202 lab=restart_late_n}
 C {devices/lab_pin.sym} 5260 -770 0 1 {name=l203 lab=vocm}
 C {devices/lab_pin.sym} 5260 -800 0 1 {name=l204 lab=vss}
-T {half of Mtap_ocm on the opposite phase, takes back the charge it leaves on vocm} 5180 -760 0 0 0.2 0.2 {}
+T {half of Mtap_ocm, turns on as it turns off and takes back the charge it leaves on vocm} 5180 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5240 -660 0 0 {name=Mdummy_sum l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5260 -690 0 1 {name=l205 lab=vsum}
-C {devices/lab_pin.sym} 5220 -660 0 0 {name=l206 lab=restart_n}
+C {devices/lab_pin.sym} 5220 -660 0 0 {name=l206 lab=restart_late_n}
 C {devices/lab_pin.sym} 5260 -630 0 1 {name=l207 lab=vsum}
 C {devices/lab_pin.sym} 5260 -660 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5240 -520 0 0 {name=Mrestart_late_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5260 -490 0 1 {name=l209 lab=restart_late_n}
+C {devices/lab_pin.sym} 5220 -520 0 0 {name=l210 lab=restart}
+C {devices/lab_pin.sym} 5260 -550 0 1 {name=l211 lab=vdd}
+C {devices/lab_pin.sym} 5260 -520 0 1 {name=l212 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5240 -380 0 0 {name=Mrestart_late_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5260 -410 0 1 {name=l213 lab=restart_late_n}
+C {devices/lab_pin.sym} 5220 -380 0 0 {name=l214 lab=restart}
+C {devices/lab_pin.sym} 5260 -350 0 1 {name=l215 lab=vss}
+C {devices/lab_pin.sym} 5260 -380 0 1 {name=l216 lab=vss}
+T {The taps open before the string's supply switch, whose gate kick would otherwise reach vocm through them.} 5180 -340 0 0 0.2 0.2 {}
 T {From release until sample_valid (restart_n low) vocm and vsum are tied to a string of a sixteenth of the main one's resistance,
 460 and 260 ohm. The preset then holds the outputs at vocm against the ota's common-mode current while its bias starts, and vsum
 stays up when the summing nodes first connect. The string draws 0.64 mA in that time only. Out of it, the tap switches see no
