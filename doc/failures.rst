@@ -1,9 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix that
-was made. The figures come from block decks of the schematics, run by hand outside CI, except
-where an entry names a sign-off bench, whose figures are from the last CI run on the schematics.
+Each entry is a failure met while the design was built, with its cause and the fix that was made.
+The entries up to the floating sampler plates come from the first cut, whose figures are from block
+decks of the schematics run by hand outside CI, except where an entry names a sign-off bench. The
+later entries name the bench, corner and view of each figure; those runs were single
+`signoff sim` runs outside CI.
 
 OTA gain of a plain folded cascode
 ----------------------------------
@@ -109,3 +111,41 @@ plates are connected only to capacitors and off switches, and at -40 C their lea
 to define them. Every sign-off simulation now adds 1 Tohm from each node to ground (rshunt). At
 tt this moved the function error from 0.682 mV to 0.680 mV and the SFDR from 86.73 dB to
 86.79 dB.
+
+Booster loop margin
+-------------------
+
+Cut at the cascode gates, each gain-boost loop of the OTA had 41.5 degrees of phase margin at tt
+and 39.8 degrees at ss_cold (stability bench, schematic OTA), because the pole of the booster's
+4/2 um NMOS mirror lay close to the booster loop's crossover near 130 MHz. The mirror devices
+were shortened to 1/0.5 um at the same ratio, which costs 1.8 dB of booster gain. On the
+extracted OTA the loops then have 52 to 57 degrees over the four corners. A 54 fF capacitor on
+each booster output was tried as well and gave 56 to 61 degrees on the schematic, but it was left
+out because the margin without it is enough and it would have had to be drawn.
+
+Start-up of the whole circuit
+-----------------------------
+
+Measured in the whole circuit instead of with ideal loads, the first cut's bias took 296 ns at
+tt to bring every line within 1% (startup bench, 0.1 ns step, schematic). During the preset the
+OTA's common-mode current flowed through the preset switches into vocm, whose 7.3 kohm divider let
+it fall to 0.17 V, while vbpc, which slews 1.8 pF of cascode gates with 25 uA, needed 115 ns.
+The output common mode was left 270 mV low at the end of the preset and the switched-capacitor
+loop took about 200 ns more to remove it. Four changes were made, each measured in the same
+bench at tt:
+
+* A second vocm and vsum divider of a sixteenth of the main one's resistance, tied to them by
+  tap switches from release until sample_valid. In its first form the lower resistors of this
+  string stayed across vsum and vocm after the restart, which pulled vocm to 49 mV (500 ns). The
+  string now falls away entirely behind its taps.
+* The PMOS cascode replica carries 100 uA instead of 25 uA, so vbpc settles in about 20 ns
+  (207 ns overall, now set by the output common mode).
+* The preset lasts until the third edge after release instead of the second, so the OTA's
+  common-mode current is balanced before the outputs are released (143 ns, now set by vocm and
+  vsum at the end of the restart).
+* The taps open before the string's 64 um supply switch, whose gate kick reached vocm through
+  them, and half-size dummy switches take back the taps' own charge (110 ns with the lines judged
+  continuously, 80 ns judged at the end of each track and hold phase).
+
+Ending the restart at the third edge instead of at sample_valid was tried and gave 223 ns,
+because vocm and vsum were left on the weak divider while the common mode was still moving.
