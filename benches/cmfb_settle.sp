@@ -21,13 +21,13 @@ rinn inns inn 50
 * cm_init stays high for two clocks as after a power-down release
 vphi1 phi1 0 pulse({vdd} 0 20n 0.3n 0.3n 19.7n 40n)
 vphi1a phi1a 0 pulse({vdd} 0 20n 0.3n 0.3n 19.7n 40n)
-vphi1b phi1b 0 pulse({vbst} 0 20.6n 0.3n 0.3n 19.1n 40n)
+vphi1b phi1b 0 pulse({vdd} 0 20.6n 0.3n 0.3n 19.1n 40n)
 vphi2 phi2 0 pulse(0 {vdd} 21.5n 0.3n 0.3n 16.9n 40n)
 vphi2b phi2b 0 pulse(0 {vbst} 21.5n 0.3n 0.3n 16.9n 40n)
 vcminit cm_init 0 pwl(0 {vdd} 80n {vdd} 80.3n 0)
 
 * hold loop
-xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b 0 sampler
+xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b vdd 0 sampler
 xota sn sp outp outn vcmfb vbp vbpc vbnc vbn vdd 0 ota
 xcmfb outp outn vcmfb vocm vcmref phi1 phi2 cm_init vdd 0 cmfb
 cloadp outp 0 0.5p

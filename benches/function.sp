@@ -2,7 +2,7 @@ function: whole track-and-hold from power-down release, one period of a full-sca
 
 .include spice/turret_track.spice
 
-.param period=40n fin='1/(16*period)' amplitude=0.125 vcm=0.5
+.param period=40n fin='1/(16*period)' amplitude=0.125 vcm=0.5 tstep=20p
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -26,10 +26,13 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 .save v(inp) v(inn) v(outp) v(outn) v(sample_valid) v(vdd)
-+ v(xdut.phi1a) v(xdut.phi1b) v(xdut.phi2b) v(xdut.xsampler.ap) v(xdut.xsampler.an)
-+ v(xdut.xclkgen.boost1_top) v(xdut.xclkgen.boost1_gate) v(xdut.xclkgen.boost1_foot)
++ v(xdut.phi1a) v(xdut.phi2b) v(xdut.xsampler.ap) v(xdut.xsampler.an)
 + v(xdut.xclkgen.boost2_top) v(xdut.xclkgen.boost2_gate) v(xdut.xclkgen.boost2_foot)
-.tran 20p 900n
++ v(xdut.xsampler.gatep) v(xdut.xsampler.topp) v(xdut.xsampler.bottomp) v(xdut.xsampler.passp)
++ v(xdut.xsampler.stackp)
++ v(xdut.xsampler.gaten) v(xdut.xsampler.topn) v(xdut.xsampler.bottomn) v(xdut.xsampler.passn)
++ v(xdut.xsampler.stackn)
+.tran {tstep} 900n
 
 .control
 run
@@ -39,7 +42,8 @@ let vout = v(outp) - v(outn)
 
 * edge that raises sample_valid, on the 40 ns grid of the source
 meas tran valid_time when v(sample_valid)=half rise=1
-let edge = 20e-9 + 40e-9 * floor((valid_time - 20e-9) / 40e-9)
+* a consumer latching on the rising edge first sees the flag high at the edge after it
+let edge = 20e-9 + 40e-9 * floor((valid_time - 20e-9) / 40e-9) + 40e-9
 
 let worst = 0
 let k = 0
@@ -59,14 +63,6 @@ let error = 1000 * worst
 
 * largest terminal voltage of a boosted switch or booster device
 let stress = 0
-let across = vecmax(abs(v(xdut.phi1b) - v(inp)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.phi1b) - v(inn)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.phi1b) - v(xdut.xsampler.ap)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.phi1b) - v(xdut.xsampler.an)))
-let stress = (stress + across + abs(stress - across)) / 2
 let across = vecmax(abs(v(xdut.phi2b) - v(outp)))
 let stress = (stress + across + abs(stress - across)) / 2
 let across = vecmax(abs(v(xdut.phi2b) - v(outn)))
@@ -74,18 +70,6 @@ let stress = (stress + across + abs(stress - across)) / 2
 let across = vecmax(abs(v(xdut.phi2b) - v(xdut.xsampler.ap)))
 let stress = (stress + across + abs(stress - across)) / 2
 let across = vecmax(abs(v(xdut.phi2b) - v(xdut.xsampler.an)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.xclkgen.boost1_top) - v(xdut.xclkgen.boost1_gate)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.phi1b) - v(xdut.xclkgen.boost1_gate)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.xclkgen.boost1_top) - v(xdut.phi1b)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.xclkgen.boost1_top) - v(vdd)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.phi1b) - v(vdd)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.phi1b) - v(xdut.xclkgen.boost1_foot)))
 let stress = (stress + across + abs(stress - across)) / 2
 let across = vecmax(abs(v(xdut.xclkgen.boost2_top) - v(xdut.xclkgen.boost2_gate)))
 let stress = (stress + across + abs(stress - across)) / 2
@@ -100,8 +84,56 @@ let stress = (stress + across + abs(stress - across)) / 2
 let across = vecmax(abs(v(xdut.phi2b) - v(xdut.xclkgen.boost2_foot)))
 let stress = (stress + across + abs(stress - across)) / 2
 
+* input-switch bootstraps, every device pair that can see the boosted gate or top plate
+foreach side p n
+  let across = vecmax(abs(v(xdut.xsampler.gate{$side}) - v(in{$side})))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.a{$side})))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.bottom{$side})))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.top{$side})))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut.xsampler.gate{$side}) - v(vdd)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.stack{$side})))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.pass{$side})))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut.xsampler.top{$side}) - v(vdd)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut.xsampler.top{$side}) - v(xdut.xsampler.pass{$side})))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(v(xdut.xsampler.pass{$side}) - v(xdut.xsampler.bottom{$side})))
+  let stress = (stress + across + abs(stress - across)) / 2
+end
+
+* forward bias of the p+ regions over their n-wells, positive when forward
+* the phi2b booster's pass and precharge devices sit in the plate's well
+let plate = vecmax(v(vdd) - v(xdut.xclkgen.boost2_top))
+let across = vecmax(v(xdut.phi2b) - v(xdut.xclkgen.boost2_top))
+let plate = (plate + across + abs(plate - across)) / 2
+let driver = vecmax(v(xdut.xclkgen.boost2_gate) - v(vdd))
+
+* each bootstrap's pass and precharge devices sit in its top plate's well
+let bootstrap = vecmax(v(vdd) - v(xdut.xsampler.topp))
+foreach side p n
+  let across = vecmax(v(vdd) - v(xdut.xsampler.top{$side}))
+  let bootstrap = (bootstrap + across + abs(bootstrap - across)) / 2
+  let across = vecmax(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.top{$side}))
+  let bootstrap = (bootstrap + across + abs(bootstrap - across)) / 2
+  let across = vecmax(v(xdut.xsampler.pass{$side}) - v(vdd))
+  let driver = (driver + across + abs(driver - across)) / 2
+end
+let junction = (plate + bootstrap + abs(plate - bootstrap)) / 2
+let junction = (junction + driver + abs(junction - driver)) / 2
+
 echo "error_mv = $&error"
 echo "stress_v = $&stress"
+echo "junction_v = $&junction"
+echo "junction_phi2b_plate_v = $&plate"
+echo "junction_bootstrap_plate_v = $&bootstrap"
+echo "junction_vdd_well_v = $&driver"
 .endc
 
 .end

@@ -18,13 +18,13 @@ rinn inns inn 50
 * the dc values give the hold state for op and ac, the pwl runs two clocks for the end-of-phase levels
 vphi1 phi1 0 dc 0 pwl(0 {vdd} 20n {vdd} 20.3n 0 40n 0 40.3n {vdd} 60n {vdd} 60.3n 0)
 vphi1a phi1a 0 dc 0 pwl(0 {vdd} 20n {vdd} 20.3n 0 40n 0 40.3n {vdd} 60n {vdd} 60.3n 0)
-vphi1b phi1b 0 dc 0 pwl(0 {vbst} 20.6n {vbst} 20.9n 0 40n 0 40.3n {vbst} 60.6n {vbst} 60.9n 0)
+vphi1b phi1b 0 dc 0 pwl(0 {vdd} 20.6n {vdd} 20.9n 0 40n 0 40.3n {vdd} 60.6n {vdd} 60.9n 0)
 vphi2 phi2 0 dc {vdd} pwl(0 0 21.5n 0 21.8n {vdd} 38.7n {vdd} 39n 0 61.5n 0 61.8n {vdd})
 vphi2b phi2b 0 dc {vbst} pwl(0 0 21.5n 0 21.8n {vbst} 38.7n {vbst} 39n 0 61.5n 0 61.8n {vbst})
 vcminit cm_init 0 dc 0 pwl(0 {vdd} 4n {vdd} 4.3n 0)
 
 * hold configuration
-xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b 0 sampler
+xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b vdd 0 sampler
 xota sn sp outp outn vcmfb vbp vbpc vbnc vbn vdd 0 ota
 xcmfb outp outn vcmfb vocm vcmref phi1 phi2 cm_init vdd 0 cmfb
 cloadp outp 0 0.5p
@@ -33,14 +33,14 @@ ibetap 0 outp dc 0 ac 0
 ibetan 0 outn dc 0 ac 0 180
 
 * second sampler held in track, Cs from the current its summing nodes return to vsum
-xcs csinp csinn cssp cssn csoutp csoutn cssum 0 csphi1a csphi1b 0 0 sampler
+xcs csinp csinn cssp cssn csoutp csoutn cssum 0 csphi1a csphi1b 0 vdd 0 sampler
 vcsinp csinp 0 dc 0.5 ac 0
 vcsinn csinn 0 dc 0.5 ac 0
 vcssum cssum 0 0.2
 vcsoutp csoutp 0 0.5
 vcsoutn csoutn 0 0.5
 vcsphi1a csphi1a 0 {vdd}
-vcsphi1b csphi1b 0 {vbst}
+vcsphi1b csphi1b 0 {vdd}
 
 * temperature from the simulator
 btemp tkelvin 0 v=temper+273.15

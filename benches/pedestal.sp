@@ -2,7 +2,7 @@ pedestal: held output less input at dc inputs of -fs, 0 and +fs
 
 .include spice/turret_track.spice
 
-.param period=40n
+.param period=40n vcm=0.5 tstep=20p
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -16,8 +16,8 @@ vpd pdsrc 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
 rpd pdsrc pd 50
 
 * -fs, 0 and +fs, each for three samples, stepped in the middle of a hold
-vinp insrcp 0 pwl(0 0.375 250n 0.375 250.5n 0.5 370n 0.5 370.5n 0.625)
-vinn insrcn 0 pwl(0 0.625 250n 0.625 250.5n 0.5 370n 0.5 370.5n 0.375)
+vinp insrcp 0 pwl(0 {vcm-0.125} 250n {vcm-0.125} 250.5n {vcm} 370n {vcm} 370.5n {vcm+0.125})
+vinn insrcn 0 pwl(0 {vcm+0.125} 250n {vcm+0.125} 250.5n {vcm} 370n {vcm} 370.5n {vcm-0.125})
 rinp insrcp inp 50
 rinn insrcn inn 50
 
@@ -31,20 +31,20 @@ vramp ramp 0 pwl(0 0 510n 1.4)
 vbottomdrain bottomdrain 0 0.25
 vbottomsource bottomsource 0 0.2
 xbottom bottomdrain ramp bottomsource 0 sg13_lv_nmos w=10u l=0.13u ng=2
-vinputdrain inputdrain 0 0.675
-vinputsource inputsource 0 0.625
+vinputdrain inputdrain 0 {vcm+0.175}
+vinputsource inputsource 0 {vcm+0.125}
 xinput inputdrain ramp inputsource 0 sg13_lv_nmos w=20u l=0.13u ng=4
 
-.save v(inp) v(inn) v(outp) v(outn) v(ramp) i(vbottomdrain) i(vinputdrain)
-+ v(xdut.phi1a) v(xdut.phi1b)
-.tran 20p 510n
+.save v(inp) v(inn) v(outp) v(outn) v(ramp) v(inputsource) i(vbottomdrain) i(vinputdrain)
++ v(xdut.phi1a) v(xdut.xsampler.gatep)
+.tran {tstep} 510n
 
 .control
 run
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let bottom_gate = v(ramp) - 0.2
-let input_gate = v(ramp) - 0.625
+let input_gate = v(ramp) - v(inputsource)
 meas tran vtn_bottom find bottom_gate when i(vbottomdrain)=-7.6923e-6
 meas tran vtn_input find input_gate when i(vinputdrain)=-15.385e-6
 
@@ -76,9 +76,9 @@ let spread = largest - smallest
 
 * turn-off crossings of the +fs sample, taken at 480 ns
 let bottom_level = 0.2 + vtn_bottom
-let input_level = 0.625 + vtn_input
+let input_level = mean(v(inputsource)) + vtn_input
 meas tran bottom_off when v(xdut.phi1a)=$&bottom_level fall=1 td=470n
-meas tran input_off when v(xdut.phi1b)=$&input_level fall=1 td=470n
+meas tran input_off when v(xdut.xsampler.gatep)=$&input_level fall=1 td=470n
 let advance = 1e9 * (input_off - bottom_off)
 
 echo "pedestal_low_mv = $&low"

@@ -2,7 +2,7 @@ sfdr: 64 coherent samples of a full-scale sine at 29/64 of the sample rate
 
 .include spice/turret_track.spice
 
-.param period=40n fin='29/(64*period)' amplitude=0.125 vcm=0.5
+.param period=40n fin='29/(64*period)' amplitude=0.125 vcm=0.5 tstep=20p
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -25,15 +25,17 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 .save v(outp) v(outn) v(sample_valid) v(vdd)
-.tran 20p 2.84u
+.tran {tstep} 2.84u
 
-* the record starts at the edge that raises sample_valid, after four clocks of wake-up
+* the record starts at the first sample a consumer accepts, one clock after the edge that
+* raises sample_valid
 .control
 run
 let half = mean(v(vdd)) / 2
 let vout = v(outp) - v(outn)
 meas tran valid_time when v(sample_valid)=half rise=1
-let edge = 20e-9 + 40e-9 * floor((valid_time - 20e-9) / 40e-9)
+* a consumer latching on the rising edge first sees the flag high at the edge after it
+let edge = 20e-9 + 40e-9 * floor((valid_time - 20e-9) / 40e-9) + 40e-9
 
 shell rm -f samples.txt
 let k = 0

@@ -18,13 +18,13 @@ rinn inns inn 50
 * the dc values give the hold state for op and ac, the pwl runs two clocks for the end-of-phase levels
 vphi1 phi1 0 dc 0 pwl(0 {vdd} 20n {vdd} 20.3n 0 40n 0 40.3n {vdd} 60n {vdd} 60.3n 0)
 vphi1a phi1a 0 dc 0 pwl(0 {vdd} 20n {vdd} 20.3n 0 40n 0 40.3n {vdd} 60n {vdd} 60.3n 0)
-vphi1b phi1b 0 dc 0 pwl(0 {vbst} 20.6n {vbst} 20.9n 0 40n 0 40.3n {vbst} 60.6n {vbst} 60.9n 0)
+vphi1b phi1b 0 dc 0 pwl(0 {vdd} 20.6n {vdd} 20.9n 0 40n 0 40.3n {vdd} 60.6n {vdd} 60.9n 0)
 vphi2 phi2 0 dc {vdd} pwl(0 0 21.5n 0 21.8n {vdd} 38.7n {vdd} 39n 0 61.5n 0 61.8n {vdd})
 vphi2b phi2b 0 dc {vbst} pwl(0 0 21.5n 0 21.8n {vbst} 38.7n {vbst} 39n 0 61.5n 0 61.8n {vbst})
 vcminit cm_init 0 dc 0 pwl(0 {vdd} 4n {vdd} 4.3n 0)
 
 * hold configuration, loop broken at the ota outputs
-xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b 0 sampler
+xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b vdd 0 sampler
 xota sn sp otap otan vcmfb vbp vbpc vbnc vbn vdd 0 ota
 xcmfb outp outn vcmfb vocm vcmref phi1 phi2 cm_init vdd 0 cmfb
 vinjp outp otap dc 0 ac 0
@@ -159,7 +159,7 @@ alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
 alter vphi1 dc = $vdd_track
 alter vphi1a dc = $vdd_track
-alter vphi1b dc = $vbst_track
+alter vphi1b dc = $vdd_track
 alter vphi2 dc = 0
 alter vphi2b dc = 0
 alter vspdc dc = $tr_sp

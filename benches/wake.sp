@@ -47,6 +47,23 @@ x8 pdsrcd clksrc inhn inhp refsupply vdd outp8 outn8 valid8 copy
 + v(outp1) v(outn1) v(valid1) v(outp2) v(outn2) v(valid2) v(outp3) v(outn3) v(valid3)
 + v(outp4) v(outn4) v(valid4) v(outp5) v(outn5) v(valid5) v(outp6) v(outn6) v(valid6)
 + v(outp7) v(outn7) v(valid7) v(outp8) v(outn8) v(valid8)
+* boosted and bootstrapped nodes of every copy, for the stress and junction figures
++ v(x1.inp) v(x1.inn) v(x1.xdut.phi2b) v(x1.xdut.xsampler.ap) v(x1.xdut.xsampler.an) v(x1.xdut.xclkgen.boost2_top) v(x1.xdut.xclkgen.boost2_gate) v(x1.xdut.xclkgen.boost2_foot)
++ v(x1.xdut.xsampler.gatep) v(x1.xdut.xsampler.topp) v(x1.xdut.xsampler.bottomp) v(x1.xdut.xsampler.passp) v(x1.xdut.xsampler.stackp) v(x1.xdut.xsampler.gaten) v(x1.xdut.xsampler.topn) v(x1.xdut.xsampler.bottomn) v(x1.xdut.xsampler.passn) v(x1.xdut.xsampler.stackn)
++ v(x2.inp) v(x2.inn) v(x2.xdut.phi2b) v(x2.xdut.xsampler.ap) v(x2.xdut.xsampler.an) v(x2.xdut.xclkgen.boost2_top) v(x2.xdut.xclkgen.boost2_gate) v(x2.xdut.xclkgen.boost2_foot)
++ v(x2.xdut.xsampler.gatep) v(x2.xdut.xsampler.topp) v(x2.xdut.xsampler.bottomp) v(x2.xdut.xsampler.passp) v(x2.xdut.xsampler.stackp) v(x2.xdut.xsampler.gaten) v(x2.xdut.xsampler.topn) v(x2.xdut.xsampler.bottomn) v(x2.xdut.xsampler.passn) v(x2.xdut.xsampler.stackn)
++ v(x3.inp) v(x3.inn) v(x3.xdut.phi2b) v(x3.xdut.xsampler.ap) v(x3.xdut.xsampler.an) v(x3.xdut.xclkgen.boost2_top) v(x3.xdut.xclkgen.boost2_gate) v(x3.xdut.xclkgen.boost2_foot)
++ v(x3.xdut.xsampler.gatep) v(x3.xdut.xsampler.topp) v(x3.xdut.xsampler.bottomp) v(x3.xdut.xsampler.passp) v(x3.xdut.xsampler.stackp) v(x3.xdut.xsampler.gaten) v(x3.xdut.xsampler.topn) v(x3.xdut.xsampler.bottomn) v(x3.xdut.xsampler.passn) v(x3.xdut.xsampler.stackn)
++ v(x4.inp) v(x4.inn) v(x4.xdut.phi2b) v(x4.xdut.xsampler.ap) v(x4.xdut.xsampler.an) v(x4.xdut.xclkgen.boost2_top) v(x4.xdut.xclkgen.boost2_gate) v(x4.xdut.xclkgen.boost2_foot)
++ v(x4.xdut.xsampler.gatep) v(x4.xdut.xsampler.topp) v(x4.xdut.xsampler.bottomp) v(x4.xdut.xsampler.passp) v(x4.xdut.xsampler.stackp) v(x4.xdut.xsampler.gaten) v(x4.xdut.xsampler.topn) v(x4.xdut.xsampler.bottomn) v(x4.xdut.xsampler.passn) v(x4.xdut.xsampler.stackn)
++ v(x5.inp) v(x5.inn) v(x5.xdut.phi2b) v(x5.xdut.xsampler.ap) v(x5.xdut.xsampler.an) v(x5.xdut.xclkgen.boost2_top) v(x5.xdut.xclkgen.boost2_gate) v(x5.xdut.xclkgen.boost2_foot)
++ v(x5.xdut.xsampler.gatep) v(x5.xdut.xsampler.topp) v(x5.xdut.xsampler.bottomp) v(x5.xdut.xsampler.passp) v(x5.xdut.xsampler.stackp) v(x5.xdut.xsampler.gaten) v(x5.xdut.xsampler.topn) v(x5.xdut.xsampler.bottomn) v(x5.xdut.xsampler.passn) v(x5.xdut.xsampler.stackn)
++ v(x6.inp) v(x6.inn) v(x6.xdut.phi2b) v(x6.xdut.xsampler.ap) v(x6.xdut.xsampler.an) v(x6.xdut.xclkgen.boost2_top) v(x6.xdut.xclkgen.boost2_gate) v(x6.xdut.xclkgen.boost2_foot)
++ v(x6.xdut.xsampler.gatep) v(x6.xdut.xsampler.topp) v(x6.xdut.xsampler.bottomp) v(x6.xdut.xsampler.passp) v(x6.xdut.xsampler.stackp) v(x6.xdut.xsampler.gaten) v(x6.xdut.xsampler.topn) v(x6.xdut.xsampler.bottomn) v(x6.xdut.xsampler.passn) v(x6.xdut.xsampler.stackn)
++ v(x7.inp) v(x7.inn) v(x7.xdut.phi2b) v(x7.xdut.xsampler.ap) v(x7.xdut.xsampler.an) v(x7.xdut.xclkgen.boost2_top) v(x7.xdut.xclkgen.boost2_gate) v(x7.xdut.xclkgen.boost2_foot)
++ v(x7.xdut.xsampler.gatep) v(x7.xdut.xsampler.topp) v(x7.xdut.xsampler.bottomp) v(x7.xdut.xsampler.passp) v(x7.xdut.xsampler.stackp) v(x7.xdut.xsampler.gaten) v(x7.xdut.xsampler.topn) v(x7.xdut.xsampler.bottomn) v(x7.xdut.xsampler.passn) v(x7.xdut.xsampler.stackn)
++ v(x8.inp) v(x8.inn) v(x8.xdut.phi2b) v(x8.xdut.xsampler.ap) v(x8.xdut.xsampler.an) v(x8.xdut.xclkgen.boost2_top) v(x8.xdut.xclkgen.boost2_gate) v(x8.xdut.xclkgen.boost2_foot)
++ v(x8.xdut.xsampler.gatep) v(x8.xdut.xsampler.topp) v(x8.xdut.xsampler.bottomp) v(x8.xdut.xsampler.passp) v(x8.xdut.xsampler.stackp) v(x8.xdut.xsampler.gaten) v(x8.xdut.xsampler.topn) v(x8.xdut.xsampler.bottomn) v(x8.xdut.xsampler.passn) v(x8.xdut.xsampler.stackn)
 .tran {step} 421n
 
 * samples are read 0.2 ns before each rising edge, where a consumer latches outp, outn and
@@ -111,9 +128,87 @@ foreach dut 1 2 3 4 5 6 7 8
   end
 end
 
+* largest terminal voltage of a boosted switch or booster device, and largest forward bias of a
+* p+ region over its n-well, over every copy's wake-up; the same pairs as the function bench
+let stress = 0
+let plate = -1
+let bootstrap = -1
+let driver = -1
+foreach dut 1 2 3 4 5 6 7 8
+  let phi2b = v(x{$dut}.xdut.phi2b)
+  let top2 = v(x{$dut}.xdut.xclkgen.boost2_top)
+  let gate2 = v(x{$dut}.xdut.xclkgen.boost2_gate)
+  let foot2 = v(x{$dut}.xdut.xclkgen.boost2_foot)
+  let across = vecmax(abs(phi2b - v(outp$dut)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(phi2b - v(outn$dut)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(phi2b - v(x{$dut}.xdut.xsampler.ap)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(phi2b - v(x{$dut}.xdut.xsampler.an)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(top2 - gate2))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(phi2b - gate2))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(top2 - phi2b))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(top2 - v(vdd)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(phi2b - v(vdd)))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(abs(phi2b - foot2))
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = vecmax(v(vdd) - top2)
+  let plate = (plate + across + abs(plate - across)) / 2
+  let across = vecmax(phi2b - top2)
+  let plate = (plate + across + abs(plate - across)) / 2
+  let across = vecmax(gate2 - v(vdd))
+  let driver = (driver + across + abs(driver - across)) / 2
+  foreach side p n
+    let gate = v(x{$dut}.xdut.xsampler.gate{$side})
+    let top = v(x{$dut}.xdut.xsampler.top{$side})
+    let bottom = v(x{$dut}.xdut.xsampler.bottom{$side})
+    let pass = v(x{$dut}.xdut.xsampler.pass{$side})
+    let across = vecmax(abs(gate - v(x{$dut}.in{$side})))
+    let stress = (stress + across + abs(stress - across)) / 2
+    let across = vecmax(abs(gate - v(x{$dut}.xdut.xsampler.a{$side})))
+    let stress = (stress + across + abs(stress - across)) / 2
+    let across = vecmax(abs(gate - bottom))
+    let stress = (stress + across + abs(stress - across)) / 2
+    let across = vecmax(abs(gate - top))
+    let stress = (stress + across + abs(stress - across)) / 2
+    let across = vecmax(abs(gate - v(vdd)))
+    let stress = (stress + across + abs(stress - across)) / 2
+    let across = vecmax(abs(gate - v(x{$dut}.xdut.xsampler.stack{$side})))
+    let stress = (stress + across + abs(stress - across)) / 2
+    let across = vecmax(abs(gate - pass))
+    let stress = (stress + across + abs(stress - across)) / 2
+    let across = vecmax(abs(top - v(vdd)))
+    let stress = (stress + across + abs(stress - across)) / 2
+    let across = vecmax(abs(top - pass))
+    let stress = (stress + across + abs(stress - across)) / 2
+    let across = vecmax(abs(pass - bottom))
+    let stress = (stress + across + abs(stress - across)) / 2
+    let across = vecmax(v(vdd) - top)
+    let bootstrap = (bootstrap + across + abs(bootstrap - across)) / 2
+    let across = vecmax(gate - top)
+    let bootstrap = (bootstrap + across + abs(bootstrap - across)) / 2
+    let across = vecmax(pass - v(vdd))
+    let driver = (driver + across + abs(driver - across)) / 2
+  end
+end
+let junction = (plate + bootstrap + abs(plate - bootstrap)) / 2
+let junction = (junction + driver + abs(junction - driver)) / 2
+
 echo "wake_ns = $&wake"
 echo "consumer_wake_ns = $&consumer_wake"
 echo "valid_unsettled = $&unsettled"
+echo "stress_v = $&stress"
+echo "junction_v = $&junction"
+echo "junction_phi2b_plate_v = $&plate"
+echo "junction_bootstrap_plate_v = $&bootstrap"
+echo "junction_vdd_well_v = $&driver"
 .endc
 
 .end

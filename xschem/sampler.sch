@@ -7,13 +7,13 @@ E {}
 T {input switches} 40 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -440 0 0 {name=Minp l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -470 0 1 {name=l1 lab=ap}
-C {devices/lab_pin.sym} 80 -440 0 0 {name=l2 lab=phi1b}
+C {devices/lab_pin.sym} 80 -440 0 0 {name=l2 lab=gatep}
 C {devices/lab_pin.sym} 120 -410 0 1 {name=l3 lab=inp}
 C {devices/lab_pin.sym} 120 -440 0 1 {name=l4 lab=vss}
-T {boosted gate, 20 um keeps tracking below -75 dBc at ss_cold} 40 -520 0 0 0.2 0.2 {}
+T {gate from its own bootstrap, 20 um with vgs near vdd keeps tracking below -75 dBc at ss_cold} 40 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -300 0 0 {name=Minn l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -330 0 1 {name=l5 lab=an}
-C {devices/lab_pin.sym} 80 -300 0 0 {name=l6 lab=phi1b}
+C {devices/lab_pin.sym} 80 -300 0 0 {name=l6 lab=gaten}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=l7 lab=inn}
 C {devices/lab_pin.sym} 120 -300 0 1 {name=l8 lab=vss}
 T {bottom-plate switches} 340 -560 0 0 0.3 0.3 {}
@@ -83,4 +83,187 @@ C {devices/ipin.sym} 440 -720 0 0 {name=p8 lab=phi1}
 C {devices/ipin.sym} 440 -690 0 0 {name=p9 lab=phi1a}
 C {devices/ipin.sym} 440 -660 0 0 {name=p10 lab=phi1b}
 C {devices/ipin.sym} 440 -630 0 0 {name=p11 lab=phi2b}
-C {devices/iopin.sym} 640 -720 0 0 {name=p12 lab=vss}
+C {devices/iopin.sym} 640 -720 0 0 {name=p12 lab=vdd}
+C {devices/iopin.sym} 640 -690 0 0 {name=p13 lab=vss}
+T {bootstrap of the inp switch} 40 -1140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1000 0 0 {name=Moffp_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -1030 0 1 {name=l101 lab=offp}
+C {devices/lab_pin.sym} 80 -1000 0 0 {name=l102 lab=phi1b}
+C {devices/lab_pin.sym} 120 -970 0 1 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 120 -1000 0 1 {name=l104 lab=vss}
+T {local inverse of the late track phase, one per side so the two bootstraps see the same edge} 40 -955 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -870 0 0 {name=Moffp_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -840 0 1 {name=l105 lab=offp}
+C {devices/lab_pin.sym} 80 -870 0 0 {name=l106 lab=phi1b}
+C {devices/lab_pin.sym} 120 -900 0 1 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 120 -870 0 1 {name=l108 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -1000 0 0 {name=Mbotp l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 -1030 0 1 {name=l109 lab=bottomp}
+C {devices/lab_pin.sym} 340 -1000 0 0 {name=l110 lab=gatep}
+C {devices/lab_pin.sym} 380 -970 0 1 {name=l111 lab=inp}
+C {devices/lab_pin.sym} 380 -1000 0 1 {name=l112 lab=vss}
+T {puts the input on the bottom plate in track, 3 um charges the plate and its 6 fF within 0.2 ns} 300 -955 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -870 0 0 {name=Mgndp l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 -900 0 1 {name=l113 lab=bottomp}
+C {devices/lab_pin.sym} 340 -870 0 0 {name=l114 lab=groundp}
+C {devices/lab_pin.sym} 380 -840 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 380 -870 0 1 {name=l116 lab=vss}
+T {grounds the bottom plate in hold, 2 um grounds it before the precharge device reconnects the top plate, released late so the plate never floats below ground while the gate charges from the top plate} 300 -825 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -1000 0 0 {name=Mprep l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 640 -970 0 1 {name=l117 lab=topp}
+C {devices/lab_pin.sym} 600 -1000 0 0 {name=l118 lab=gatep}
+C {devices/lab_pin.sym} 640 -1030 0 1 {name=l119 lab=vdd}
+C {devices/lab_pin.sym} 640 -1000 0 1 {name=l120 lab=topp}
+T {recharges the top plate to vdd in hold within 2 ns. Its gate is the switch gate, so it is off in track, and its well is the top plate, so its drain never rises above the well} 560 -955 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -870 0 0 {name=Mpassp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 640 -840 0 1 {name=l121 lab=gatep}
+C {devices/lab_pin.sym} 600 -870 0 0 {name=l122 lab=passp}
+C {devices/lab_pin.sym} 640 -900 0 1 {name=l123 lab=topp}
+C {devices/lab_pin.sym} 640 -870 0 1 {name=l124 lab=topp}
+T {connects the top plate to the switch gate in track, well on the plate, 2 um charges the 45 fF gate node in about 0.1 ns} 560 -825 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -1000 0 0 {name=Mstartp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 900 -1030 0 1 {name=l125 lab=passp}
+C {devices/lab_pin.sym} 860 -1000 0 0 {name=l126 lab=phi1b}
+C {devices/lab_pin.sym} 900 -970 0 1 {name=l127 lab=bottomp}
+C {devices/lab_pin.sym} 900 -1000 0 1 {name=l128 lab=vss}
+T {pulls the pass gate to the bottom plate, so the pass vgs is the stored vdd and never the boosted level} 820 -955 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -870 0 0 {name=Mstopp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 900 -840 0 1 {name=l129 lab=passp}
+C {devices/lab_pin.sym} 860 -870 0 0 {name=l130 lab=phi1b}
+C {devices/lab_pin.sym} 900 -900 0 1 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 900 -870 0 1 {name=l132 lab=vdd}
+T {parks the pass gate at vdd in hold, 1 um opens the pass device within 0.1 ns} 820 -825 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -1000 0 0 {name=Mcascp l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 -1030 0 1 {name=l133 lab=gatep}
+C {devices/lab_pin.sym} 1120 -1000 0 0 {name=l134 lab=vdd}
+C {devices/lab_pin.sym} 1160 -970 0 1 {name=l135 lab=stackp}
+C {devices/lab_pin.sym} 1160 -1000 0 1 {name=l136 lab=vss}
+T {stacked pull-down of the switch gate, this device takes the boosted drain, 4 um discharges the gate in about 0.2 ns} 1080 -955 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -870 0 0 {name=Mfootp l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 -900 0 1 {name=l137 lab=stackp}
+C {devices/lab_pin.sym} 1120 -870 0 0 {name=l138 lab=offp}
+C {devices/lab_pin.sym} 1160 -840 0 1 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 1160 -870 0 1 {name=l140 lab=vss}
+T {lower half of the pull-down, its delay after phi1a sets advance_ns} 1080 -825 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -1000 0 0 {name=Cbootp model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
+C {devices/lab_pin.sym} 1400 -1030 0 1 {name=l141 lab=topp}
+C {devices/lab_pin.sym} 1400 -970 0 1 {name=l142 lab=bottomp}
+T {about 0.5 pF, ten times the 45 fF gate node, so vgs stays within about 10% of vdd over the input range, and the top plate falls less than 0.2 V below vdd when it first charges the gate} 1340 -955 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1660 -1000 0 0 {name=Cbotparp model=cparasitic C=6f spiceprefix=X}
+C {devices/lab_pin.sym} 1660 -1030 0 1 {name=l143 lab=bottomp}
+C {devices/lab_pin.sym} 1660 -970 0 1 {name=l144 lab=vss}
+T {mim bottom plate on metal5, 20 x 20 um2 at 7.1 aF/um2 plus fringe and feed, on the driven plate so it loads the input and not the boost} 1600 -955 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1660 -870 0 0 {name=Ctopparp model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 1660 -900 0 1 {name=l145 lab=topp}
+C {devices/lab_pin.sym} 1660 -840 0 1 {name=l146 lab=vss}
+T {top plate wiring and the two pmos wells} 1600 -825 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1920 -1000 0 0 {name=Cgatep model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -1030 0 1 {name=l147 lab=gatep}
+C {devices/lab_pin.sym} 1920 -970 0 1 {name=l148 lab=vss}
+T {gate route to the switch} 1860 -955 0 0 0.15 0.15 {}
+T {bootstrap of the inn switch} 40 -1440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1300 0 0 {name=Moffn_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -1330 0 1 {name=l149 lab=offn}
+C {devices/lab_pin.sym} 80 -1300 0 0 {name=l150 lab=phi1b}
+C {devices/lab_pin.sym} 120 -1270 0 1 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 120 -1300 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -1170 0 0 {name=Moffn_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -1140 0 1 {name=l153 lab=offn}
+C {devices/lab_pin.sym} 80 -1170 0 0 {name=l154 lab=phi1b}
+C {devices/lab_pin.sym} 120 -1200 0 1 {name=l155 lab=vdd}
+C {devices/lab_pin.sym} 120 -1170 0 1 {name=l156 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -1300 0 0 {name=Mbotn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 -1330 0 1 {name=l157 lab=bottomn}
+C {devices/lab_pin.sym} 340 -1300 0 0 {name=l158 lab=gaten}
+C {devices/lab_pin.sym} 380 -1270 0 1 {name=l159 lab=inn}
+C {devices/lab_pin.sym} 380 -1300 0 1 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -1170 0 0 {name=Mgndn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 -1200 0 1 {name=l161 lab=bottomn}
+C {devices/lab_pin.sym} 340 -1170 0 0 {name=l162 lab=groundn}
+C {devices/lab_pin.sym} 380 -1140 0 1 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 380 -1170 0 1 {name=l164 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -1300 0 0 {name=Mpren l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 640 -1270 0 1 {name=l165 lab=topn}
+C {devices/lab_pin.sym} 600 -1300 0 0 {name=l166 lab=gaten}
+C {devices/lab_pin.sym} 640 -1330 0 1 {name=l167 lab=vdd}
+C {devices/lab_pin.sym} 640 -1300 0 1 {name=l168 lab=topn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -1170 0 0 {name=Mpassn l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 640 -1140 0 1 {name=l169 lab=gaten}
+C {devices/lab_pin.sym} 600 -1170 0 0 {name=l170 lab=passn}
+C {devices/lab_pin.sym} 640 -1200 0 1 {name=l171 lab=topn}
+C {devices/lab_pin.sym} 640 -1170 0 1 {name=l172 lab=topn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -1300 0 0 {name=Mstartn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 900 -1330 0 1 {name=l173 lab=passn}
+C {devices/lab_pin.sym} 860 -1300 0 0 {name=l174 lab=phi1b}
+C {devices/lab_pin.sym} 900 -1270 0 1 {name=l175 lab=bottomn}
+C {devices/lab_pin.sym} 900 -1300 0 1 {name=l176 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -1170 0 0 {name=Mstopn l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 900 -1140 0 1 {name=l177 lab=passn}
+C {devices/lab_pin.sym} 860 -1170 0 0 {name=l178 lab=phi1b}
+C {devices/lab_pin.sym} 900 -1200 0 1 {name=l179 lab=vdd}
+C {devices/lab_pin.sym} 900 -1170 0 1 {name=l180 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -1300 0 0 {name=Mcascn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 -1330 0 1 {name=l181 lab=gaten}
+C {devices/lab_pin.sym} 1120 -1300 0 0 {name=l182 lab=vdd}
+C {devices/lab_pin.sym} 1160 -1270 0 1 {name=l183 lab=stackn}
+C {devices/lab_pin.sym} 1160 -1300 0 1 {name=l184 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -1170 0 0 {name=Mfootn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 -1200 0 1 {name=l185 lab=stackn}
+C {devices/lab_pin.sym} 1120 -1170 0 0 {name=l186 lab=offn}
+C {devices/lab_pin.sym} 1160 -1140 0 1 {name=l187 lab=vss}
+C {devices/lab_pin.sym} 1160 -1170 0 1 {name=l188 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1400 -1300 0 0 {name=Cbootn model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
+C {devices/lab_pin.sym} 1400 -1330 0 1 {name=l189 lab=topn}
+C {devices/lab_pin.sym} 1400 -1270 0 1 {name=l190 lab=bottomn}
+C {sg13g2_pr/cap_cpara.sym} 1660 -1300 0 0 {name=Cbotparn model=cparasitic C=6f spiceprefix=X}
+C {devices/lab_pin.sym} 1660 -1330 0 1 {name=l191 lab=bottomn}
+C {devices/lab_pin.sym} 1660 -1270 0 1 {name=l192 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1660 -1170 0 0 {name=Ctopparn model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 1660 -1200 0 1 {name=l193 lab=topn}
+C {devices/lab_pin.sym} 1660 -1140 0 1 {name=l194 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1920 -1300 0 0 {name=Cgaten model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -1330 0 1 {name=l195 lab=gaten}
+C {devices/lab_pin.sym} 1920 -1270 0 1 {name=l196 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -1000 0 0 {name=Mreleasep_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -1030 0 1 {name=l301 lab=releasep}
+C {devices/lab_pin.sym} 2160 -1000 0 0 {name=l302 lab=offp}
+C {devices/lab_pin.sym} 2200 -970 0 1 {name=l303 lab=vss}
+C {devices/lab_pin.sym} 2200 -1000 0 1 {name=l304 lab=vss}
+T {weak long pmos delays the release of the bottom plate by about 0.3 ns, the grounding edge stays fast} 2120 -955 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -870 0 0 {name=Mreleasep_p l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -840 0 1 {name=l305 lab=releasep}
+C {devices/lab_pin.sym} 2160 -870 0 0 {name=l306 lab=offp}
+C {devices/lab_pin.sym} 2200 -900 0 1 {name=l307 lab=vdd}
+C {devices/lab_pin.sym} 2200 -870 0 1 {name=l308 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -1000 0 0 {name=Mgroundp_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2460 -1030 0 1 {name=l309 lab=groundp}
+C {devices/lab_pin.sym} 2420 -1000 0 0 {name=l310 lab=releasep}
+C {devices/lab_pin.sym} 2460 -970 0 1 {name=l311 lab=vss}
+C {devices/lab_pin.sym} 2460 -1000 0 1 {name=l312 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -870 0 0 {name=Mgroundp_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2460 -840 0 1 {name=l313 lab=groundp}
+C {devices/lab_pin.sym} 2420 -870 0 0 {name=l314 lab=releasep}
+C {devices/lab_pin.sym} 2460 -900 0 1 {name=l315 lab=vdd}
+C {devices/lab_pin.sym} 2460 -870 0 1 {name=l316 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -1300 0 0 {name=Mreleasen_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -1330 0 1 {name=l317 lab=releasen}
+C {devices/lab_pin.sym} 2160 -1300 0 0 {name=l318 lab=offn}
+C {devices/lab_pin.sym} 2200 -1270 0 1 {name=l319 lab=vss}
+C {devices/lab_pin.sym} 2200 -1300 0 1 {name=l320 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -1170 0 0 {name=Mreleasen_p l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -1140 0 1 {name=l321 lab=releasen}
+C {devices/lab_pin.sym} 2160 -1170 0 0 {name=l322 lab=offn}
+C {devices/lab_pin.sym} 2200 -1200 0 1 {name=l323 lab=vdd}
+C {devices/lab_pin.sym} 2200 -1170 0 1 {name=l324 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -1300 0 0 {name=Mgroundn_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2460 -1330 0 1 {name=l325 lab=groundn}
+C {devices/lab_pin.sym} 2420 -1300 0 0 {name=l326 lab=releasen}
+C {devices/lab_pin.sym} 2460 -1270 0 1 {name=l327 lab=vss}
+C {devices/lab_pin.sym} 2460 -1300 0 1 {name=l328 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -1170 0 0 {name=Mgroundn_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2460 -1140 0 1 {name=l329 lab=groundn}
+C {devices/lab_pin.sym} 2420 -1170 0 0 {name=l330 lab=releasen}
+C {devices/lab_pin.sym} 2460 -1200 0 1 {name=l331 lab=vdd}
+C {devices/lab_pin.sym} 2460 -1170 0 1 {name=l332 lab=vdd}

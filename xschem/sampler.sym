@@ -24,6 +24,7 @@ L 4 80 -60 100 -60 {}
 L 4 80 -40 100 -40 {}
 L 4 80 60 100 60 {}
 L 4 0 140 0 160 {}
+L 4 0 -160 0 -140 {}
 B 5 -102.5 -122.5 -97.5 -117.5 {name=inp dir=in}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=inn dir=in}
 B 5 97.5 -122.5 102.5 -117.5 {name=sp dir=inout}
@@ -35,6 +36,7 @@ B 5 -102.5 -62.5 -97.5 -57.5 {name=phi1 dir=in}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=phi1a dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=phi1b dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=phi2b dir=in}
+B 5 -2.5 -162.5 2.5 -157.5 {name=vdd dir=inout}
 B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
 T {@symname} -30 -20 0 0 0.3 0.3 {}
 T {@name} 85 -160 0 0 0.2 0.2 {}
@@ -49,4 +51,5 @@ T {sn} 55 -107 0 0 0.15 0.15 {}
 T {outp} 45 -67 0 0 0.15 0.15 {}
 T {outn} 45 -47 0 0 0.15 0.15 {}
 T {vsum} 45 53 0 0 0.15 0.15 {}
+T {vdd} -10 -135 0 0 0.15 0.15 {}
 T {vss} -10 120 0 0 0.15 0.15 {}

@@ -2,7 +2,7 @@ package require Tcl 8.6
 package require cmdline
 
 namespace eval schematic {
-    namespace export heading note nmos pmos cmim cpara
+    namespace export heading note nmos pmos cmim cpara grid group next
     variable folder [file dirname [file normalize [info script]]]
     variable header {"v {xschem version=3.4.7 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"}
     variable direction {ipin in opin out iopin inout}
@@ -99,6 +99,34 @@ proc schematic::cpara {name position node c comment} {
     label $x [expr {$y - 30}] $node 1
     label $x [expr {$y + 30}] vss 1
     comment $x $y $comment
+}
+
+# automatic placement, one group to a column
+
+proc schematic::grid {x0 y0 column_width row_height rows} {
+    variable place [dict create x0 $x0 y0 $y0 width $column_width height $row_height rows $rows slot 0]
+}
+
+proc schematic::group {title} {
+    variable place
+    dict with place {
+        if {$slot % $rows != 0} {
+            incr slot [expr {$rows - $slot % $rows}]
+        }
+        set column [expr {$slot / $rows}]
+    }
+    heading $title [expr {[dict get $place x0] + $column * [dict get $place width]}] \
+        [expr {[dict get $place y0] - 60}]
+}
+
+proc schematic::next {} {
+    variable place
+    dict with place {
+        set column [expr {$slot / $rows}]
+        set row [expr {$slot % $rows}]
+        incr slot
+    }
+    list [expr {$x0 + 60 + $column * $width}] [expr {$y0 + $row * $height}]
 }
 
 # symbol
