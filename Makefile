@@ -92,7 +92,7 @@ crossings: $(CROSS_RUNS)
 build/crossings/%.log: netlist rtl
 	@mkdir -p build/crossings
 	@set -- $(subst -, ,$*); bench=$$1; corner=$$2; at=$${3:+--at vcm=$${3#vcm}}; \
-	  signoff sim crossings/crossings.toml $$bench --corner $$corner -j 1 $$at \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner -j 1 --samples 0 $$at \
 	    --out build/crossings/$* > $@ 2>&1 || { echo "crossing run $* failed"; exit 1; }
 
 clean:

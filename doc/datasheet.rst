@@ -73,9 +73,9 @@ Blocks
    * - Block
      - Content
    * - sampler
-     - NMOS input switches (20/0.13 um, boosted gate), NMOS bottom-plate switches to vsum
-       (10/0.13 um), NMOS flip switches (16/0.13 um, boosted gate), output reset switch, and two
-       sampling capacitors of 16 cap_cmim units of 62.5 fF each
+     - NMOS input switches (20/0.13 um), each with its own input-tracking bootstrap, NMOS
+       bottom-plate switches to vsum (10/0.13 um), NMOS flip switches (16/0.13 um, boosted gate),
+       output reset switch, and two sampling capacitors of 16 cap_cmim units of 62.5 fF each
    * - ota
      - PMOS-input fully differential folded cascode with gain-boosted NMOS cascodes, common-mode
        control on part of the NMOS sinks
@@ -86,8 +86,8 @@ Blocks
      - cascode biases from iref, Vocm, vsum and the common-mode reference, with power-down clamps
        and charge kept for a fast restart
    * - clkgen
-     - non-overlapping phase generator with the advanced phase phi1a and bootstrapped boosters for
-       phi1b and phi2b
+     - non-overlapping phase generator with the advanced phase phi1a, the late track phase phi1b
+       for the input bootstraps, and a bootstrapped booster for phi2b
    * - sequencer
      - SystemVerilog wake-up logic, mapped to sg13g2_stdcell and simulated as the kit's
        transistor netlists
@@ -102,9 +102,13 @@ level. A 1.2 V process with one threshold per device type does not give that: an
 -40 C, and a transmission gate has a dead zone near mid-supply. Each switch is therefore placed
 on a node whose voltage suits it.
 
-* The input and flip switches carry the signal at 0.5 V +- 0.125 V and have their gates boosted
-  to about VDD + 0.4 V. The boosters are stacked so that no device sees more than 1.5 V at the
-  fast corner.
+* The input switches carry the signal at 0.5 V +- 0.125 V. Each has its own bootstrap, which
+  holds its gate at about Vin + VDD in track, so the switch's resistance does not follow the
+  input. In hold a 0.5 pF capacitor is recharged to VDD while the gate is pulled down through a
+  stacked pair, so no device sees more than 1.5 V and every junction stays within 0.3 V of
+  reverse bias. A fixed boosted gate, as in the first cut, left the SFDR at 68.6 dB at ss_cold.
+* The flip switches carry the output and have their gates boosted to about VDD + 0.4 V by a
+  bootstrapped booster on phi2b, stacked so that no device sees more than 1.5 V.
 * The summing nodes are not reset to ground but to vsum = 0.2 V. At the flip they are kicked
   down by about 0.68 (Vin - Vocm), which stays above 0 V, so the off bottom-plate switches never
   conduct in hold.

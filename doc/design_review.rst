@@ -171,12 +171,15 @@ the project's benches at other stimuli and corners. Each finding has the test or
        junction was forward-biased by up to 0.49 V in every boosted phase. The gain-boost
        amplifiers of the OTA are feedback loops whose margin was not shown.
      - major
-     - See the booster and bootstrap rows of the datasheet for the well connections. The
+     - The phi1b booster is gone, since the input switches now have their own bootstraps. The
+       phi2b booster's pass and precharge PMOS sit in the boosted plate's well, as do each
+       bootstrap's pass and precharge PMOS, so the well is never below their p+ regions. The
        booster loops are cut at the cascode gates in the stability bench, and the booster
        mirrors were shortened from 4/2 um to 1/0.5 um, which moved their pole away from the
        booster loop's crossover.
-     - function and wake print the largest forward bias of each booster well. stability prints
-       booster_pm_deg, held to 45 degrees by the project row booster_stability at every corner.
+     - function and wake print the largest forward bias of each booster and bootstrap well,
+       held to 0.3 V at every corner by the project rows function_junction and wake_junction.
+       stability prints booster_pm_deg, held to 45 degrees by the project row booster_stability at every corner.
    * - D4
      - The wake and SFDR plots had no readable axis labels or tick values, and the wake plot's
        floor hid samples below 1 uV.
@@ -197,7 +200,10 @@ the project's benches at other stimuli and corners. Each finding has the test or
        input. The SFDR was lowest at ss_cold and fell by about 4 dB with the input common mode at
        0.55 V.
      - major
-     - See the datasheet for the input-tracking bootstrap of the input switches.
+     - Each input switch has its own input-tracking bootstrap. In hold a 0.5 pF capacitor is
+       charged to vdd, and in track it is placed between the input and the switch's gate, so
+       the gate follows the input at about Vin + VDD and the switch's resistance no longer
+       depends on the input. The flip switches stay on the boosted phi2b.
      - sfdr at every corner and under five mismatch samples. sfdr and pedestal at ss_cold and
        ff_hot with the input common mode at 0.45 V and 0.55 V, and the other crossings, by make
        crossings, recorded in the datasheet.

@@ -149,3 +149,34 @@ bench at tt:
 
 Ending the restart at the third edge instead of at sample_valid was tried and gave 223 ns,
 because vocm and vsum were left on the weak divider while the common mode was still moving.
+
+Wiring of the drawn OTA's fold nodes
+------------------------------------
+
+The schematic allowed 20 fF of wiring on each fold node. The first drawn OTA, extracted, had
+87 fF there, because the fold nets shared the row channels with the supply and bias nets and
+took the tracks farthest from the devices. The fold nodes were also unequal, since one side
+always got the longer strips. The high-impedance nets (inputs, fold nodes and outputs) now take
+the tracks nearest the devices, with p and n alternating from row to row, which gave 62.6 fF and
+61.0 fF. With that load the extracted OTA has 66.95 dB of open-loop gain over the output swing at
+ss_cold (ota_gain, single `signoff sim` run), against 66 dB needed. The outputs carry 75.8 fF and
+77.4 fF against 15 fF estimated, which the 0.5 pF output load and the feedback capacitance hide.
+
+Device generators in the OTA's layout script
+--------------------------------------------
+
+The first layout script placed devices with no diffusion, because its own procedures named units
+and grid replaced Magic's commands of the same names. LVS then failed on finger width, because
+the kit's generator takes the width of one finger while the schematic gives the total, and on
+duplicate unit names in the interdigitated rows. The script's procedures were renamed, the width
+is divided by the finger count before it is passed to the generator, and each unit carries its
+device name and finger index.
+
+Wiring of the drawn CMFB's control node
+---------------------------------------
+
+vcmfb drives the gates of the OTA's common-mode sinks and is switched by the refresh capacitors,
+so wiring on it adds to their charge sharing. The first drawn CMFB had 18.8 fF on vcmfb against
+5 fF estimated. Both vcmfb switches were moved next to the centre line and vcmfb was made the
+first bus under the switches, which gave 10 fF. The CMFB then settles within 0.067 to 0.360 mV
+over the four corners (cmfb_settle, extracted).
