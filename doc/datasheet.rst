@@ -105,8 +105,8 @@ on a node whose voltage suits it.
 * The input switches carry the signal at 0.5 V +- 0.125 V. Each has its own bootstrap, which
   holds its gate at about Vin + VDD in track, so the switch's resistance does not follow the
   input. In hold a 0.5 pF capacitor is recharged to VDD while the gate is pulled down through a
-  stacked pair, so no device sees more than 1.5 V and every junction stays within 0.3 V of
-  reverse bias. A fixed boosted gate, as in the first cut, left the SFDR at 68.6 dB at ss_cold.
+  stacked pair, so no device sees more than 1.5 V and no junction is forward-biased by
+  more than 0.3 V. A fixed boosted gate, as in the first cut, left the SFDR at 68.6 dB at ss_cold.
 * The flip switches carry the output and have their gates boosted to about VDD + 0.4 V by a
   bootstrapped booster on phi2b, stacked so that no device sees more than 1.5 V.
 * The summing nodes are not reset to ground but to vsum = 0.2 V. At the flip they are kicked
