@@ -73,7 +73,9 @@ proc stability::open_boosters {lines} {
 }
 
 # the stability deck with the opened ota and, after the hold-state op, the booster loops
-# measured as the differential loop is: voltage then current injection at the cascode gates
+# measured as the differential loop is: voltage then current injection at the cascode gates.
+# the rest of the control section is dropped, because the track-state op of the opened ota
+# did not converge at ff and -40 C and its figures come from the plain deck anyway
 proc stability::booster_deck {deck} {
     set lines [lrange [split $deck \n] 1 end]
     set out {}
@@ -82,6 +84,9 @@ proc stability::booster_deck {deck} {
     set hold 0
     set saved 0
     foreach line $lines {
+        if {$inserted && ![regexp -nocase {^\s*\.endc} $line]} {
+            continue
+        }
         if {[regexp {^xota\s+(.*\S)\s+ota\s*$} $line -> nodes]} {
             set line "xota $nodes gbpd gbpg gbnd gbng ota_open"
             lappend out $line

@@ -60,13 +60,14 @@ test stability-deck-instance "the ota instance takes the four cut nodes and the 
     regexp -line -inline {^xota .*$} $text
 } -result {{xota sn sp otap otan vcmfb vbp vbpc vbnc vbn vdd 0 gbpd gbpg gbnd gbng ota_open}}
 
-test stability-deck-order "the booster runs follow the hold-state op and come before the deck's own ac" -body {
+test stability-deck-order "the booster runs follow the hold-state op and the rest of the control section is dropped" -body {
     set lines [split [stability::booster_deck $deck] \n]
     set op [lsearch -exact $lines op]
     set first [lsearch -glob $lines {alter @vbstp*}]
     set own [lsearch -exact $lines {let x = 1}]
-    expr {$op < $first && $first < $own}
-} -result 1
+    set end [lsearch -glob $lines {.endc*}]
+    list [expr {$op < $first && $first < $end}] $own
+} -result {1 -1}
 
 test stability-deck-save "the cut nodes and probe currents are saved" -body {
     regexp -line -inline {^save .*$} [stability::booster_deck $deck]
