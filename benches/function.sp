@@ -2,7 +2,7 @@ function: whole track-and-hold from power-down release, one period of a full-sca
 
 .include spice/turret_track.spice
 
-.param period=40n fin='1/(16*period)' amplitude=0.125 vcm=0.5 tstep=80p
+.param period=40n fin='1/(16*period)' amplitude=0.125 vcm=0.5 step=80p
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -32,7 +32,7 @@ cloadn outn 0 0.5p
 + v(xdut.xsampler.stackp)
 + v(xdut.xsampler.gaten) v(xdut.xsampler.topn) v(xdut.xsampler.bottomn) v(xdut.xsampler.passn)
 + v(xdut.xsampler.stackn)
-.tran {tstep} 900n
+.tran {step} 900n
 
 .control
 run

@@ -2,7 +2,7 @@ pedestal: held output less input at dc inputs of -fs, 0 and +fs
 
 .include spice/turret_track.spice
 
-.param period=40n vcm=0.5 tstep=80p
+.param period=40n vcm=0.5 step=80p
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -37,7 +37,7 @@ xinput inputdrain ramp inputsource 0 sg13_lv_nmos w=20u l=0.13u ng=4
 
 .save v(inp) v(inn) v(outp) v(outn) v(ramp) v(inputsource) i(vbottomdrain) i(vinputdrain)
 + v(xdut.phi1a) v(xdut.xsampler.gatep)
-.tran {tstep} 510n
+.tran {step} 510n
 
 .control
 run

@@ -2,6 +2,8 @@ power_down: supply current with pd high and the clock stopped low
 
 .include spice/turret_track.spice
 
+.param step=1n
+
 * the reference has its own supply, so it stays out of the figure
 vdd vdd 0 {vdd}
 vrefsupply refsupply 0 {vdd}
@@ -23,7 +25,7 @@ cloadn outn 0 0.5p
 
 * taken from a transient, because a failed operating point would pass silently
 .save i(vdd)
-.tran 1n 2u
+.tran {step} 2u
 .meas tran idd_ua avg par('-1e6*i(vdd)') from=1u to=2u
 
 .end

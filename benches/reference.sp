@@ -1,7 +1,7 @@
 reference: plain top-plate single nmos switch
 
 * five copies at inputs across and beyond the full scale
-.param wsw=10u lsw=0.13u chld=1p
+.param wsw=10u lsw=0.13u chld=1p step=10p
 .param cox='3.9*8.854e-12/(2.2404e-9*sg13g2_lv_nmos_toxo)'
 * overlap capacitance per width from the model's lov and toxov, 0.45 fF/um at tt
 .param cov='3.9*8.854e-12*2.9423e-8/(2.2404e-9*sg13g2_lv_nmos_toxovo)'
@@ -70,7 +70,7 @@ xt5 d5 gt st5 0 sg13_lv_nmos w={wsw} l={lsw} ng=1
 vs5 st5 0 0.7
 
 .options method=gear reltol=1e-4
-.tran 10p 1u
+.tran {step} 1u
 
 .meas tran held1 avg v(hold1) from=35n to=40n
 .meas tran vtn1 find par('v(gt)-0.3') when i(vd1)=ith

@@ -2,7 +2,7 @@ sfdr: 64 coherent samples of a full-scale sine at 29/64 of the sample rate
 
 .include spice/turret_track.spice
 
-.param period=40n fin='29/(64*period)' amplitude=0.125 vcm=0.5 tstep=20p
+.param period=40n fin='29/(64*period)' amplitude=0.125 vcm=0.5 step=20p
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -25,7 +25,7 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 .save v(outp) v(outn) v(sample_valid) v(vdd)
-.tran {tstep} 2.84u
+.tran {step} 2.84u
 
 * the record starts at the first sample a consumer accepts, one clock after the edge that
 * raises sample_valid
