@@ -2,7 +2,7 @@ sfdr: 64 coherent samples of a full-scale sine at 29/64 of the sample rate
 
 .include spice/turret_track.spice
 
-.param period=40n fin='29/(64*period)' amplitude=0.125 vcm=0.5 step=20p
+.param period=40n fin='29/(64*period)' amplitude=0.125 vcm=0.5 step=40p
 
 * supplies and reference
 vdd vdd 0 {vdd}

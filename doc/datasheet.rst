@@ -21,9 +21,12 @@ hold, just before the next rising edge of clk.
 
 A high level on pd powers the block down. The bias generator, the OTA and the clock generator are
 switched off, and every switch is open. The clock may be stopped. After pd falls, the bias restarts
-at once and the common-mode feedback is preset to its references, without waiting for a clock. Two
-flip-flops on clk synchronise the release, the clock generator starts with a whole track phase,
-and sample_valid rises on the fifth rising edge of clk after the release.
+at once, without waiting for a clock. Until sample_valid rises, vocm and vsum are held by a
+restart divider of a sixteenth of the main one's resistance, so the OTA's common-mode current
+during the preset cannot pull them away. The common-mode feedback is preset to its references
+until the third rising edge of clk after the release. Two flip-flops on clk synchronise the
+release, the clock generator starts with a whole track phase, and sample_valid is set by the
+fourth rising edge.
 
 Ports
 -----
@@ -64,6 +67,34 @@ Ports
      - high once samples are settled
      - low in power-down
 
+Timing
+------
+
+A consumer latches outp, outn and sample_valid together on the rising edge of clk, which ends a
+hold. The held sample is read 0.2 ns before that edge in every bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rising edge after the release of pd
+     - sample_valid at the edge
+     - Held output at the edge
+   * - 1 and 2
+     - low
+     - reset, the synchroniser is filling
+   * - 3
+     - low
+     - first hold, taken during the common-mode preset, never flagged
+   * - 4
+     - low, set by this edge
+     - second hold, within 1 mV of steady state in the wake bench
+   * - 5 and later
+     - high
+     - every hold settled within 1 mV
+
+sample_valid falls asynchronously as soon as pd rises. Released at most 40 ns before an edge, the
+block delivers its first accepted sample within 200 ns of the release at tt (consumer_wake).
+
 Blocks
 ------
 
@@ -83,8 +114,8 @@ Blocks
      - switched-capacitor common-mode feedback with 100 fF sensing and 50 fF refresh capacitors
        per side, preset while cm_init is high
    * - bias
-     - cascode biases from iref, Vocm, vsum and the common-mode reference, with power-down clamps
-       and charge kept for a fast restart
+     - cascode biases from iref, Vocm, vsum and the common-mode reference, with power-down clamps,
+       charge kept for a fast restart and a restart divider on vocm and vsum until sample_valid
    * - clkgen
      - non-overlapping phase generator with the advanced phase phi1a, the late track phase phi1b
        for the input bootstraps, and a bootstrapped booster for phi2b
@@ -224,6 +255,64 @@ feedthrough, which account for most of the difference.
 .. image:: plots/sfdr_spectrum.png
 
 .. image:: plots/wake.png
+
+Layout
+------
+
+The OTA and the CMFB are drawn by layout/ota.tcl and layout/cmfb.tcl, which place the kit's
+Magic device generators and draw every wire. `make layout` builds the GDS, and every sign-off run
+checks it with the kit's KLayout DRC and netgen LVS, extracts its capacitance and simulates the
+top level with the extracted OTA and CMFB. The other blocks are simulated from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Matching
+   * - ota
+     - input pair as a 2-D common centroid, ABBA over BAAB, with a dummy finger at each end of
+       each row; sinks, common-mode sinks, sources and cascodes interdigitated in rows and
+       mirrored about the centre line; one booster per side, mirrored; substrate and well ties
+       within 20 um of every active area
+   * - cmfb
+     - sensing and refresh capacitors mirrored about the centre line, both vcmfb switches next
+       to it
+
+The extracted wiring differs from the estimates that the schematics carried before the cells were
+drawn. The figures come from `signoff run` on signoff/ota.toml and signoff/cmfb.toml, single
+runs outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Estimate
+     - Extracted
+     - Effect
+   * - OTA inputs (summing nodes)
+     - 10 fF
+     - 8.4 fF
+     - none
+   * - OTA fold nodes
+     - 20 fF
+     - 62.6 fF and 61.0 fF
+     - open-loop gain over the output swing 66.95 dB at ss_cold against 66 dB (ota_gain)
+   * - OTA outputs
+     - 15 fF
+     - 75.8 fF and 77.4 fF
+     - hidden by the 0.5 pF load and the feedback capacitance
+   * - CMFB vcmfb
+     - 5 fF
+     - 10 fF
+     - CMFB settling within 0.36 mV at every corner (cmfb_settle)
+   * - CMFB refresh capacitor bottom plates
+     - 1 fF
+     - 7.3 fF to 9.1 fF
+     - included in cmfb_settle
+
+.. image:: plots/ota_layout.png
+
+.. image:: plots/cmfb_layout.png
 
 Benches
 -------

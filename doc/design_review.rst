@@ -3,9 +3,8 @@ Design review
 
 The architecture was reviewed against the specification before design work began, by reading and
 hand calculation. A second reading of the architecture added the cases S1 and S2. Each finding below has
-the test or run that covers it. Where that run belongs to later work (the extracted core, the
-model, the logic bench or the corner crossings), the row says so, and the item stands on the
-pending list in signoff/pending.
+the test or run that covers it. Where that run belongs to later work (the model and the logic
+bench), the row says so, and the item stands on the pending list in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +23,7 @@ pending list in signoff/pending.
      - Two-pole budget with 70 degrees designed, GBW of 160 MHz into 0.88 pF, loop time constant
        at most 1.8 ns at every corner and a settling error of 0.15 mV.
      - stability prints pm_deg and beta at every corner. settle on the extracted core at ss_hot
-       and ss_cold is later work.
+       and ss_cold runs with the extracted OTA and CMFB in every sign-off run.
    * - R2
      - Every hold starts from the reset output, so DC inputs at +FS and -FS carry the settling
        error with opposite signs and double it in the pedestal spread.
@@ -47,7 +46,8 @@ pending list in signoff/pending.
      - The planted slip is the 16-unit Cs array instantiated as one unit. The sampled term is
        kT/(beta Cs) from the instantiated capacitance. A second entry fails the rebuilt model
        parameters.
-     - noise forms kT/(beta Cs) from the netlist's Cs. Both fault entries are later work.
+     - noise forms kT/(beta Cs) from the netlist's Cs. The fault one_capacitor_unit fails the
+       noise row. Its entry against the rebuilt model parameters comes with the model.
    * - R5
      - Bottom plate on phi1 as planted fault is harmless, because the bottom-plate gate still
        turns off first, and the advance was given between the wrong edges.
@@ -55,8 +55,9 @@ pending list in signoff/pending.
      - The planted slip swaps phi1a and phi1b at the sampler. The advance is taken between the
        bottom-plate gate through its threshold and phi1b through Vin + Vtn at +FS, at least
        0.3 ns at every corner.
-     - pedestal prints advance_ns, held to 0.3 ns by the project's advance row. The fault entry
-       is later work.
+     - pedestal prints advance_ns, held to 0.3 ns by the project's advance row. The fault
+       swapped_phases fails the pedestal_spread row. With the bootstrapped input switches phi1b
+       is their late phase, and the advance is taken against the bootstrapped gate.
    * - R6
      - In hold the summing nodes and the CMFB node have no DC path, so the operating point of an
        .ac or .noise run is set by open-loop current balance and can sit volts away from the
@@ -72,8 +73,8 @@ pending list in signoff/pending.
      - major
      - Summing nodes return to vsum = 0.2 V from the bias block. The input common-mode window
        is Vocm +- 0.05 V.
-     - sfdr and pedestal at ff_hot with the input common mode at 0.45 V and 0.55 V belong to
-       the corner crossings, which are later work.
+     - sfdr and pedestal at ss_cold and ff_hot with the input common mode at 0.45 V and 0.55 V,
+       by make crossings, recorded in the datasheet.
    * - R8
      - A booster sized for +0.4 V at 1.2 V reaches about 1.68 V at ff_hot, and the pull-down of
        the boosted node holds that for a whole phase.
@@ -95,7 +96,8 @@ pending list in signoff/pending.
      - SFDR warm-up kept short and the offset run short. Every transient bench starts from
        power-down, because the sequencer flip-flops must be cleared, so the warm-up is the
        four clocks of wake-up and the record starts at the edge that raises sample_valid.
-     - CI prints its wall time. The timed extracted SFDR run at ss_hot is later work.
+     - CI prints its wall time. The sfdr bench runs with the extracted OTA and CMFB at every
+       corner, and its CPU time is in the datasheet's bench table.
    * - R11
      - The CM loop was checked in hold only. In track each output carries less capacitance and
        the CM crossover moves up.
