@@ -84,7 +84,8 @@ CROSS_CORNERS := ss_cold_bcs ff_hot_low ff_cold_high ss_hot_bcs
 CROSS_BENCHES := stability noise startup pedestal power_down function
 CROSS_RUNS    := $(foreach corner,$(CROSS_CORNERS),$(CROSS_BENCHES:%=build/crossings/%-$(corner).log)) \
                  $(foreach corner,ss_cold ff_hot,$(foreach vcm,0.45 0.55,\
-                   build/crossings/sfdr-$(corner)-vcm$(vcm).log build/crossings/pedestal-$(corner)-vcm$(vcm).log))
+                   build/crossings/sfdr-$(corner)-vcm$(vcm).log build/crossings/pedestal-$(corner)-vcm$(vcm).log)) \
+                 build/crossings/sfdr-ss_cold_bcs-vcm0.55.log
 
 crossings: $(CROSS_RUNS)
 	@grep -h -E '^row |^[a-z_]+ [a-z_0-9.=]+: ' $^ | tee build/crossings/summary.txt
