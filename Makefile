@@ -71,9 +71,9 @@ RUNS := build/signoff/turret_track/spec
 plots:
 	@mkdir -p build/plots doc/plots
 	tclsh scripts/plot_spectrum.tcl -file $(RUNS)/sfdr/tt/samples.txt \
-	  -title "sfdr bench at tt" -output build/plots/sfdr_spectrum.svg
+	  -title "sfdr bench at tt, extracted OTA and CMFB" -output build/plots/sfdr_spectrum.svg
 	tclsh scripts/plot_wake.tcl -file $(RUNS)/wake/tt/wake_samples.txt \
-	  -title "wake bench at tt, +FS and -FS dc inputs, four release phases" -output build/plots/wake.svg
+	  -title "wake bench at tt, extracted OTA and CMFB, +FS and -FS, four release phases" -output build/plots/wake.svg
 	convert build/plots/sfdr_spectrum.svg doc/plots/sfdr_spectrum.png
 	convert build/plots/wake.svg doc/plots/wake.png
 	for cell in $(LAYOUTS:build/layout/%.gds=%); do \
