@@ -2,6 +2,8 @@
 
 package require cmdline
 
+source [file join [file dirname [file normalize [info script]]] text.tcl]
+
 namespace eval netlist_spice {}
 
 proc netlist_spice::fail {message} {
@@ -9,13 +11,10 @@ proc netlist_spice::fail {message} {
 }
 
 proc netlist_spice::read_text {path what} {
-    if {![file isfile $path]} {
-        fail "$what not found: $path"
+    if {[catch {text::read $path $what} content]} {
+        fail $content
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return $content
 }
 
 # cell name -> pin list, in the order of the kit's .subckt lines

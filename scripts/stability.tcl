@@ -2,6 +2,8 @@
 package require Tcl 8.6
 package require cmdline
 
+source [file join [file dirname [file normalize [info script]]] text.tcl]
+
 namespace eval stability {}
 
 proc stability::fail {message} {
@@ -9,13 +11,10 @@ proc stability::fail {message} {
 }
 
 proc stability::read_text {path what} {
-    if {![file isfile $path]} {
-        fail "$what not found: $path"
+    if {[catch {text::read $path $what} content]} {
+        fail $content
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return $content
 }
 
 proc stability::write_text {path text} {
