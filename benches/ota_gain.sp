@@ -4,7 +4,8 @@
 vvdd vdd 0 {vdd}
 iiref vdd iref 10u
 vbiaspd bias_pd 0 0
-xbias iref bias_pd vbp vbpc vbnc vbn vcmref vocm vsum vdd 0 bias
+* the restart string is off (restart_n high), as once sample_valid is up
+xbias iref bias_pd vdd vbp vbpc vbnc vbn vcmref vocm vsum vdd 0 bias
 
 * inputs at vsum, the summing-node level in hold, split by the swept differential voltage
 vid vid 0 0
