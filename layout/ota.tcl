@@ -19,8 +19,8 @@ set cmsink_fingers 2
 # devices: model, finger width, length, drain, gate, source
 array set device {
     Mtail  {pmos 12  1    tail  vbp   vdd}
-    Minp   {pmos 8.5 0.3  foldn inp   tail}
-    Minn   {pmos 8.5 0.3  foldp inn   tail}
+    Minp   {pmos 19.125 0.2 foldn inp  tail}
+    Minn   {pmos 19.125 0.2 foldp inn  tail}
     Msrcp  {pmos 12  1    srcp  vbp   vdd}
     Msrcn  {pmos 12  1    srcn  vbp   vdd}
     Mpcp   {pmos 10  0.5  outp  vbpc  srcp}

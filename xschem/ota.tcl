@@ -14,10 +14,10 @@ proc ota::build {} {
     heading "input pair and tail" 60 -900
     pmos Mtail {150 -780} tail vbp vdd 288 1 24 \
         "200 uA, 12 um fingers at the density of the branch sources"
-    pmos Minp {150 -600} foldn inp tail 68 0.3 8 \
-        "20.4 um2 for offset, about 1.5 mS at 100 uA"
-    pmos Minn {600 -600} foldp inn tail 68 0.3 8 \
-        "20.4 um2 for offset, about 1.5 mS at 100 uA"
+    pmos Minp {150 -600} foldn inp tail 153 0.2 8 \
+        "short and wide for gm/id near 20, which shrinks the offset from the sinks"
+    pmos Minn {600 -600} foldp inn tail 153 0.2 8 \
+        "short and wide for gm/id near 20, which shrinks the offset from the sinks"
 
     heading "pmos branch sources and cascodes" 1050 -900
     pmos Msrcp {1140 -780} srcp vbp vdd 144 1 12 \
