@@ -256,6 +256,123 @@ feedthrough, which account for most of the difference.
 
 .. image:: plots/wake.png
 
+Crossings of the ranges
+-----------------------
+
+The sign-off corners pair slow devices with low supply and fast devices with high supply. `make
+crossings` runs each block's shortest bench at the crossings below, outside CI, with the extracted
+OTA and CMFB, and the sfdr and pedestal benches at ss_cold and ff_hot with the input common mode at
+the edges of its window. The figures come from one run of `make -j3 crossings` on the commit that
+added the input bootstraps, with the sfdr bench at its then step of 20 ps, and from one sfdr run
+at 40 ps at ss_cold_bcs with the common mode at 0.55 V. Passives are fast (bcs) at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss, 1.14 V, -40 C
+     - ff, 1.14 V, 85 C
+     - ff, 1.26 V, -40 C
+     - ss, 1.14 V, 85 C
+   * - phase margin (stability)
+     - at least 60 deg
+     - 74.3
+     - 74.4
+     - 74.0
+     - 74.9
+   * - common-mode phase margin (stability)
+     - at least 45 deg
+     - 81.6
+     - 82.9
+     - 82.9
+     - 82.5
+   * - booster loop phase margin (stability)
+     - at least 45 deg
+     - 52.6
+     - 56.8
+     - 50.3
+     - 58.5
+   * - noise at 85 C (noise)
+     - at most 300 uV
+     - 250
+     - 252
+     - 252
+     - 250
+   * - start-up (startup)
+     - at most 100 ns
+     - 200, missed
+     - 120, missed
+     - 120, missed
+     - 200, missed
+   * - pedestal spread (pedestal)
+     - at most 1 mV
+     - 0.29
+     - 0.37
+     - 0.23
+     - 0.38
+   * - bottom-plate advance (pedestal)
+     - at least 0.3 ns
+     - 0.57
+     - 0.49
+     - 0.34
+     - 0.68
+   * - power-down current (power_down)
+     - at most 5 uA
+     - 0.001
+     - 0.65
+     - 0.019
+     - 0.025
+   * - held-sample error (function)
+     - at most 5 mV
+     - 0.57
+     - 0.52
+     - 0.40
+     - 0.62
+   * - largest boosted-device voltage (function)
+     - at most 1.5 V
+     - 1.451
+     - 1.165
+     - 1.294
+     - 1.221
+   * - largest junction forward bias (function)
+     - at most 0.3 V
+     - 0.279
+     - 0.206
+     - 0.220
+     - 0.212
+
+The noise bench runs at 85 C by the specification, so its figures at the cold crossings are
+those of the same process and supply at 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input common mode
+     - SFDR at ss_cold
+     - SFDR at ff_hot
+     - pedestal spread at ss_cold
+     - pedestal spread at ff_hot
+   * - 0.45 V
+     - 87.0 dB
+     - 106.9 dB
+     - 0.30 mV
+     - 0.30 mV
+   * - 0.50 V
+     - 84.8 dB
+     -
+     -
+     -
+   * - 0.55 V
+     - 82.9 dB
+     - 107.0 dB
+     - 0.34 mV
+     - 0.32 mV
+
+At ss_cold_bcs with the input common mode at 0.55 V the SFDR is 88.3 dB. The 0.50 V figure at
+ss_cold is the 20 ps convergence run of the sfdr bench. The start-up row is missed at every
+crossing, for the reason given under known limitations.
+
 Layout
 ------
 

@@ -87,8 +87,9 @@ bench), the row says so, and the item stands on the pending list in signoff/pend
      - The offset estimate counted the input pair only. The NMOS sinks add 1.6 to 2.2 mV at the
        input and the total reaches 6 to 8.5 mV at 3 sigma.
      - minor
-     - Sinks and sources are sized by their input-referred weight, or the stretch row is
-       printed unmet with its figure.
+     - Sinks and sources are sized by their input-referred weight, and the input pair is
+       153/0.2 um, whose gm/id near 20 lowers the sinks' share at the input. The three attempts
+       are in the design failures.
      - offset with 20 mismatch samples. startup at ss_cold loads the bias with the final OTA.
    * - R10
      - The CPU budget left out the mismatch rows and extraction.

@@ -191,3 +191,30 @@ so wiring on it adds to their charge sharing. The first drawn CMFB had 18.8 fF o
 5 fF estimated. Both vcmfb switches were moved next to the centre line and vcmfb was made the
 first bus under the switches, which gave 10 fF. The CMFB then settles within 0.067 to 0.360 mV
 over the four corners (cmfb_settle, extracted).
+
+Offset of the first cut
+-----------------------
+
+The offset bench at tt gave 4.72 mV at 3 sigma of the 20 fixed seeds with the OTA and CMFB
+extracted, against the 4 mV stretch row. A block deck of the OTA alone in unity feedback, run by
+hand outside CI with 200 seeds, placed 34 % of the offset variance in the NMOS sinks, 30 % in the
+input pair, 21 % in the 1/0.5 um booster mirrors and 11 % in the common-mode sinks. The rest of
+the circuit added 0.08 mV (sigma) with the OTA free of mismatch. The sinks could not be made
+longer, because a 2.5 um NMOS has a threshold 40 mV lower than the 1.25 um diode that sets vbn,
+and a larger sink would load vbn, whose restart charge is sized to that line. The pair's gm was
+raised instead, so that the sinks' share at the input falls. Three attempts were made, each on
+the same bench:
+
+* The pair widened to 102/0.3 um and the booster mirrors enlarged to 2/1 um gave 4.33 mV,
+  because the larger gate capacitance lowered beta from 0.84 to 0.79.
+* The pair made 153/0.2 um, which raises gm/id from 14.5 to about 20 at a similar gate area,
+  with the same mirrors, gave 2.90 mV. Its stability bench stopped, because the track-state
+  operating point of the deck with the booster loops cut did not converge. That deck now stops
+  after its own runs.
+* The same pair with the booster mirrors back at 1/0.5 um gave 3.60 mV, with 68.2 degrees in
+  the hold loop and 53.0 degrees in the booster loops at tt. This sizing was kept.
+
+A pair with 267 uA in the tail and 67 uA in the PMOS sources was also tried on the schematic. It
+left 52.7 degrees in the hold loop and 42.2 degrees in the booster loops and was dropped. Note
+that 20 seeds give the 3 sigma figure to about 16 %. The 200-seed block deck puts the kept sizing
+at 3.7 to 4.0 mV at the output.

@@ -60,28 +60,33 @@ or not built stand in signoff/pending with their reasons.
 
 ## Set-up
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, Yosys with read_slang, ngspice 45,
-tclsh with tcllib, and `signoff`, the project's sign-off command, which runs the benches at every
-corner and holds each figure to the specification. Only a run that ends with SIGNOFF PASS is
-signed off. A run that ends with SIGNOFF OPEN has every failure on the pending list.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, Magic, netgen, KLayout, Yosys with
+read_slang, ngspice 45, tclsh with tcllib, and `signoff`, the project's sign-off command, which
+runs the benches at every corner and holds each figure to the specification. Only a run that ends
+with SIGNOFF PASS is signed off. A run that ends with SIGNOFF OPEN has every failure on the pending
+list.
 
 ```
-make          # netlists, the sequencer and the function bench at tt
-make test     # tcltest suite and signoff run on every configuration in signoff/
+make          # netlists, the sequencer, the drawn OTA and CMFB, and the function bench at tt
+make test     # layout rule script, tcltest suite and signoff run on every configuration in signoff/
 ```
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. `make plots` redraws the
-datasheet plots in doc/plots from the last sign-off run, with ImageMagick's convert.
+datasheet plots in doc/plots from the last sign-off run, with ImageMagick's convert and KLayout.
+`make -j4 crossings` runs the crossings of the supply, temperature and passive ranges outside CI
+and collects their rows in build/crossings/summary.txt.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | xschem/ | leaf cells (sampler, ota, cmfb, bias, clkgen) and the scripts that type out the generated ones |
+| layout/ | Magic Tcl scripts that draw the OTA and the CMFB |
 | spice/ | top level turret_track.spice |
 | rtl/ | wake-up sequencer |
 | benches/ | ngspice decks, one per bench |
-| scripts/ | SFDR measurement, sequencer synthesis and its SPICE netlister |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tcltest suite and its cases |
-| doc/ | datasheet, design review, design failures |
+| scripts/ | SFDR, stability and centroid measurements, the rule script, sequencer synthesis and its SPICE netlister, plots |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| crossings/ | configuration of the crossing corners |
+| tests/ | tcltest suite, its cases and the planted faults |
+| doc/ | datasheet, design review, design failures and plots |
