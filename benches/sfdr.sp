@@ -25,7 +25,7 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 .save v(outp) v(outn) v(sample_valid) v(vdd)
-.tran {step} 2.84u
+.tran {step} 2.71u
 
 * the record starts at the first sample a consumer accepts, one clock after the edge that
 * raises sample_valid

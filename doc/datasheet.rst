@@ -256,6 +256,56 @@ feedthrough, which account for most of the difference.
 
 .. image:: plots/wake.png
 
+Pedestal of a plain switch
+--------------------------
+
+The reference bench samples a DC input onto 1 pF through a plain 10/0.13 um NMOS switch with its
+gate at VDD and compares the step with the channel-charge formula dV' = -Cox W L (VDD - Vtn -
+Vin)/(2 Chld), using the kit's oxide and the threshold measured at each input, and with the
+overlap feedthrough -Cov W (Vin + Vtn)/(Chld + Cov W), the gate's swing below Vin + Vtn after the
+channel has gone, using the kit's overlap length and oxide (Cov is 0.45 fF/um).
+The figures come from one `signoff sim` run of the reference bench at tt (kit devices, no layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Pedestal
+     - Channel charge, formula
+     - Overlap feedthrough
+     - Sum of both terms
+   * - 0.3 V
+     - -8.87 mV
+     - -4.57 mV
+     - -3.36 mV
+     - -7.93 mV
+   * - 0.4 V
+     - -8.40 mV
+     - -3.47 mV
+     - -3.85 mV
+     - -7.32 mV
+   * - 0.5 V
+     - -7.92 mV
+     - -2.37 mV
+     - -4.35 mV
+     - -6.72 mV
+   * - 0.6 V
+     - -7.49 mV
+     - -1.28 mV
+     - -4.84 mV
+     - -6.12 mV
+   * - 0.7 V
+     - -7.18 mV
+     - -0.18 mV
+     - -5.33 mV
+     - -5.51 mV
+
+The channel-charge term falls with the input as the switch's overdrive does, while the overlap
+term grows with the gate swing that follows the channel's turn-off. Together they leave 0.9 mV
+to 1.7 mV of the measured step unexplained. The track-and-hold itself does not see either term
+as a signal-dependent error, because bottom-plate sampling fixes the charge before the input
+switch opens.
+
 Crossings of the ranges
 -----------------------
 
@@ -437,55 +487,105 @@ Benches
 Every bench is a plain ngspice deck in benches/. Inputs, clock and pd are driven through 50 ohm
 with 0.5 ns edges, every output carries 0.5 pF, and iref comes from its own supply so that it is
 not counted in the supply current. The transient benches start in power-down and release pd at
-2 ns, except wake, which releases three copies just after a rising edge (61 ns), in mid-period
-(80 ns) and 0.5 ns before an edge (99.5 ns). The sample is read 0.2 ns before the rising edge of
-clk that ends its hold.
+2 ns, except wake, which releases eight copies of the circuit, at +FS and -FS, 1 ns after an
+edge, in mid-period, 0.5 ns and 0.2 ns before an edge. A sample is read 0.2 ns before the rising
+edge of clk that ends its hold.
+
+Each transient bench's time step was chosen by a convergence run at tt, in which the bench was
+run again at half its step. The figures below come from single `signoff sim` runs with the
+extracted OTA and CMFB. The cmfb_settle runs and the sfdr runs at ss_cold were made with the
+present OTA, the others before its input pair was widened for offset. The wake, startup, offset
+and active runs were also made before the input bootstraps were added. The CPU times are user
+times of one run at tt on this machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Prints
-     - CPU time at tt
+     - Step
+     - Figure at the step
+     - Figure at half the step
+     - CPU time
    * - function
-     - error_mv, stress_v
-     - 3.9 min
+     - error_mv, stress_v, junction_v
+     - 80 ps
+     - 0.51577 mV
+     - 0.51366 mV
+     - 2.6 min
    * - settle
      - error_mv
-     - 3.2 min
+     - 80 ps
+     - 0.043525 mV at ss_cold
+     - 0.043555 mV at ss_cold
+     - 1.4 min
    * - sfdr
      - sfdr_db, from scripts/sfdr.tcl on the 64 held samples
-     - 14 min per run
+     - 40 ps
+     - 102.0 dB, 89.33 dB at ss_cold
+     - 105.8 dB, 88.26 dB at ss_cold
+     - 9.0 min
    * - pedestal
      - spread_mv, advance_ns
-     - 2.6 min
+     - 80 ps
+     - 0.2678 mV
+     - 0.2658 mV
+     - 1.3 min
    * - wake
-     - wake_ns, valid_unsettled, stress_v
-     - 11.5 min
+     - wake_ns, consumer_wake_ns, valid_unsettled, stress_v, junction_v
+     - 80 ps
+     - every sample within 1 uV of the 40 ps and 20 ps runs
+     -
+     - 13.3 min
    * - power_down
      - idd_ua
-     - 13 s
+     - 1 ns
+     - 0.71361 uA at ff_hot
+     - 0.71361 uA at ff_hot
+     - 16 s
    * - active
      - idd_ma
-     - 2.3 min
-   * - noise
-     - noise_uvrms
-     - 6 s
-   * - stability
-     - pm_deg, cm_pm_deg, beta
-     - 8 s
+     - 80 ps
+     - 0.82417 mA
+     - 0.82419 mA
+     - 1.1 min
    * - startup
-     - settle_ns
-     - 10 s
+     - settle_ns and one settle time for each line
+     - 100 ps
+     - 80 ns
+     - 80 ns
+     - 5.3 min
    * - offset
      - offset_mv
-     - 70 s per run
+     - 80 ps
+     - samples within 0.4 uV of the 40 ps run
+     -
+     - 1.1 min per sample
    * - reference
-     - pedestal_mv, formula_mv
-     - 13 s
+     - pedestal_mv, formula_mv, overlap_mv at five input levels
+     - 10 ps
+     - -7.9185 mV
+     - -7.9138 mV
+     - 10 s
+   * - cmfb_settle
+     - error_mv
+     - 20 ps
+     - 0.0878 mV
+     - 0.0877 mV
+     - 36 s
+   * - noise, stability
+     - noise_uvrms; pm_deg, cm_pm_deg, booster_pm_deg
+     - 20 ps, for the end-of-phase levels only
+     -
+     -
+     - a few seconds
 
-The CPU times are the user times of `signoff sim` at tt on this machine, taken once. The last CI
-run, with every corner and the mismatch samples, took 1619 s of wall time on 8 cores.
+The settle figure at tt is 0.16 uV, where the relative change of 3 % between the steps is
+numerical, so its convergence is given at ss_cold. The sfdr figure at tt does not converge:
+spurs near -100 dBc follow the time grid, and the figure rose from 95.1 dB at 80 ps to 102.0 dB
+at 40 ps and 105.8 dB at 20 ps with the first-cut input pair. The 40 ps step was taken from
+ss_cold, the corner that sets the figure, where the two steps agree within 1.1 dB (1.2 %) with the
+present OTA, and agreed within 0.54 dB with the first-cut pair. This is listed in signoff/pending.
 
 Known limitations
 -----------------

@@ -151,8 +151,8 @@ Ending the restart at the third edge instead of at sample_valid was tried and ga
 because vocm and vsum were left on the weak divider while the common mode was still moving.
 
 At the other corners the row is still missed. With the extracted OTA and CMFB the output common
-mode needs 200 ns at ss_cold and 160 ns at ff_hot, and 200 ns and 120 ns at the crossings
-ss_cold_bcs and ff_hot_low, while every bias line, vocm and vsum settle within 100 ns. The preset
+mode needs 200 ns at ss_cold, 180 ns at ss_hot and 160 ns at ff_hot in the CI run, while every
+bias line, vocm and vsum settle within about 100 ns. The preset
 sets vcmfb to vcmref, the gate voltage of a diode at the density of the OTA's sinks, but the OTA
 needs a vcmfb that differs from it by the corner's imbalance between its PMOS sources and NMOS
 sinks. After the preset the switched-capacitor loop removes about a third of that difference
