@@ -77,7 +77,7 @@ plots:
 	convert build/plots/sfdr_spectrum.svg doc/plots/sfdr_spectrum.png
 	convert build/plots/wake.svg doc/plots/wake.png
 	for cell in $(LAYOUTS:build/layout/%.gds=%); do \
-	  klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png; done
+	  klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png -rd width=420; done
 
 # crossings of the ranges, outside CI: make -j4 crossings, then read build/crossings/*.log
 CROSS_CORNERS := ss_cold_bcs ff_hot_low ff_cold_high ss_hot_bcs

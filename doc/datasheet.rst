@@ -151,9 +151,10 @@ on a node whose voltage suits it.
 Results
 -------
 
-The table lists each row of the specification with the figure of the last sign-off run. Every
-figure comes from the schematics of the five blocks with the sequencer as kit cells; none comes
-from an extracted layout or from the model yet.
+The table lists each row of the specification and of the project with its figure from the last
+CI run, `signoff run` on the three configurations in signoff/. The OTA and the CMFB are simulated
+as extracted from their layouts, the other blocks from their schematics. No figure comes from the
+model yet.
 
 .. list-table::
    :header-rows: 1
@@ -166,91 +167,138 @@ from an extracted layout or from the model yet.
      - ff_hot
    * - held-sample error, fs/16 full-scale sine (function)
      - at most 5 mV
-     - 0.68
-     - 1.00
-     - 0.80
-     - 0.58
+     - 0.52
+     - 0.65
+     - 0.71
+     - 0.45
    * - hold settling after a full-scale step (settle)
      - at most 0.5 mV
-     - 0.00006
-     - 0.054
-     - 0.045
-     - 0.019
+     - 0.0007
+     - 0.029
+     - 0.0037
+     - 0.0033
    * - SFDR at 11.33 MHz (sfdr)
      - at least 58 dB
-     - 86.8
-     - 68.6
-     - 78.6
-     - 94.7
+     - 104.2
+     - 89.3
+     - 105.2
+     - 106.9
    * - pedestal spread, -FS to +FS (pedestal)
      - at most 1 mV
-     - 0.35
-     - 0.47
-     - 0.51
-     - 0.33
-   * - first settled sample after release (wake)
+     - 0.26
+     - 0.27
+     - 0.32
+     - 0.31
+   * - release to the end of the first settled hold (wake)
      - at most 240 ns
-     - 199
-     - 199
-     - 199
-     - 199
+     - 160.0
+     - 160.0
+     - 160.0
+     - 158.8
+   * - release to the first sample a consumer accepts (wake)
+     - at most 240 ns
+     - 200.0
+     - 200.0
+     - 200.0
+     - 198.8
+   * - unsettled samples flagged valid (wake)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - power-down current (power_down)
      - at most 5 uA
      -
      -
      -
-     - 0.53
+     - 0.72
    * - active current (active)
      - at most 1.6 mA
-     - 0.74
+     - 0.82
      -
      -
      -
    * - hold-mode noise at 85 C, estimate (noise)
      - at most 300 uV
-     - 264
-     - 256
-     - 256
-     - 274
+     - 231
+     - 223
+     - 223
+     - 241
    * - differential phase margin (stability)
      - at least 60 deg
-     - 70.9
-     - 70.7
-     - 71.9
-     - 70.0
+     - 68.2
+     - 66.8
+     - 69.6
+     - 68.3
    * - common-mode phase margin (stability)
      - at least 45 deg
-     - 83.4
-     - 81.6
+     - 82.5
+     - 80.8
+     - 82.2
      - 82.9
-     - 83.8
-   * - bias start-up to 1 % (startup)
+   * - gain-boost loop phase margin (stability)
+     - at least 45 deg
+     - 53.0
+     - 51.2
+     - 56.0
+     - 54.7
+   * - start-up of bias, vocm, vsum, vcmfb and output common mode to 1 % (startup)
      - at most 100 ns
-     - 50.9
-     - 54.2
-     - 58.7
-     - 46.6
+     - 80
+     - 200, unmet
+     - 180, unmet
+     - 160, unmet
    * - largest boosted-device voltage over the wake-up (wake)
      - at most 1.5 V
-     - 1.40
-     - 1.41
-     - 1.34
-     - 1.48
+     - 1.25
+     - 1.45
+     - 1.24
+     - 1.29
+   * - largest boosted-device voltage in operation (function)
+     - at most 1.5 V
+     - 1.25
+     - 1.45
+     - 1.24
+     - 1.29
+   * - largest junction forward bias over the wake-up (wake)
+     - at most 0.3 V
+     - 0.21
+     - 0.24
+     - 0.19
+     - 0.22
+   * - largest junction forward bias in operation (function)
+     - at most 0.3 V
+     - 0.21
+     - 0.24
+     - 0.20
+     - 0.22
    * - bottom-plate advance (pedestal)
      - at least 0.3 ns
-     - 0.62
-     - 0.71
-     - 0.86
-     - 0.56
+     - 0.48
+     - 0.58
+     - 0.69
+     - 0.43
+   * - open-loop gain of the OTA over the output swing (ota_gain)
+     - at least 66 dB
+     - 70.7
+     - 72.0
+     - 67.9
+     - 69.2
+   * - CMFB common-mode settling (cmfb_settle)
+     - at most 1 mV
+     - 0.088
+     - 0.70
+     - 0.36
+     - 0.17
 
-Under mismatch the SFDR of five fixed seeds at tt lies between 85.9 dB and 87.3 dB. The untrimmed
-offset is 4.66 mV at 3 sigma of 20 fixed seeds at tt, which misses the 4 mV stretch goal. The
-noise figure is an estimate, because ngspice has no periodic noise analysis: it is the output
-noise of the hold configuration from .noise plus the sampled term 2kT/(beta Cs) for both sides.
-The plain top-plate reference switch (10/0.13 um on 1 pF) steps by -7.9 mV at 0.5 V input at tt,
-against -2.4 mV from dV' = -Cox W L (VDD - Vtn - Vin)/(2 Chld) with the kit's oxide and the
-threshold measured at that input. The formula leaves out the overlap capacitance and the clock
-feedthrough, which account for most of the difference.
+Under mismatch the SFDR of five fixed seeds at tt lies between 101.3 dB and 104.8 dB and the
+pedestal spread between 0.251 mV and 0.258 mV. The untrimmed offset is 3.60 mV at 3 sigma of 20
+fixed seeds at tt, within the 4 mV stretch goal; a block deck of the OTA with 200 seeds, run by
+hand, puts it at 3.7 to 4.0 mV, so the margin is small. The noise figure is an estimate, because
+ngspice has no periodic noise analysis: it is the output noise of the hold configuration from
+.noise plus the sampled term 2kT/(beta Cs) for both sides. The start-up row is missed at the slow
+and fast corners, for the reason given under known limitations.
 
 .. image:: plots/sfdr_spectrum.png
 
@@ -446,8 +494,9 @@ top level with the extracted OTA and CMFB. The other blocks are simulated from t
        to it
 
 The extracted wiring differs from the estimates that the schematics carried before the cells were
-drawn. The figures come from `signoff run` on signoff/ota.toml and signoff/cmfb.toml, single
-runs outside CI.
+drawn. The capacitances come from `signoff run` on signoff/ota.toml and signoff/cmfb.toml,
+single runs outside CI made before the OTA's input pair was widened for offset, and the effects
+from the last CI run.
 
 .. list-table::
    :header-rows: 1
@@ -463,7 +512,8 @@ runs outside CI.
    * - OTA fold nodes
      - 20 fF
      - 62.6 fF and 61.0 fF
-     - open-loop gain over the output swing 66.95 dB at ss_cold against 66 dB (ota_gain)
+     - open-loop gain over the output swing at least 67.9 dB at every corner against 66 dB
+       (ota_gain)
    * - OTA outputs
      - 15 fF
      - 75.8 fF and 77.4 fF
@@ -471,7 +521,7 @@ runs outside CI.
    * - CMFB vcmfb
      - 5 fF
      - 10 fF
-     - CMFB settling within 0.36 mV at every corner (cmfb_settle)
+     - CMFB settling within 0.70 mV at every corner against 1 mV (cmfb_settle)
    * - CMFB refresh capacitor bottom plates
      - 1 fF
      - 7.3 fF to 9.1 fF
@@ -590,21 +640,23 @@ present OTA, and agreed within 0.54 dB with the first-cut pair. This is listed i
 Known limitations
 -----------------
 
-* Vocm and vsum are fixed fractions of vdd, so the output common mode follows the supply: it
-  is 452 mV at ss_cold (1.14 V) and 548 mV at ff_hot (1.26 V) in the stability bench of the last
-  CI run. An input
-  common mode of 0.5 V then lies up to 48 mV from Vocm, close to the edge of the +-0.05 V window.
-* The OTA's unity-gain frequency into 0.88 pF is 148 MHz at ss_hot and 152 MHz at ff_hot, below
-  the 160 MHz that the settling budget assumed. These figures come from an open-loop block deck
-  of the OTA schematic with ideal bias sources, run outside CI. Settling in the settle bench is
-  still within 0.054 mV at every corner.
-* The boosted phases reach only VDD + 0.27 to 0.29 V at ss_cold in a block deck of the clock
-  generator schematic with the sampler as its load, run outside CI, because the boost scales with
-  the supply. This is the corner with the lowest SFDR (68.6 dB). The boost is not raised,
-  because the wake-up stress at ff_hot is already 1.48 V against the 1.5 V bound.
-* The OTA contributes 235 to 249 uV of the noise in the noise bench, against about 170 uV in the
-  budget. The total stays within the 300 uV limit.
-* The bias block draws 226 uA at tt in the startup bench, above the 0.2 mA of the budget. The total active current is
-  0.74 mA against 1.6 mA.
-* Every figure here is from schematics. The drawn and extracted OTA and CMFB, the real-number
-  model, the logic bench and the sequencer's place-and-route are later work.
+* The start-up row is missed at the slow and fast corners: the output common mode needs 200 ns
+  at ss_cold, 180 ns at ss_hot and 160 ns at ff_hot, and 120 to 200 ns at the crossings, while
+  every bias line, vocm and vsum settle within about 100 ns. The common-mode preset sets vcmfb
+  to vcmref, which differs from the level the OTA needs by the corner's imbalance between its
+  PMOS sources and NMOS sinks, and the switched-capacitor loop then removes about a third of the
+  difference each clock. A preset level that follows the OTA would be needed. The attempts are
+  in the design failures.
+* Vocm and vsum are fixed fractions of vdd, so the output common mode follows the supply: it is
+  442 mV at ss_cold (1.14 V) and 549 mV at ff_hot (1.26 V) in the stability bench of the last CI
+  run. The input common-mode range of 0.45 V to 0.55 V holds at both supplies, where the crossing
+  runs give at least 82.9 dB of SFDR and at most 0.34 mV of pedestal spread.
+* The largest junction forward bias is 0.28 V at the crossing of slow devices, fast passives,
+  1.14 V and -40 C, in the phi2b booster's plate well, against the 0.3 V bound.
+* The offset of 3.60 mV at 3 sigma rests on 20 seeds, which give it to about 16 %.
+* The sfdr bench's figure at tt depends on the time step, because spurs near -100 dBc follow the
+  time grid. The step was chosen at ss_cold, which sets the figure.
+* Only the OTA and the CMFB are drawn. The sampler, the bias, the clock generator and the
+  sequencer are simulated from their schematics, and their wiring is estimated.
+* The real-number model, the sequencer's logic bench and reset test, and its place-and-route are
+  later work.

@@ -29,34 +29,43 @@ described in doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from the last CI run, `.ci/run` in a clean clone, whose
-`signoff run signoff/turret_track.toml` ended with SIGNOFF OPEN. The netlists are the schematics of
-the five blocks in xschem/ with the sequencer mapped to sg13g2_stdcell, so every figure is from the
-schematic. No figure comes from an extracted layout or from the model yet. Rows that are not met
-or not built stand in signoff/pending with their reasons.
+The figures below come from the last CI run, `.ci/run` in a clean clone, whose
+`signoff run signoff/turret_track.toml` ended with SIGNOFF OPEN. The OTA and the CMFB are
+simulated as extracted from their drawn layouts; the sampler, bias, clock generator and the
+sequencer (mapped to sg13g2_stdcell) are simulated from their schematics. No figure comes from
+the model yet. Rows that are not met or not built stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| function_typical, function: largest held-sample error | <= 5 mV | 0.68 | 1.00 | 0.80 | 0.58 | function |
-| hold_settling: error after a full-scale step | <= 0.5 mV | 0.00006 | 0.054 | 0.045 | 0.019 | settle |
-| sfdr: 29 cycles in 64 samples, 11.33 MHz | >= 58 dB | 86.8 | 68.6 | 78.6 | 94.7 | sfdr |
-| sfdr_mismatch: five fixed seeds at tt | >= 58 dB | 85.9 to 87.3 | | | | sfdr |
-| sfdr_typical (stretch) | >= 66 dB | 86.8 | | | | sfdr |
-| pedestal_spread: -FS, 0 and +FS | <= 1 mV | 0.35 | 0.47 | 0.51 | 0.33 | pedestal |
-| wake: release to the first settled sample | <= 240 ns | 199 | 199 | 199 | 199 | wake |
-| power_down_current | <= 5 uA | | | | 0.53 | power_down |
-| active_current | <= 1.6 mA | 0.74 | | | | active |
-| noise at 85 C, estimate from .noise and kT/(beta Cs) | <= 300 uV | 264 | 256 | 256 | 274 | noise |
-| stability: differential phase margin | >= 60 deg | 70.9 | 70.7 | 71.9 | 70.0 | stability |
-| cm_stability: common-mode phase margin | >= 45 deg | 83.4 | 81.6 | 82.9 | 83.8 | stability |
-| startup: bias within 1 % | <= 100 ns | 50.9 | 54.2 | 58.7 | 46.6 | startup |
-| offset (stretch): 3 sigma of 20 fixed seeds | +-4 mV | 4.66, unmet | | | | offset |
+| function_typical, function: largest held-sample error | <= 5 mV | 0.52 | 0.65 | 0.71 | 0.45 | function |
+| hold_settling: error after a full-scale step | <= 0.5 mV | 0.0007 | 0.029 | 0.0037 | 0.0033 | settle |
+| sfdr: 29 cycles in 64 samples, 11.33 MHz | >= 58 dB | 104.2 | 89.3 | 105.2 | 106.9 | sfdr |
+| sfdr_mismatch: five fixed seeds at tt | >= 58 dB | 101.3 to 104.8 | | | | sfdr |
+| sfdr_typical (stretch) | >= 66 dB | 104.2 | | | | sfdr |
+| pedestal_spread: -FS, 0 and +FS | <= 1 mV | 0.26 | 0.27 | 0.32 | 0.31 | pedestal |
+| wake: release to the end of the first settled hold | <= 240 ns | 160.0 | 160.0 | 160.0 | 158.8 | wake |
+| power_down_current | <= 5 uA | | | | 0.72 | power_down |
+| active_current | <= 1.6 mA | 0.82 | | | | active |
+| noise at 85 C, estimate from .noise and kT/(beta Cs) | <= 300 uV | 231 | 223 | 223 | 241 | noise |
+| stability: differential phase margin | >= 60 deg | 68.2 | 66.8 | 69.6 | 68.3 | stability |
+| cm_stability: common-mode phase margin | >= 45 deg | 82.5 | 80.8 | 82.2 | 82.9 | stability |
+| startup: bias, vocm, vsum, vcmfb and output common mode within 1 % | <= 100 ns | 80 | 200, unmet | 180, unmet | 160, unmet | startup |
+| offset (stretch): 3 sigma of 20 fixed seeds | +-4 mV | 3.60 | | | | offset |
 | reference_pedestal (stretch, printed): plain switch at 0.5 V | none | -7.92 | -6.39 | -6.41 | -9.90 | reference |
+| consumer_wake (project): first sample a consumer accepts | <= 240 ns | 200.0 | 200.0 | 200.0 | 198.8 | wake |
 | valid_unsettled (project): unsettled samples flagged valid | 0 | 0 | 0 | 0 | 0 | wake |
-| wake_stress (project): boosted devices over the wake-up | <= 1.5 V | 1.40 | 1.41 | 1.34 | 1.48 | wake |
-| function_stress (project): boosted devices in operation | <= 1.5 V | 1.35 | 1.41 | 1.31 | 1.45 | function |
-| advance (project): bottom plate ahead of the input switch | >= 0.3 ns | 0.62 | 0.71 | 0.86 | 0.56 | pedestal |
+| pedestal_mismatch (project): five fixed seeds at tt | <= 1 mV | 0.251 to 0.258 | | | | pedestal |
+| wake_stress (project): boosted devices over the wake-up | <= 1.5 V | 1.25 | 1.45 | 1.24 | 1.29 | wake |
+| function_stress (project): boosted devices in operation | <= 1.5 V | 1.25 | 1.45 | 1.24 | 1.29 | function |
+| wake_junction (project): junction forward bias over the wake-up | <= 0.3 V | 0.21 | 0.24 | 0.19 | 0.22 | wake |
+| function_junction (project): junction forward bias in operation | <= 0.3 V | 0.21 | 0.24 | 0.20 | 0.22 | function |
+| advance (project): bottom plate ahead of the input switch | >= 0.3 ns | 0.48 | 0.58 | 0.69 | 0.43 | pedestal |
+| booster_stability (project): gain-boost loop phase margin | >= 45 deg | 53.0 | 51.2 | 56.0 | 54.7 | stability |
+| ota_gain (ota configuration, OTA alone): open-loop gain over the output swing | >= 66 dB | 70.7 | 72.0 | 67.9 | 69.2 | ota_gain |
+| cmfb_settle (cmfb configuration): common-mode settling | <= 1 mV | 0.088 | 0.70 | 0.36 | 0.17 | cmfb_settle |
 | model_agreement, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | pending, not built | | | | |
+
+The crossings of the ranges, run by `make crossings` outside CI, are recorded in the datasheet.
 
 ## Set-up
 
