@@ -360,9 +360,9 @@ Crossings of the ranges
 The sign-off corners pair slow devices with low supply and fast devices with high supply. `make
 crossings` runs each block's shortest bench at the crossings below, outside CI, with the extracted
 OTA and CMFB, and the sfdr and pedestal benches at ss_cold and ff_hot with the input common mode at
-the edges of its window. The figures come from one run of `make -j3 crossings` on the commit that
-added the input bootstraps, with the sfdr bench at its then step of 20 ps, and from one sfdr run
-at 40 ps at ss_cold_bcs with the common mode at 0.55 V. Passives are fast (bcs) at every crossing.
+the edges of its window, and sfdr at the slow and cold crossing with the common mode at 0.55 V.
+The figures come from one run of `make -j4 crossings` on the circuit of the last CI run, with
+every bench at its sign-off step. Passives are fast (bcs) at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -375,40 +375,40 @@ at 40 ps at ss_cold_bcs with the common mode at 0.55 V. Passives are fast (bcs) 
      - ss, 1.14 V, 85 C
    * - phase margin (stability)
      - at least 60 deg
-     - 74.3
-     - 74.4
-     - 74.0
-     - 74.9
+     - 66.6
+     - 68.8
+     - 66.2
+     - 69.3
    * - common-mode phase margin (stability)
      - at least 45 deg
-     - 81.6
-     - 82.9
-     - 82.9
-     - 82.5
+     - 81.3
+     - 82.7
+     - 82.6
+     - 82.3
    * - booster loop phase margin (stability)
      - at least 45 deg
-     - 52.6
-     - 56.8
-     - 50.3
-     - 58.5
+     - 51.9
+     - 56.0
+     - 49.5
+     - 57.7
    * - noise at 85 C (noise)
      - at most 300 uV
-     - 250
-     - 252
-     - 252
-     - 250
+     - 238
+     - 241
+     - 241
+     - 238
    * - start-up (startup)
      - at most 100 ns
-     - 200, missed
+     - 220, missed
      - 120, missed
      - 120, missed
      - 200, missed
    * - pedestal spread (pedestal)
      - at most 1 mV
-     - 0.29
+     - 0.26
+     - 0.36
+     - 0.22
      - 0.37
-     - 0.23
-     - 0.38
    * - bottom-plate advance (pedestal)
      - at least 0.3 ns
      - 0.57
@@ -420,25 +420,25 @@ at 40 ps at ss_cold_bcs with the common mode at 0.55 V. Passives are fast (bcs) 
      - 0.001
      - 0.65
      - 0.019
-     - 0.025
+     - 0.027
    * - held-sample error (function)
      - at most 5 mV
      - 0.57
      - 0.52
      - 0.40
-     - 0.62
+     - 0.63
    * - largest boosted-device voltage (function)
      - at most 1.5 V
      - 1.451
      - 1.165
      - 1.294
-     - 1.221
+     - 1.222
    * - largest junction forward bias (function)
      - at most 0.3 V
-     - 0.279
+     - 0.280
      - 0.206
      - 0.220
-     - 0.212
+     - 0.213
 
 The noise bench runs at 85 C by the specification, so its figures at the cold crossings are
 those of the same process and supply at 85 C.
@@ -452,24 +452,23 @@ those of the same process and supply at 85 C.
      - pedestal spread at ss_cold
      - pedestal spread at ff_hot
    * - 0.45 V
-     - 87.0 dB
+     - 91.8 dB
+     - 104.4 dB
+     - 0.25 mV
+     - 0.30 mV
+   * - 0.50 V (CI run)
+     - 89.3 dB
      - 106.9 dB
-     - 0.30 mV
-     - 0.30 mV
-   * - 0.50 V
-     - 84.8 dB
-     -
-     -
-     -
+     - 0.27 mV
+     - 0.31 mV
    * - 0.55 V
-     - 82.9 dB
-     - 107.0 dB
-     - 0.34 mV
-     - 0.32 mV
+     - 86.8 dB
+     - 109.3 dB
+     - 0.29 mV
+     - 0.31 mV
 
-At ss_cold_bcs with the input common mode at 0.55 V the SFDR is 88.3 dB. The 0.50 V figure at
-ss_cold is the 20 ps convergence run of the sfdr bench. The start-up row is missed at every
-crossing, for the reason given under known limitations.
+At ss_cold_bcs with the input common mode at 0.55 V the SFDR is 91.6 dB. The start-up row is
+missed at every crossing, for the reason given under known limitations.
 
 Layout
 ------
@@ -543,10 +542,10 @@ edge of clk that ends its hold.
 
 Each transient bench's time step was chosen by a convergence run at tt, in which the bench was
 run again at half its step. The figures below come from single `signoff sim` runs with the
-extracted OTA and CMFB. The cmfb_settle runs and the sfdr runs at ss_cold were made with the
-present OTA, the others before its input pair was widened for offset. The wake, startup, offset
-and active runs were also made before the input bootstraps were added. The CPU times are user
-times of one run at tt on this machine.
+extracted OTA and CMFB. The cmfb_settle runs, the sfdr runs at ss_cold and the startup runs at
+200 ps were made with the present OTA, the others before its input pair was widened for offset.
+The wake, offset and active runs were also made before the input bootstraps were added. The CPU
+times are user times of one run at tt on this machine, the wake time with the present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -586,7 +585,7 @@ times of one run at tt on this machine.
      - 80 ps
      - every sample within 1 uV of the 40 ps and 20 ps runs
      -
-     - 13.3 min
+     - 14.3 min
    * - power_down
      - idd_ua
      - 1 ns
@@ -601,10 +600,10 @@ times of one run at tt on this machine.
      - 1.1 min
    * - startup
      - settle_ns and one settle time for each line
-     - 100 ps
-     - 80 ns
-     - 80 ns
-     - 5.3 min
+     - 200 ps
+     - 80 ns, every line as at 100 ps
+     - 80 ns at 100 ps, and at 50 ps before the bootstraps
+     - 3.5 min
    * - offset
      - offset_mv
      - 80 ps
@@ -641,7 +640,7 @@ Known limitations
 -----------------
 
 * The start-up row is missed at the slow and fast corners: the output common mode needs 200 ns
-  at ss_cold, 180 ns at ss_hot and 160 ns at ff_hot, and 120 to 200 ns at the crossings, while
+  at ss_cold, 180 ns at ss_hot and 160 ns at ff_hot, and 120 to 220 ns at the crossings, while
   every bias line, vocm and vsum settle within about 100 ns. The common-mode preset sets vcmfb
   to vcmref, which differs from the level the OTA needs by the corner's imbalance between its
   PMOS sources and NMOS sinks, and the switched-capacitor loop then removes about a third of the
@@ -650,7 +649,7 @@ Known limitations
 * Vocm and vsum are fixed fractions of vdd, so the output common mode follows the supply: it is
   442 mV at ss_cold (1.14 V) and 549 mV at ff_hot (1.26 V) in the stability bench of the last CI
   run. The input common-mode range of 0.45 V to 0.55 V holds at both supplies, where the crossing
-  runs give at least 82.9 dB of SFDR and at most 0.34 mV of pedestal spread.
+  runs give at least 86.8 dB of SFDR and at most 0.31 mV of pedestal spread.
 * The largest junction forward bias is 0.28 V at the crossing of slow devices, fast passives,
   1.14 V and -40 C, in the phi2b booster's plate well, against the 0.3 V bound.
 * The offset of 3.60 mV at 3 sigma rests on 20 seeds, which give it to about 16 %.
