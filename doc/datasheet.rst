@@ -92,8 +92,9 @@ hold. The held sample is read 0.2 ns before that edge in every bench.
      - high
      - every hold settled within 1 mV
 
-sample_valid falls asynchronously as soon as pd rises. Released at most 40 ns before an edge, the
-block delivers its first accepted sample within 200 ns of the release at tt (consumer_wake).
+sample_valid falls asynchronously as soon as pd rises. Released at any phase of clk, the block
+delivers the first sample that a consumer accepts within 200 ns of the release at every corner of
+the last CI run (consumer_wake, at most 199.95 ns), and no unsettled sample is flagged.
 
 Blocks
 ------
@@ -137,7 +138,8 @@ on a node whose voltage suits it.
   holds its gate at about Vin + VDD in track, so the switch's resistance does not follow the
   input. In hold a 0.5 pF capacitor is recharged to VDD while the gate is pulled down through a
   stacked pair, so no device sees more than 1.5 V and no junction is forward-biased by
-  more than 0.3 V. A fixed boosted gate, as in the first cut, left the SFDR at 68.6 dB at ss_cold.
+  more than 0.3 V. A fixed boosted gate left the SFDR at 68.6 dB at ss_cold in an earlier CI run
+  on the schematics.
 * The flip switches carry the output and have their gates boosted to about VDD + 0.4 V by a
   bootstrapped booster on phi2b, stacked so that no device sees more than 1.5 V.
 * The summing nodes are not reset to ground but to vsum = 0.2 V. At the flip they are kicked
@@ -545,7 +547,10 @@ run again at half its step. The figures below come from single `signoff sim` run
 extracted OTA and CMFB. The cmfb_settle runs, the sfdr runs at ss_cold and the startup runs at
 200 ps were made with the present OTA, the others before its input pair was widened for offset.
 The wake, offset and active runs were also made before the input bootstraps were added. The CPU
-times are user times of one run at tt on this machine, the wake time with the present circuit.
+times are user times of one run at tt on this machine, the wake time with the present circuit. With all eight
+cores loaded each run takes about 30 % longer. The last CI run took 1590 s of wall time on 8
+cores, of which 1456 s were the simulations of signoff/turret_track.toml. The longest benches,
+wake and sfdr, are listed first in that configuration, so that their runs start first.
 
 .. list-table::
    :header-rows: 1

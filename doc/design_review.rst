@@ -209,7 +209,8 @@ the project's benches at other stimuli and corners. Each finding has the test or
        depends on the input. The flip switches stay on the boosted phi2b.
      - sfdr at every corner and under five mismatch samples. sfdr and pedestal at ss_cold and
        ff_hot with the input common mode at 0.45 V and 0.55 V, and the other crossings, by make
-       crossings, recorded in the datasheet.
+       crossings, recorded in the datasheet. The lowest SFDR of those runs is 86.8 dB, at ss_cold
+       with the common mode at 0.55 V.
    * - D7
      - The clock generator's script wrote its own schematic while the OTA and CMFB scripts shared
        xschem/schematic.tcl.
@@ -220,6 +221,8 @@ the project's benches at other stimuli and corners. Each finding has the test or
      - CI took 31 minutes on 8 cores before extraction, faults, the model and the flow. The SFDR
        bench alone took about 126 CPU minutes.
      - minor
-     - Each transient bench's time step is chosen by a convergence run at tt.
+     - Each transient bench's time step is chosen by a convergence run at tt, except the sfdr
+       bench's, whose figure at tt follows the time grid and whose step was taken at ss_cold.
+       The longest benches start first.
      - the datasheet's bench table gives each step, its figure at half the step and the CPU
-       time. CI prints its wall time.
+       time. CI prints its wall time, 1590 s on 8 cores in the last run.
