@@ -90,7 +90,7 @@ CROSS_RUNS    := $(foreach corner,$(CROSS_CORNERS),$(CROSS_BENCHES:%=build/cross
 crossings: $(CROSS_RUNS)
 	@grep -h -E '^row |^[a-z_]+ [a-z_0-9.=]+: ' $^ | tee build/crossings/summary.txt
 
-build/crossings/%.log: netlist rtl
+build/crossings/%.log: netlist rtl layout
 	@mkdir -p build/crossings
 	@set -- $(subst -, ,$*); bench=$$1; corner=$$2; at=$${3:+--at vcm=$${3#vcm}}; \
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner -j 1 --samples 0 $$at \
