@@ -36,6 +36,7 @@ cloadn outn 0 0.5p
 
 .control
 run
+define larger(a, b) (a + b + abs(a - b)) / 2
 let half = mean(v(vdd)) / 2
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
@@ -63,70 +64,45 @@ let error = 1000 * worst
 
 * largest terminal voltage of a boosted switch or booster device
 let stress = 0
-let across = vecmax(abs(v(xdut.phi2b) - v(outp)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.phi2b) - v(outn)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.phi2b) - v(xdut.xsampler.ap)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.phi2b) - v(xdut.xsampler.an)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.xclkgen.boost2_top) - v(xdut.xclkgen.boost2_gate)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.phi2b) - v(xdut.xclkgen.boost2_gate)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.xclkgen.boost2_top) - v(xdut.phi2b)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.xclkgen.boost2_top) - v(vdd)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.phi2b) - v(vdd)))
-let stress = (stress + across + abs(stress - across)) / 2
-let across = vecmax(abs(v(xdut.phi2b) - v(xdut.xclkgen.boost2_foot)))
-let stress = (stress + across + abs(stress - across)) / 2
+let stress = larger(stress, vecmax(abs(v(xdut.phi2b) - v(outp))))
+let stress = larger(stress, vecmax(abs(v(xdut.phi2b) - v(outn))))
+let stress = larger(stress, vecmax(abs(v(xdut.phi2b) - v(xdut.xsampler.ap))))
+let stress = larger(stress, vecmax(abs(v(xdut.phi2b) - v(xdut.xsampler.an))))
+let stress = larger(stress, vecmax(abs(v(xdut.xclkgen.boost2_top) - v(xdut.xclkgen.boost2_gate))))
+let stress = larger(stress, vecmax(abs(v(xdut.phi2b) - v(xdut.xclkgen.boost2_gate))))
+let stress = larger(stress, vecmax(abs(v(xdut.xclkgen.boost2_top) - v(xdut.phi2b))))
+let stress = larger(stress, vecmax(abs(v(xdut.xclkgen.boost2_top) - v(vdd))))
+let stress = larger(stress, vecmax(abs(v(xdut.phi2b) - v(vdd))))
+let stress = larger(stress, vecmax(abs(v(xdut.phi2b) - v(xdut.xclkgen.boost2_foot))))
 
 * input-switch bootstraps, every device pair that can see the boosted gate or top plate
 foreach side p n
-  let across = vecmax(abs(v(xdut.xsampler.gate{$side}) - v(in{$side})))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.a{$side})))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.bottom{$side})))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.top{$side})))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut.xsampler.gate{$side}) - v(vdd)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.stack{$side})))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.pass{$side})))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut.xsampler.top{$side}) - v(vdd)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut.xsampler.top{$side}) - v(xdut.xsampler.pass{$side})))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(v(xdut.xsampler.pass{$side}) - v(xdut.xsampler.bottom{$side})))
-  let stress = (stress + across + abs(stress - across)) / 2
+  let stress = larger(stress, vecmax(abs(v(xdut.xsampler.gate{$side}) - v(in{$side}))))
+  let stress = larger(stress, vecmax(abs(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.a{$side}))))
+  let stress = larger(stress, vecmax(abs(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.bottom{$side}))))
+  let stress = larger(stress, vecmax(abs(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.top{$side}))))
+  let stress = larger(stress, vecmax(abs(v(xdut.xsampler.gate{$side}) - v(vdd))))
+  let stress = larger(stress, vecmax(abs(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.stack{$side}))))
+  let stress = larger(stress, vecmax(abs(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.pass{$side}))))
+  let stress = larger(stress, vecmax(abs(v(xdut.xsampler.top{$side}) - v(vdd))))
+  let stress = larger(stress, vecmax(abs(v(xdut.xsampler.top{$side}) - v(xdut.xsampler.pass{$side}))))
+  let stress = larger(stress, vecmax(abs(v(xdut.xsampler.pass{$side}) - v(xdut.xsampler.bottom{$side}))))
 end
 
 * forward bias of the p+ regions over their n-wells, positive when forward
 * the phi2b booster's pass and precharge devices sit in the plate's well
 let plate = vecmax(v(vdd) - v(xdut.xclkgen.boost2_top))
-let across = vecmax(v(xdut.phi2b) - v(xdut.xclkgen.boost2_top))
-let plate = (plate + across + abs(plate - across)) / 2
+let plate = larger(plate, vecmax(v(xdut.phi2b) - v(xdut.xclkgen.boost2_top)))
 let driver = vecmax(v(xdut.xclkgen.boost2_gate) - v(vdd))
 
 * each bootstrap's pass and precharge devices sit in its top plate's well
 let bootstrap = vecmax(v(vdd) - v(xdut.xsampler.topp))
 foreach side p n
-  let across = vecmax(v(vdd) - v(xdut.xsampler.top{$side}))
-  let bootstrap = (bootstrap + across + abs(bootstrap - across)) / 2
-  let across = vecmax(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.top{$side}))
-  let bootstrap = (bootstrap + across + abs(bootstrap - across)) / 2
-  let across = vecmax(v(xdut.xsampler.pass{$side}) - v(vdd))
-  let driver = (driver + across + abs(driver - across)) / 2
+  let bootstrap = larger(bootstrap, vecmax(v(vdd) - v(xdut.xsampler.top{$side})))
+  let bootstrap = larger(bootstrap, vecmax(v(xdut.xsampler.gate{$side}) - v(xdut.xsampler.top{$side})))
+  let driver = larger(driver, vecmax(v(xdut.xsampler.pass{$side}) - v(vdd)))
 end
-let junction = (plate + bootstrap + abs(plate - bootstrap)) / 2
-let junction = (junction + driver + abs(junction - driver)) / 2
+let junction = larger(larger(plate, bootstrap), driver)
 
 echo "error_mv = $&error"
 echo "stress_v = $&stress"

@@ -70,6 +70,7 @@ x8 pdsrcd clksrc inhn inhp refsupply vdd outp8 outn8 valid8 copy
 * sample_valid together; steady state is the last sample of the run
 .control
 run
+define larger(a, b) (a + b + abs(a - b)) / 2
 let half = mean(v(vdd)) / 2
 let first_edge = 20e-9
 let last_read = 420e-9 - 0.2e-9
@@ -118,13 +119,13 @@ foreach dut 1 2 3 4 5 6 7 8
   end
 
   let delay = 1e9 * (settled_from - released)
-  let wake = (wake + delay + abs(wake - delay)) / 2
+  let wake = larger(wake, delay)
   if accepted = 0
     echo "wake: copy $dut never raised sample_valid"
     let consumer_wake = 1e6
   else
     let delay = 1e9 * (accepted - released)
-    let consumer_wake = (consumer_wake + delay + abs(consumer_wake - delay)) / 2
+    let consumer_wake = larger(consumer_wake, delay)
   end
 end
 
@@ -139,67 +140,40 @@ foreach dut 1 2 3 4 5 6 7 8
   let top2 = v(x{$dut}.xdut.xclkgen.boost2_top)
   let gate2 = v(x{$dut}.xdut.xclkgen.boost2_gate)
   let foot2 = v(x{$dut}.xdut.xclkgen.boost2_foot)
-  let across = vecmax(abs(phi2b - v(outp$dut)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(phi2b - v(outn$dut)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(phi2b - v(x{$dut}.xdut.xsampler.ap)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(phi2b - v(x{$dut}.xdut.xsampler.an)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(top2 - gate2))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(phi2b - gate2))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(top2 - phi2b))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(top2 - v(vdd)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(phi2b - v(vdd)))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(abs(phi2b - foot2))
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = vecmax(v(vdd) - top2)
-  let plate = (plate + across + abs(plate - across)) / 2
-  let across = vecmax(phi2b - top2)
-  let plate = (plate + across + abs(plate - across)) / 2
-  let across = vecmax(gate2 - v(vdd))
-  let driver = (driver + across + abs(driver - across)) / 2
+  let stress = larger(stress, vecmax(abs(phi2b - v(outp$dut))))
+  let stress = larger(stress, vecmax(abs(phi2b - v(outn$dut))))
+  let stress = larger(stress, vecmax(abs(phi2b - v(x{$dut}.xdut.xsampler.ap))))
+  let stress = larger(stress, vecmax(abs(phi2b - v(x{$dut}.xdut.xsampler.an))))
+  let stress = larger(stress, vecmax(abs(top2 - gate2)))
+  let stress = larger(stress, vecmax(abs(phi2b - gate2)))
+  let stress = larger(stress, vecmax(abs(top2 - phi2b)))
+  let stress = larger(stress, vecmax(abs(top2 - v(vdd))))
+  let stress = larger(stress, vecmax(abs(phi2b - v(vdd))))
+  let stress = larger(stress, vecmax(abs(phi2b - foot2)))
+  let plate = larger(plate, vecmax(v(vdd) - top2))
+  let plate = larger(plate, vecmax(phi2b - top2))
+  let driver = larger(driver, vecmax(gate2 - v(vdd)))
   foreach side p n
     let gate = v(x{$dut}.xdut.xsampler.gate{$side})
     let top = v(x{$dut}.xdut.xsampler.top{$side})
     let bottom = v(x{$dut}.xdut.xsampler.bottom{$side})
     let pass = v(x{$dut}.xdut.xsampler.pass{$side})
-    let across = vecmax(abs(gate - v(x{$dut}.in{$side})))
-    let stress = (stress + across + abs(stress - across)) / 2
-    let across = vecmax(abs(gate - v(x{$dut}.xdut.xsampler.a{$side})))
-    let stress = (stress + across + abs(stress - across)) / 2
-    let across = vecmax(abs(gate - bottom))
-    let stress = (stress + across + abs(stress - across)) / 2
-    let across = vecmax(abs(gate - top))
-    let stress = (stress + across + abs(stress - across)) / 2
-    let across = vecmax(abs(gate - v(vdd)))
-    let stress = (stress + across + abs(stress - across)) / 2
-    let across = vecmax(abs(gate - v(x{$dut}.xdut.xsampler.stack{$side})))
-    let stress = (stress + across + abs(stress - across)) / 2
-    let across = vecmax(abs(gate - pass))
-    let stress = (stress + across + abs(stress - across)) / 2
-    let across = vecmax(abs(top - v(vdd)))
-    let stress = (stress + across + abs(stress - across)) / 2
-    let across = vecmax(abs(top - pass))
-    let stress = (stress + across + abs(stress - across)) / 2
-    let across = vecmax(abs(pass - bottom))
-    let stress = (stress + across + abs(stress - across)) / 2
-    let across = vecmax(v(vdd) - top)
-    let bootstrap = (bootstrap + across + abs(bootstrap - across)) / 2
-    let across = vecmax(gate - top)
-    let bootstrap = (bootstrap + across + abs(bootstrap - across)) / 2
-    let across = vecmax(pass - v(vdd))
-    let driver = (driver + across + abs(driver - across)) / 2
+    let stress = larger(stress, vecmax(abs(gate - v(x{$dut}.in{$side}))))
+    let stress = larger(stress, vecmax(abs(gate - v(x{$dut}.xdut.xsampler.a{$side}))))
+    let stress = larger(stress, vecmax(abs(gate - bottom)))
+    let stress = larger(stress, vecmax(abs(gate - top)))
+    let stress = larger(stress, vecmax(abs(gate - v(vdd))))
+    let stress = larger(stress, vecmax(abs(gate - v(x{$dut}.xdut.xsampler.stack{$side}))))
+    let stress = larger(stress, vecmax(abs(gate - pass)))
+    let stress = larger(stress, vecmax(abs(top - v(vdd))))
+    let stress = larger(stress, vecmax(abs(top - pass)))
+    let stress = larger(stress, vecmax(abs(pass - bottom)))
+    let bootstrap = larger(bootstrap, vecmax(v(vdd) - top))
+    let bootstrap = larger(bootstrap, vecmax(gate - top))
+    let driver = larger(driver, vecmax(pass - v(vdd)))
   end
 end
-let junction = (plate + bootstrap + abs(plate - bootstrap)) / 2
-let junction = (junction + driver + abs(junction - driver)) / 2
+let junction = larger(larger(plate, bootstrap), driver)
 
 echo "wake_ns = $&wake"
 echo "consumer_wake_ns = $&consumer_wake"
