@@ -548,8 +548,8 @@ extracted OTA and CMFB. The cmfb_settle runs, the sfdr runs at ss_cold and the s
 200 ps were made with the present OTA, the others before its input pair was widened for offset.
 The wake, offset and active runs were also made before the input bootstraps were added. The CPU
 times are user times of one run at tt on this machine, the wake time with the present circuit. With all eight
-cores loaded each run takes about 30 % longer. The last CI run took 1590 s of wall time on 8
-cores, of which 1456 s were the simulations of signoff/turret_track.toml. The longest benches,
+cores loaded each run takes about 30 % longer. The last CI run took 1689 s of wall time on 8
+cores, of which 1548 s were the simulations of signoff/turret_track.toml. The longest benches,
 wake and sfdr, are listed first in that configuration, so that their runs start first.
 
 .. list-table::

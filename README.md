@@ -29,7 +29,7 @@ described in doc/datasheet.rst.
 
 ## Results
 
-The figures below come from the last CI run, `.ci/run` in a clean clone, which took 1590 s on 8
+The figures below come from the last CI run, `.ci/run` in a clean clone, which took 1689 s on 8
 cores and whose `signoff run signoff/turret_track.toml` ended with SIGNOFF OPEN. The OTA and the
 CMFB are simulated as extracted from their drawn layouts. The sampler, bias, clock generator and
 the sequencer (mapped to sg13g2_stdcell) are simulated from their schematics. No figure comes from
