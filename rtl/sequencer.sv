@@ -9,7 +9,7 @@ module sequencer (
 );
 
   logic [1:0] sync;
-  logic       armed;
+  logic       steady;
 
   assign bias_pd = pd;
 
@@ -23,20 +23,22 @@ module sequencer (
   // pd is ORed in directly so that the preset does not wait for the flop reset. The preset
   // lasts until the third edge, through the first track and hold, because the ota's bias
   // needs that long to balance its common-mode current; that first sample is never flagged
-  assign cm_init = pd | ~armed;
+  assign cm_init = pd | ~sample_valid;
 
-  // the bias holds its stiff restart path from release until the flag
-  assign restart_n = pd | sample_valid;
-
-  // the flag is set by the fourth edge after release, so a consumer latching on the
-  // fifth edge sees it together with the first settled sample
+  // the hold that starts after the third edge is the first settled one, so the same edge
+  // that ends the preset raises the flag, and a consumer latching on the fourth edge takes
+  // that sample together with the flag
   always_ff @(posedge clk or posedge pd)
     if (pd) begin
-      armed        <= 1'b0;
       sample_valid <= 1'b0;
+      steady       <= 1'b0;
     end else if (run) begin
-      armed        <= 1'b1;
-      sample_valid <= armed;
+      sample_valid <= 1'b1;
+      steady       <= sample_valid;
     end
+
+  // the bias holds its stiff restart path for one more clock, so that the switch-over
+  // lands after the first flagged sample
+  assign restart_n = pd | steady;
 
 endmodule
