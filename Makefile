@@ -79,20 +79,23 @@ plots:
 	for cell in $(LAYOUTS:build/layout/%.gds=%); do \
 	  klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png -rd width=420; done
 
-# crossings of the ranges, outside CI: make -j4 crossings, then read build/crossings/*.log
+# crossings of the ranges and an input-frequency sweep, outside CI: make -j4 crossings, then read
+# build/crossings/*.log
 CROSS_CORNERS := ss_cold_bcs ff_hot_low ff_cold_high ss_hot_bcs
 CROSS_BENCHES := stability noise startup pedestal power_down function
 CROSS_RUNS    := $(foreach corner,$(CROSS_CORNERS),$(CROSS_BENCHES:%=build/crossings/%-$(corner).log)) \
                  $(foreach corner,ss_cold ff_hot,$(foreach vcm,0.45 0.55,\
                    build/crossings/sfdr-$(corner)-vcm$(vcm).log build/crossings/pedestal-$(corner)-vcm$(vcm).log)) \
-                 build/crossings/sfdr-ss_cold_bcs-vcm0.55.log
+                 build/crossings/sfdr-ss_cold_bcs-vcm0.55.log \
+                 $(foreach corner,tt ss_cold,$(foreach cycles,5 13 21,build/crossings/sfdr-$(corner)-cycles$(cycles).log))
 
 crossings: $(CROSS_RUNS)
 	@grep -h -E '^row |^[a-z_]+ [a-z_0-9.=]+: ' $^ | tee build/crossings/summary.txt
 
 build/crossings/%.log: netlist rtl layout
 	@mkdir -p build/crossings
-	@set -- $(subst -, ,$*); bench=$$1; corner=$$2; at=$${3:+--at vcm=$${3#vcm}}; \
+	@set -- $(subst -, ,$*); bench=$$1; corner=$$2; \
+	  at=$${3:+--at $$(echo $$3 | sed -E 's/^([a-z]+)(.*)$$/\1=\2/')}; \
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner -j 1 --samples 0 $$at \
 	    --out build/crossings/$* > $@ 2>&1 || { echo "crossing run $* failed"; exit 1; }
 

@@ -1,8 +1,8 @@
-sfdr: 64 coherent samples of a full-scale sine at 29/64 of the sample rate
+sfdr: 64 coherent samples of a full-scale sine of an odd number of cycles, 29 by default
 
 .include spice/turret_track.spice
 
-.param period=40n fin='29/(64*period)' amplitude=0.125 vcm=0.5 step=40p
+.param period=40n cycles=29 fin='cycles/(64*period)' amplitude=0.125 vcm=0.5 step=40p
 
 * supplies and reference
 vdd vdd 0 {vdd}

@@ -21,13 +21,13 @@ module sequencer (
   assign run = sync[1];
 
   // pd is ORed in directly so that the preset does not wait for the flop reset. The preset
-  // lasts until the third edge, through the first track and hold, because the ota's bias
-  // needs that long to balance its common-mode current; that first sample is never flagged
+  // lasts until the third edge, where the clock generator's first track phase begins,
+  // because the ota's bias needs that long to balance its common-mode current
   assign cm_init = pd | ~sample_valid;
 
-  // the hold that starts after the third edge is the first settled one, so the same edge
-  // that ends the preset raises the flag, and a consumer latching on the fourth edge takes
-  // that sample together with the flag
+  // the hold that follows the first track phase is settled, so the edge that ends the
+  // preset raises the flag, and a consumer latching on the fourth edge takes that sample
+  // together with the flag
   always_ff @(posedge clk or posedge pd)
     if (pd) begin
       sample_valid <= 1'b0;
