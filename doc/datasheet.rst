@@ -21,12 +21,11 @@ hold, just before the next rising edge of clk.
 
 A high level on pd powers the block down. The bias generator, the OTA and the clock generator are
 switched off, and every switch is open. The clock may be stopped. After pd falls, the bias restarts
-at once, without waiting for a clock. Until sample_valid rises, vocm and vsum are held by a
-restart divider of a sixteenth of the main one's resistance, so the OTA's common-mode current
-during the preset cannot pull them away. The common-mode feedback is preset to its references
-until the third rising edge of clk after the release. Two flip-flops on clk synchronise the
-release, the clock generator starts with a whole track phase, and sample_valid is set by the
-fourth rising edge.
+at once, without waiting for a clock. Until the fourth rising edge of clk after the release, vocm
+and vsum are held by a restart divider of a sixteenth of the main one's resistance, so the OTA's
+common-mode current during the preset cannot pull them away. Two flip-flops on clk synchronise the
+release. The common-mode feedback is preset to its references until the third rising edge, where
+the clock generator begins its first track phase, and the same edge sets sample_valid.
 
 Ports
 -----
@@ -81,20 +80,19 @@ hold. The held sample is read 0.2 ns before that edge in every bench.
      - Held output at the edge
    * - 1 and 2
      - low
-     - reset, the synchroniser is filling
+     - about 0 V differential, the synchroniser is filling
    * - 3
-     - low
-     - first hold, taken during the common-mode preset, never flagged
-   * - 4
      - low, set by this edge
-     - second hold, within 1 mV of steady state in the wake bench
-   * - 5 and later
+     - about 0 V differential, the preset ends and the first track phase begins
+   * - 4 and later
      - high
      - every hold settled within 1 mV
 
 sample_valid falls asynchronously as soon as pd rises. Released at any phase of clk, the block
-delivers the first sample that a consumer accepts within 200 ns of the release at every corner of
-the last CI run (consumer_wake, at most 199.95 ns), and no unsettled sample is flagged.
+delivers the first sample that a consumer accepts within 160 ns of the release (consumer_wake,
+159.95 ns at tt and ss_cold in single wake runs on the sequencer of this table, extracted OTA and
+CMFB), and no unsettled sample is flagged. A release inside the synchroniser's recovery window
+either catches the edge that follows or not, and the count starts from the first edge caught.
 
 Blocks
 ------
@@ -116,7 +114,7 @@ Blocks
        per side, preset while cm_init is high
    * - bias
      - cascode biases from iref, Vocm, vsum and the common-mode reference, with power-down clamps,
-       charge kept for a fast restart and a restart divider on vocm and vsum until sample_valid
+       charge kept for a fast restart and a restart divider on vocm and vsum until the fourth edge
    * - clkgen
      - non-overlapping phase generator with the advanced phase phi1a, the late track phase phi1b
        for the input bootstraps, and a bootstrapped booster for phi2b

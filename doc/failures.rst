@@ -218,3 +218,17 @@ A pair with 267 uA in the tail and 67 uA in the PMOS sources was also tried on t
 left 52.7 degrees in the hold loop and 42.2 degrees in the booster loops and was dropped. Note
 that 20 seeds give the 3 sigma figure to about 16 %. The 200-seed block deck puts the kept sizing
 at 3.7 to 4.0 mV at the output.
+
+Flag one edge after the first settled sample
+--------------------------------------------
+
+The wake bench's sample record (tt, ss_cold, ss_hot and ff_hot, CI run at adc1c1d, extracted OTA
+and CMFB) showed every release phase settled within 0.02 mV at the fourth edge caught after the
+release, while sample_valid was set by that edge and first seen high at the fifth. A consumer
+therefore skipped the first settled sample and took the next, and the logic bench's rule that the
+flag is high at exactly the settled edges could not hold. The cause was the clock generator's
+start: it waits for a whole track phase, which begins at the third edge, so the first hold ends
+at the fourth edge and not at the fifth as planned. The flag is now set by the third edge, and a
+second flip-flop keeps the restart divider on until the fourth, so the analog sequence is
+unchanged. Single wake runs at tt and ss_cold then gave consumer_wake of 159.95 ns and no
+unsettled sample flagged.
