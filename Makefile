@@ -6,7 +6,7 @@ LAYOUTS  := build/layout/ota.gds build/layout/cmfb.gds
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl layout rules function test tcltest signoff plots crossings clean
+.PHONY: all netlist rtl layout rules function flow test tcltest signoff plots crossings clean
 
 all: netlist rtl layout function
 
@@ -53,6 +53,10 @@ build/rtl/sequencer.spice: build/rtl/sequencer.v scripts/netlist_spice.tcl
 # main job: the whole circuit at the typical corner
 function: netlist rtl
 	signoff sim signoff/turret_track.toml function --corner tt
+
+# the sequencer through the stock OpenROAD flow, as the flow bench runs it
+flow:
+	tclsh scripts/flow.tcl
 
 test: netlist rtl layout rules tcltest signoff
 
