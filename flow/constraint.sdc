@@ -38,17 +38,18 @@ set_load 0.05 [get_ports {cm_init bias_pd}]
 set_load 0.02 [get_ports {run restart_n}]
 
 # flag to the consumer
-# The consumer sits outside the macro and latches sample_valid on the next rising edge, so
-# half the period is left for the chip's wiring and the consumer's setup time.
-set_output_delay -max 20.0 -clock clk [get_ports sample_valid]
+# The consumer sits outside the macro and latches sample_valid on the rising edge. The flag
+# leaves on the falling edge, so the block and the chip share the half period before that
+# edge, and 10 ns of it go to the chip's wiring and the consumer's setup time.
+set_output_delay -max 10.0 -clock clk [get_ports sample_valid]
 
-# The same edge that changes sample_valid is the one the consumer latches on, so the flag must
-# change at least 0.5 ns after that edge to cover the consumer's hold time and clock skew.
+# The flag must not change until 0.5 ns after the rising edge, to cover the consumer's hold
+# time and clock skew. The falling-edge launch leaves half a period for this.
 set_output_delay -min -0.5 -clock clk [get_ports sample_valid]
 
-# pd clears sample_valid through the flop, and this bound must allow for the flag's 20 ns
+# pd clears sample_valid through the flop, and this bound must allow for the flag's 10 ns
 # output delay, which OpenSTA also subtracts here. The block keeps the same 2 ns as above.
-set_max_delay 22.0 -from [get_ports pd] -to [get_ports sample_valid]
+set_max_delay 12.0 -from [get_ports pd] -to [get_ports sample_valid]
 
 # the consumer's input and the route to it
 set_load 0.1 [get_ports sample_valid]
