@@ -2,7 +2,7 @@ wake: full-scale dc input of either sign, power-down released at four phases of 
 
 .include spice/turret_track.spice
 
-.param period=40n step=80p
+.param period=40n step=160p
 
 * supplies and reference
 vdd vdd 0 {vdd}
