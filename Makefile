@@ -6,9 +6,9 @@ LAYOUTS  := build/layout/ota.gds build/layout/cmfb.gds
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl layout rules function flow test tcltest signoff plots crossings clean
+.PHONY: all netlist rtl layout rules model-view function flow test tcltest signoff plots crossings clean
 
-all: netlist rtl layout function
+all: netlist rtl layout model-view function
 
 netlist: $(NETLISTS)
 
@@ -50,6 +50,15 @@ build/rtl/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 build/rtl/sequencer.spice: build/rtl/sequencer.v scripts/netlist_spice.tcl
 	tclsh scripts/netlist_spice.tcl
 
+# typical parameters of the model from the block decks, without the sfdr runs. signoff sim exits 1
+# here because the view-only run prints no sfdr_delta_db, so success is the new view, which the
+# script writes only after every parameter run has passed
+model-view: netlist rtl layout
+	@rm -rf build/model
+	-MODEL_VIEW_ONLY=build/model/turret_track_tt.svh \
+	  signoff sim signoff/turret_track.toml model --corner tt -j 1 --samples 0 --out build/model/run
+	@test -s build/model/turret_track_tt.svh || { echo "the model run wrote no view, see build/model/run"; exit 1; }
+
 # main job: the whole circuit at the typical corner
 function: netlist rtl
 	signoff sim signoff/turret_track.toml function --corner tt
@@ -58,7 +67,7 @@ function: netlist rtl
 flow:
 	tclsh scripts/flow.tcl
 
-test: netlist rtl layout rules tcltest signoff
+test: netlist rtl layout rules model-view tcltest signoff
 
 tcltest: layout
 	tclsh tests/all.tcl

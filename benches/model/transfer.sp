@@ -1,0 +1,82 @@
+model transfer: held output at four dc inputs, and the hold settling and phases at +FS
+
+.include spice/turret_track.spice
+
+.param period=40n vcm=0.5 step=80p
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vrefsupply refsupply 0 {vdd}
+iiref refsupply iref 10u
+
+* clock and release through 50 ohm
+vclk clksrc 0 pulse(0 {vdd} 20n 0.5n 0.5n 19.5n {period})
+rclk clksrc clk 50
+vpd pdsrc 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
+rpd pdsrc pd 50
+
+* -FS, 0, +FS/2 and +FS, each for two samples, stepped in the middle of a hold
+vinp insrcp 0 pwl(0 {vcm-0.125} 170n {vcm-0.125} 170.5n {vcm} 250n {vcm} 250.5n {vcm+0.0625}
++ 330n {vcm+0.0625} 330.5n {vcm+0.125})
+vinn insrcn 0 pwl(0 {vcm+0.125} 170n {vcm+0.125} 170.5n {vcm} 250n {vcm} 250.5n {vcm-0.0625}
++ 330n {vcm-0.0625} 330.5n {vcm-0.125})
+rinp insrcp inp 50
+rinn insrcn inn 50
+
+xdut vdd 0 inp inn outp outn clk pd iref sample_valid turret_track
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.phi1) v(xdut.phi1a) v(xdut.phi2)
+.tran {step} 420n
+
+.control
+run
+let half = mean(v(vdd)) / 2
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+
+* each level is read at its second sample, its input just before the falling edge that took it.
+* the pedestal is printed in uV because echo gives six digits, too few for the held value
+let index = 1
+foreach read 179.8e-9 259.8e-9 339.8e-9 419.8e-9
+  let sampled = $read - 20e-9
+  meas tran held find vout at=$read > /dev/null
+  meas tran applied find vin at=$&sampled > /dev/null
+  let pedestal = 1e6 * (held - applied)
+  echo "input_{$&index}_v = $&applied"
+  echo "pedestal_{$&index}_uv = $&pedestal"
+  let index = index + 1
+end
+meas tran outp_final find v(outp) at=419.8n > /dev/null
+meas tran outn_final find v(outn) at=419.8n > /dev/null
+let common = (outp_final + outn_final) / 2 / mean(v(vdd))
+echo "output_cm_per_vdd = $&common"
+
+* phases of the last period against the clock at the pins of the blocks
+meas tran clock_rise when v(clk)=half rise=1 from=375n
+meas tran phi1_rise when v(xdut.phi1)=half rise=1 from=375n
+meas tran clock_fall when v(clk)=half fall=1 from=395n
+meas tran phi1a_fall when v(xdut.phi1a)=half fall=1 from=395n
+meas tran phi2_rise when v(xdut.phi2)=half rise=1 from=395n
+let track_delay = 1e9 * (phi1_rise - clock_rise)
+let sample_delay = 1e9 * (phi1a_fall - clock_fall)
+let hold_delay = 1e9 * (phi2_rise - clock_fall)
+echo "track_delay_ns = $&track_delay"
+echo "sample_delay_ns = $&sample_delay"
+echo "hold_delay_ns = $&hold_delay"
+
+* hold settling of the last +FS sample, which starts from the shorted outputs
+meas tran final find vout at=419.8n > /dev/null
+let slope = deriv(vout)
+meas tran slew max slope from=400n to=410n
+let error = abs(vout - final)
+meas tran coarse when error=10e-3 fall=last from=400n to=419n
+meas tran fine when error=0.1e-3 fall=last from=400n to=419n
+let slew_rate = 1e-9 * slew
+let settle_tau = 1e9 * (fine - coarse) / ln(100)
+echo "slew_v_per_ns = $&slew_rate"
+echo "settle_tau_ns = $&settle_tau"
+.endc
+
+.end

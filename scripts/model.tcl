@@ -1,0 +1,281 @@
+#!/usr/bin/env tclsh
+package require Tcl 8.6
+package require cmdline
+
+source [file join [file dirname [file normalize [info script]]] text.tcl]
+source [file join [file dirname [file normalize [info script]]] sfdr.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # view parameters in the order written, with the format that rounds each
+    variable view_format {
+        gain                        %.6f
+        offset_v                    %.3e
+        square_per_v                %.3e
+        cube_per_v2                 %.3e
+        track_tau_ns                %.4f
+        track_tau_slope_ns_per_v    %.3e
+        track_tau_curve_ns_per_v2   %.3e
+        settle_tau_ns               %.3f
+        slew_v_per_ns               %.3f
+        noise_uvrms                 %.1f
+        bias_start_ns               %.1f
+        output_cm_per_vdd           %.4f
+        input_cm_v                  %.3f
+        track_delay_ns              %.3f
+        sample_delay_ns             %.3f
+        hold_delay_ns               %.3f
+    }
+}
+
+proc model::fail {message} {
+    return -code error -errorcode MODEL "model: $message"
+}
+
+proc model::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# every "name = value" line of a log; a value that is not a number fails
+proc model::figures {text} {
+    set found [dict create]
+    foreach {line name value} [regexp -all -inline -line {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(.*?)\s*$} $text] {
+        if {[string match {* *} $value]} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            fail "figure $name is not a number: '$value'"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+proc model::figure {figures name what} {
+    if {![dict exists $figures $name]} {
+        fail "the $what run printed no $name"
+    }
+    return [dict get $figures $name]
+}
+
+# solve a small dense system by gaussian elimination with partial pivoting
+proc model::solve {matrix vector} {
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-30} {
+            fail "the input levels of the transfer run do not fix a cubic"
+        }
+        set swap [lindex $matrix $column]
+        lset matrix $column [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        set swap [lindex $vector $column]
+        lset vector $column [lindex $vector $pivot]
+        lset vector $pivot $swap
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# held = offset + gain v + square v^2 + cube v^3 through the four levels of the transfer run
+proc model::transfer_fit {figures} {
+    set matrix {}
+    set vector {}
+    foreach index {1 2 3 4} {
+        set level [figure $figures input_${index}_v transfer]
+        lappend matrix [list 1.0 $level [expr {$level * $level}] [expr {$level * $level * $level}]]
+        lappend vector [expr {$level + 1e-6 * [figure $figures pedestal_${index}_uv transfer]}]
+    }
+    lassign [solve $matrix $vector] offset gain square cube
+    return [dict create offset_v $offset gain $gain square_per_v $square cube_per_v2 $cube]
+}
+
+# each level is passed rising on one copy and falling on another; the two are averaged
+proc model::track_fit {figures} {
+    set high [expr {([figure $figures track_tau_xhigh_rise_ns track] + [figure $figures track_tau_xlow_fall_ns track]) / 2.0}]
+    set middle [expr {([figure $figures track_tau_xmid_rise_ns track] + [figure $figures track_tau_xmid_fall_ns track]) / 2.0}]
+    set low [expr {([figure $figures track_tau_xhigh_fall_ns track] + [figure $figures track_tau_xlow_rise_ns track]) / 2.0}]
+    foreach value [list $high $middle $low] {
+        if {$value <= 0.0} {
+            fail "the track run gave a time constant of $value ns"
+        }
+    }
+    set deviation 0.125
+    return [dict create \
+        track_tau_ns $middle \
+        track_tau_slope_ns_per_v [expr {($high - $low) / (2.0 * $deviation)}] \
+        track_tau_curve_ns_per_v2 [expr {($high + $low - 2.0 * $middle) / (2.0 * $deviation * $deviation)}] \
+        input_cm_v 0.5]
+}
+
+# the lines that the ota's settling waits for: its biases and vsum
+proc model::bias_start {figures} {
+    set latest 0.0
+    foreach line {vbp vbpc vbnc vbn vsum} {
+        set latest [expr {max($latest, [figure $figures settle_${line}_ns startup])}]
+    }
+    return $latest
+}
+
+proc model::parameters {transfer track startup noise} {
+    set parameters [transfer_fit $transfer]
+    set parameters [dict merge $parameters [track_fit $track]]
+    foreach name {settle_tau_ns slew_v_per_ns output_cm_per_vdd track_delay_ns sample_delay_ns hold_delay_ns} {
+        dict set parameters $name [figure $transfer $name transfer]
+    }
+    if {[dict get $parameters settle_tau_ns] <= 0.0 || [dict get $parameters slew_v_per_ns] <= 0.0} {
+        fail "the transfer run gave no usable settling"
+    }
+    if {[dict get $parameters hold_delay_ns] <= [dict get $parameters sample_delay_ns]} {
+        fail "the hold phase starts before the bottom plate opens"
+    }
+    dict set parameters bias_start_ns [bias_start $startup]
+    dict set parameters noise_uvrms [figure $noise noise_uvrms noise]
+    return $parameters
+}
+
+proc model::view_text {corner parameters} {
+    variable view_format
+    set lines [list "// generated by scripts/model.tcl at $corner; do not edit"]
+    foreach {name format} $view_format {
+        if {![dict exists $parameters $name]} {
+            fail "no value for the view parameter $name"
+        }
+        set value [format $format [dict get $parameters $name]]
+
+        # a rounded zero keeps no sign, so that a rebuild does not flip it
+        if {$value == 0.0} {
+            set value [format $format 0.0]
+        }
+        lappend lines "localparam real $name = $value;"
+    }
+    return "[join $lines \n]\n"
+}
+
+# the deck's title, then the corner's header and netlist, then the rest with the top level made
+# absolute, because the decks run in the signoff folder
+proc model::deck_text {deck includes} {
+    variable root
+    set lines [split $deck \n]
+    set body [join [lrange $lines 1 end] \n]
+    set top [file join $root spice turret_track.spice]
+    regsub -all -line {^\.include\s+spice/turret_track\.spice\s*$} $body ".include $top" body
+    return "[lindex $lines 0]\n$includes\n$body\n"
+}
+
+proc model::run_deck {source name directory includes} {
+    set path [file join $directory $name.sp]
+    write_text $path [deck_text [text::read $source "deck"] $includes]
+    set log [file join $directory $name.log]
+    if {[catch {exec -ignorestderr sh -c "cd '$directory' && ngspice -b '$path' > '$log' 2>&1"}]} {
+        fail "ngspice failed on $path, see $log"
+    }
+    set text [text::read $log "ngspice log"]
+    if {[regexp -line {^.*(Error|error:|doAnalyses|simulation\(s\) aborted).*$} $text match]} {
+        fail "ngspice reported '$match' in $log"
+    }
+    return [figures $text]
+}
+
+proc model::run_model {view directory} {
+    variable root
+    set binary [file join $directory sfdr_tb.vvp]
+    set samples [file join $directory model_samples.txt]
+    file delete $samples
+    set sources [list \
+        [file join $root benches model sfdr_tb.sv] \
+        [file join $root model turret_track.sv] \
+        [file join $root rtl sequencer.sv]]
+    if {[catch {exec -ignorestderr iverilog -g2012 "-DTURRET_TRACK_VIEW=\"$view\"" -o $binary {*}$sources} message]} {
+        fail "iverilog failed: $message"
+    }
+    if {[catch {exec -ignorestderr vvp -n $binary +samples=$samples} message]} {
+        fail "the model run failed: $message"
+    }
+    return [sfdr::read_samples $samples 64]
+}
+
+proc model::main {arguments} {
+    variable root
+    set options {
+        {view-only.arg  ""  "write the view to this file and stop before the sfdr runs"}
+    }
+    array set option [cmdline::getoptions arguments $options "scripts/model.tcl ?-view-only FILE?"]
+    if {$option(view-only) eq "" && [info exists ::env(MODEL_VIEW_ONLY)]} {
+        set option(view-only) $::env(MODEL_VIEW_ONLY)
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+        if {![info exists ::env($name)]} {
+            fail "$name is not set, so this runs only under signoff"
+        }
+    }
+    set directory [file normalize $::env(SIGNOFF_DIR)]
+    set corner $::env(SIGNOFF_CORNER)
+
+    # the sequencer's kit cells, where the netlist does not carry them
+    set includes ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)"
+    set netlist [text::read $::env(SIGNOFF_NETLIST) "netlist"]
+    if {![regexp -nocase -line {^\s*\.subckt\s+sg13g2_inv_1\s} $netlist]} {
+        if {![info exists ::env(PDK_ROOT)]} {
+            fail "PDK_ROOT is not set, so the standard cells of the sequencer cannot be found"
+        }
+        append includes "\n.include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
+    }
+
+    # parameters
+    set benches [file join $root benches]
+    set transfer [run_deck [file join $benches model transfer.sp] transfer $directory $includes]
+    set track [run_deck [file join $benches model track.sp] track $directory $includes]
+    set startup [run_deck [file join $benches startup.sp] startup $directory $includes]
+    set noise [run_deck [file join $benches noise.sp] noise $directory $includes]
+    set parameters [parameters $transfer $track $startup $noise]
+    dict for {name value} $parameters {
+        puts "model_$name = $value"
+    }
+
+    set view [file join $directory turret_track_$corner.svh]
+    write_text $view [view_text $corner $parameters]
+    if {$option(view-only) ne ""} {
+        file mkdir [file dirname $option(view-only)]
+        file copy -force $view $option(view-only)
+        return
+    }
+
+    # the agreement run turns the model's noise off, because the transistor transient is noiseless
+    set model_sfdr [sfdr::sfdr_db [run_model $view $directory]]
+    set transistor [run_deck [file join $benches sfdr.sp] sfdr $directory $includes]
+    set transistor_sfdr [sfdr::sfdr_db [sfdr::read_samples [file join $directory samples.txt] 64]]
+
+    puts [format "model_sfdr_db = %.3f" $model_sfdr]
+    puts [format "transistor_sfdr_db = %.3f" $transistor_sfdr]
+    puts [format "sfdr_delta_db = %.3f" [expr {abs($model_sfdr - $transistor_sfdr)}]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main $::argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

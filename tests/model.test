@@ -1,0 +1,99 @@
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [info script]] .. scripts model.tcl]
+
+set cases [file join [file dirname [info script]] cases]
+
+proc read_case {name} {
+    text::read [file join $::cases $name] "test case"
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# figures as the transfer deck prints them, pedestals in uV
+proc transfer_figures {offset gain square cube} {
+    set figures [dict create]
+    set index 1
+    foreach level {-0.25 0.0 0.125 0.25} {
+        set held [expr {$offset + $gain * $level + $square * $level ** 2 + $cube * $level ** 3}]
+        dict set figures input_${index}_v $level
+        dict set figures pedestal_${index}_uv [expr {1e6 * ($held - $level)}]
+        incr index
+    }
+    return $figures
+}
+
+test model-figures-read "figures are read from a log, lines with more than a number skipped" -body {
+    set figures [model::figures [read_case model_transfer.log]]
+    list [dict get $figures pedestal_3_uv] [dict get $figures settle_tau_ns] [dict exists $figures slew]
+} -result {-64.1 1.47923 0}
+
+test model-figures-garbled "a garbled figure fails" -body {
+    model::figures [read_case model_garbled.log]
+} -returnCodes error -result "model: figure pedestal_3_uv is not a number: '-6a4.1'"
+
+test model-figure-missing "a figure the run did not print fails" -body {
+    model::parameters [model::figures [read_case model_no_settling.log]] {} {} {}
+} -returnCodes error -match glob -result "model: the track run printed no *"
+
+test model-figure-missing-settling "a missing settling figure fails" -body {
+    set track [dict create track_tau_xhigh_rise_ns 0.1 track_tau_xhigh_fall_ns 0.1 \
+        track_tau_xmid_rise_ns 0.1 track_tau_xmid_fall_ns 0.1 track_tau_xlow_rise_ns 0.1 track_tau_xlow_fall_ns 0.1]
+    model::parameters [model::figures [read_case model_no_settling.log]] $track {} {}
+} -returnCodes error -result "model: the transfer run printed no settle_tau_ns"
+
+test model-transfer-cubic "a planted cubic is recovered from the four levels" -body {
+    set fit [model::transfer_fit [transfer_figures 2e-4 0.9995 -3e-3 4e-4]]
+    list [near [dict get $fit offset_v] 2e-4 1e-9] [near [dict get $fit gain] 0.9995 1e-8] \
+        [near [dict get $fit square_per_v] -3e-3 1e-7] [near [dict get $fit cube_per_v2] 4e-4 1e-6]
+} -result {1 1 1 1}
+
+test model-transfer-twice "twice the cube reads twice, not a factor off" -body {
+    set single [dict get [model::transfer_fit [transfer_figures 0 1 0 4e-4]] cube_per_v2]
+    set double [dict get [model::transfer_fit [transfer_figures 0 1 0 8e-4]] cube_per_v2]
+    near [expr {$double / $single}] 2.0 1e-3
+} -result 1
+
+test model-track-fit "the time constant is fitted against the level, rising and falling averaged" -body {
+    # tau = 0.1 + 0.02 (u - 0.5) + 0.4 (u - 0.5)^2, rising 1 ps slower than falling
+    set high [expr {0.1 + 0.02 * 0.125 + 0.4 * 0.125 ** 2}]
+    set low [expr {0.1 - 0.02 * 0.125 + 0.4 * 0.125 ** 2}]
+    set track [dict create \
+        track_tau_xhigh_rise_ns [expr {$high + 0.0005}] track_tau_xlow_fall_ns [expr {$high - 0.0005}] \
+        track_tau_xmid_rise_ns 0.1005 track_tau_xmid_fall_ns 0.0995 \
+        track_tau_xlow_rise_ns [expr {$low + 0.0005}] track_tau_xhigh_fall_ns [expr {$low - 0.0005}]]
+    set fit [model::track_fit $track]
+    list [near [dict get $fit track_tau_ns] 0.1 1e-12] [near [dict get $fit track_tau_slope_ns_per_v] 0.02 1e-9] \
+        [near [dict get $fit track_tau_curve_ns_per_v2] 0.4 1e-9]
+} -result {1 1 1}
+
+test model-track-negative "a negative time constant fails" -body {
+    set track [dict create track_tau_xhigh_rise_ns 0.1 track_tau_xhigh_fall_ns -0.3 \
+        track_tau_xmid_rise_ns 0.1 track_tau_xmid_fall_ns 0.1 track_tau_xlow_rise_ns 0.1 track_tau_xlow_fall_ns 0.1]
+    model::track_fit $track
+} -returnCodes error -match glob -result "model: the track run gave a time constant of *"
+
+test model-bias-start-order "the slowest bias line sets the start in either order" -body {
+    set first [dict create settle_vbp_ns 40 settle_vbpc_ns 60 settle_vbnc_ns 80 settle_vbn_ns 20 settle_vsum_ns 20 settle_outcm_ns 200]
+    set second [dict create settle_vbp_ns 80 settle_vbpc_ns 60 settle_vbnc_ns 40 settle_vbn_ns 20 settle_vsum_ns 20 settle_outcm_ns 200]
+    list [model::bias_start $first] [model::bias_start $second]
+} -result {80 80}
+
+test model-view-text "the view names its generator and rounds every figure" -body {
+    set parameters [dict create gain 0.99948812 offset_v -0.0 square_per_v 1.5e-6 cube_per_v2 -1.2049e-5 \
+        track_tau_ns 0.097904 track_tau_slope_ns_per_v 0.016073 track_tau_curve_ns_per_v2 0.0041392 \
+        settle_tau_ns 1.49132 slew_v_per_ns 0.431928 noise_uvrms 213.04 bias_start_ns 80.05 \
+        output_cm_per_vdd 0.415824 input_cm_v 0.5 track_delay_ns 2.3269 sample_delay_ns 0.3818 hold_delay_ns 2.3617]
+    set lines [split [model::view_text tt $parameters] \n]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines 10] [llength $lines]
+} -result [list "// generated by scripts/model.tcl at tt; do not edit" "localparam real gain = 0.999488;" \
+    "localparam real offset_v = 0.000e+00;" "localparam real noise_uvrms = 213.0;" 18]
+
+test model-view-missing "a view without every parameter fails" -body {
+    model::view_text tt [dict create gain 1.0]
+} -returnCodes error -result "model: no value for the view parameter offset_v"
+
+cleanupTests
