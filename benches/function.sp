@@ -2,7 +2,7 @@ function: whole track-and-hold from power-down release, one period of a full-sca
 
 .include spice/turret_track.spice
 
-.param period=40n fin='1/(16*period)' amplitude=0.125 vcm=0.5 step=80p
+.param period=40n fin='1/(16*period)' amplitude=0.125 vcm=0.5 step=160p
 
 * supplies and reference
 vdd vdd 0 {vdd}
