@@ -226,3 +226,39 @@ the project's benches at other stimuli and corners. Each finding has the test or
        The longest benches start first.
      - the datasheet's bench table gives each step, its figure at half the step and the CPU
        time. CI prints its wall time, 1689 s on 8 cores in the last run.
+
+Review of the wake flag
+-----------------------
+
+The sequencer's flag was read again against the wake bench's sample record and the routed
+sequencer's timing, while the model and the logic bench were built. Both findings changed the
+sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The clock generator starts with the whole track phase that begins at the third edge, so
+       the first settled hold ends at the fourth edge, within 0.02 mV at every corner of the CI
+       run at adc1c1d. The flag was first seen high at the fifth, so a consumer skipped the first
+       settled sample, and the flag could not be high at exactly the settled edges.
+     - major
+     - The flag is set at the third edge, and a second flip-flop keeps the restart divider on
+       until the fourth edge, so the analog sequence is unchanged.
+     - wake at every corner (consumer_wake, valid_unsettled); the logic bench, which counts every
+       edge where the flag and a settled sample disagree; the fault early_valid.
+   * - W2
+     - A flag launched by the rising edge changes 0.41 ns after the edge at the flow's fast
+       corner, so a consumer latching on that edge with 0.5 ns of hold time and clock skew saw
+       -0.09 ns of hold slack on the routed sequencer.
+     - major
+     - The flag is launched by the falling edge from the third-edge flip-flop, which gives the
+       consumer half a period of hold margin. pd still clears it asynchronously.
+     - flow (flow_setup, flow_hold and flow_route rows); wake and the logic bench for the
+       consumer's view.
