@@ -2,7 +2,7 @@ startup: every bias line, vsum, vocm, vcmfb and the output common mode of the wh
 
 .include spice/turret_track.spice
 
-.param period=40n step=200p
+.param period=40n step=400p
 
 * supplies and reference
 vdd vdd 0 {vdd}
