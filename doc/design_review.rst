@@ -223,7 +223,6 @@ the project's benches at other stimuli and corners. Each finding has the test or
      - minor
      - Each transient bench's time step is chosen by a convergence run at tt, except the sfdr
        bench's, whose figure at tt follows the time grid and whose step was taken at ss_cold.
-       The longest benches start first.
      - the datasheet's bench table gives each step, its figure at half the step and the CPU
        time. CI prints its wall time, 1689 s on 8 cores in the last run.
 
