@@ -78,7 +78,7 @@ signoff: netlist rtl layout
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; exit $$status
 
-# datasheet plots from the last sign-off run at tt
+# datasheet plots from the last sign-off run and make crossings
 RUNS := build/signoff/turret_track/spec
 
 plots:
@@ -87,8 +87,18 @@ plots:
 	  -title "sfdr bench at tt, extracted OTA and CMFB" -output build/plots/sfdr_spectrum.svg
 	tclsh scripts/plot_wake.tcl -file $(RUNS)/wake/tt/wake_samples.txt \
 	  -title "wake bench at tt, extracted OTA and CMFB, +FS and -FS, four release phases" -output build/plots/wake.svg
-	convert build/plots/sfdr_spectrum.svg doc/plots/sfdr_spectrum.png
-	convert build/plots/wake.svg doc/plots/wake.png
+	tclsh scripts/datasheet_curves.tcl -runs $(RUNS) -crossings build/crossings -output build/plots
+	tclsh scripts/plot_curves.tcl -file build/plots/sfdr_frequency.txt \
+	  -title "sfdr against input frequency, sfdr bench and make crossings, extracted OTA and CMFB" \
+	  -xlabel "input frequency (MHz)" -ylabel "SFDR (dB)" -output build/plots/sfdr_frequency.svg
+	tclsh scripts/plot_curves.tcl -file build/plots/sfdr_common_mode.txt \
+	  -title "sfdr against input common mode, 11.33 MHz, extracted OTA and CMFB" \
+	  -xlabel "input common mode (V)" -ylabel "SFDR (dB)" -output build/plots/sfdr_common_mode.svg
+	tclsh scripts/plot_curves.tcl -file build/plots/pedestal_reference.txt -points simulated \
+	  -title "pedestal of a plain NMOS switch, reference bench at tt" \
+	  -xlabel "input (V)" -ylabel "pedestal (mV)" -output build/plots/pedestal_reference.svg
+	for plot in sfdr_spectrum wake sfdr_frequency sfdr_common_mode pedestal_reference; do \
+	  convert build/plots/$$plot.svg doc/plots/$$plot.png; done
 	for cell in $(LAYOUTS:build/layout/%.gds=%); do \
 	  klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png -rd width=420; done
 

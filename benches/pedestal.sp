@@ -2,7 +2,7 @@ pedestal: held output less input at dc inputs of -fs, 0 and +fs
 
 .include spice/turret_track.spice
 
-.param period=40n vcm=0.5 step=80p
+.param period=40n vcm=0.5 step=160p
 
 * supplies and reference
 vdd vdd 0 {vdd}
