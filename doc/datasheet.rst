@@ -530,6 +530,93 @@ from the last CI run.
 
 .. image:: plots/cmfb_layout.png
 
+Sequencer
+---------
+
+The sequencer (rtl/sequencer.sv) is synthesised to sg13g2_stdcell by Yosys for the transistor
+benches, and placed and routed by the stock OpenROAD flow for ihp-sg13g2 by scripts/flow.tcl with
+flow/config.mk and flow/constraint.sdc. pd clears every register asynchronously.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Clock edge
+     - Set at
+     - Drives
+   * - sync[1:0]
+     - rising
+     - edges 1 and 2 after the release
+     - run (sync[1])
+   * - armed
+     - rising
+     - edge 3
+     - cm_init = pd or not armed
+   * - steady
+     - rising
+     - edge 4
+     - restart_n = pd or steady
+   * - sample_valid
+     - falling
+     - the falling edge after edge 3
+     - the output flag
+
+The self-checking testbench tests/logic/turret_track_tb.sv runs in Icarus 13 around two copies of
+the model, with the model's noise off. One copy is released at random phases from a seed named
+"pd release phases", the other stays awake and gives the settled output for the same input. Every
+fourth release falls inside the flip-flop's recovery window before an edge (0.566 ns in the
+typical Liberty) and every fourth inside its removal window after an edge (0.037 ns), and every
+fourth is followed by a pd pulse of 1 ns to 60 ns before the flag can rise. At each rising edge
+the bench checks that sample_valid is high exactly when the held sample is within 1 mV of the
+awake copy's, that a consumer's first accepted sample comes within 240 ns of the release, and
+that the flag falls within 0.5 ns of pd with no clock edge. Inputs are drawn between 20 mV and
+full scale in magnitude, because the held output before the first settled hold is near 0 V and
+would count as settled for a smaller input. Icarus resolves a release inside the recovery window
+in one way only, so metastability itself is not simulated. The reset test
+(tests/logic/sequencer_reset_tb.sv) starts every register unknown and checks every output of the
+RTL and of the mapped netlist, with the kit's cell models, with pd high and the clock stopped,
+then running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - releases, of which pd pulses during wake-up
+     - 100, 20
+     - logic bench, last CI run
+   * - rising edges checked
+     - 622
+     - logic bench, last CI run
+   * - failed checks (logic_bench, at most 0)
+     - 0
+     - logic bench, last CI run
+   * - latest first accepted sample after release
+     - 160.0 ns
+     - logic bench, last CI run
+   * - unknown outputs after reset, RTL and netlist (logic_reset, at most 0)
+     - 0
+     - logic bench, last CI run
+   * - worst setup slack, slow and fast corners, 5 % derate (flow_setup, at least 0)
+     - 0.514 ns, slow corner
+     - flow bench, last CI run
+   * - worst hold slack, slow and fast corners, 5 % derate (flow_hold, at least 0)
+     - 0.124 ns, fast corner
+     - flow bench, last CI run
+   * - violations after detailed routing (flow_route, at most 0)
+     - 0
+     - flow bench, last CI run
+
+The flow times the routed database with its extracted parasitics at the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners, one corner loaded at a time. The die is 96 um by 96 um,
+because the stock power grid's TopMetal1 stripes need a core of at least about 54 um, and holds
+19 cells besides fill. pd is a false path to the registers, since it has no phase relation to
+clk and the synchroniser resolves its release, and every output to the analog blocks must change
+within 2 ns of clk or pd. sample_valid has 10 ns of the half period before the consumer's edge
+for the chip's wiring and the consumer's setup time, and must not change until 0.5 ns after the
+rising edge.
+
 Benches
 -------
 
