@@ -50,9 +50,9 @@ build/rtl/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 build/rtl/sequencer.spice: build/rtl/sequencer.v scripts/netlist_spice.tcl
 	tclsh scripts/netlist_spice.tcl
 
-# typical parameters of the model from the block decks, without the sfdr runs. signoff sim exits 1
-# here because the view-only run prints no sfdr_delta_db, so success is the new view, which the
-# script writes only after every parameter run has passed
+# typical parameters of the model from the block decks, without the sfdr runs, for the rebuilt check
+# of signoff. signoff sim exits 1 here because the view-only run prints no sfdr_delta_db, so success
+# is the new view, which the script writes only after every parameter run has passed
 model-view: netlist rtl layout
 	@rm -rf build/model
 	-MODEL_VIEW_ONLY=build/model/turret_track_tt.svh \
@@ -72,7 +72,7 @@ test: netlist rtl layout rules model-view tcltest signoff
 tcltest: layout
 	tclsh tests/all.tcl
 
-signoff: netlist rtl layout
+signoff: netlist rtl layout model-view
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \

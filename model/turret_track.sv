@@ -5,8 +5,8 @@
 `endif
 
 module turret_track #(
-  parameter bit     noise_enabled   = 1'b1,
-  parameter integer hold_noise_seed = 7
+  parameter bit    noise_enabled   = 1'b1,
+  parameter string noise_seed_name = "held sample noise"
 ) (
   input  real  vdd, vss, inp, inn, iref,
   output real  outp, outn,
@@ -56,7 +56,16 @@ module turret_track #(
   logic    holding  = 1'b0;
   real     plate_p = 0.0, plate_n = 0.0;
   real     sampled = 0.0, target = 0.0;
-  integer  noise_state = hold_noise_seed;
+  integer  noise_state;
+
+  function automatic integer name_seed(string name);
+    integer value = 0;
+    for (int i = 0; i < name.len(); i++)
+      value = value * 31 + name[i];
+    return value;
+  endfunction
+
+  initial noise_state = name_seed(noise_seed_name);
 
   function automatic real tracking_tau(input real level);
     real deviation;

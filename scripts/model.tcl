@@ -130,16 +130,24 @@ proc model::track_fit {figures} {
         input_cm_v 0.5]
 }
 
-# the lines that the ota's settling waits for: its biases and vsum
+# bias restart time from the transfer run's own power-up: the latest of the ota's bias lines and
+# vsum to come within 1% of the same clock phase in the last period. The startup bench reads the
+# same lines over 1.56 us, at twice the cpu of all these runs together. Its release lies 0.5 ns
+# before a clock edge, so its figure can end one read later
 proc model::bias_start {figures} {
+    set window [figure $figures settle_window_ns transfer]
     set latest 0.0
     foreach line {vbp vbpc vbnc vbn vsum} {
-        set latest [expr {max($latest, [figure $figures settle_${line}_ns startup])}]
+        set settle [figure $figures settle_${line}_ns transfer]
+        if {$settle > $window} {
+            fail "$line is still moving at the end of the transfer run"
+        }
+        set latest [expr {max($latest, $settle)}]
     }
     return $latest
 }
 
-proc model::parameters {transfer track startup noise} {
+proc model::parameters {transfer track noise} {
     set parameters [transfer_fit $transfer]
     set parameters [dict merge $parameters [track_fit $track]]
     foreach name {settle_tau_ns slew_v_per_ns output_cm_per_vdd track_delay_ns sample_delay_ns hold_delay_ns} {
@@ -151,7 +159,7 @@ proc model::parameters {transfer track startup noise} {
     if {[dict get $parameters hold_delay_ns] <= [dict get $parameters sample_delay_ns]} {
         fail "the hold phase starts before the bottom plate opens"
     }
-    dict set parameters bias_start_ns [bias_start $startup]
+    dict set parameters bias_start_ns [bias_start $transfer]
     dict set parameters noise_uvrms [figure $noise noise_uvrms noise]
     return $parameters
 }
@@ -185,11 +193,19 @@ proc model::deck_text {deck includes} {
     return "[lindex $lines 0]\n$includes\n$body\n"
 }
 
-proc model::run_deck {source name directory includes} {
+# ngspice runs in the background on the deck, so that the sfdr run can overlap the others
+proc model::start_deck {source name directory includes} {
     set path [file join $directory $name.sp]
     write_text $path [deck_text [text::read $source "deck"] $includes]
     set log [file join $directory $name.log]
-    if {[catch {exec -ignorestderr sh -c "cd '$directory' && ngspice -b '$path' > '$log' 2>&1"}]} {
+    set command "cd '$directory' && exec ngspice -b '$path' > '$log' 2>&1"
+    return [dict create path $path log $log channel [open |[list sh -c $command] r]]
+}
+
+proc model::finish_deck {run} {
+    set path [dict get $run path]
+    set log [dict get $run log]
+    if {[catch {close [dict get $run channel]}]} {
         fail "ngspice failed on $path, see $log"
     }
     set text [text::read $log "ngspice log"]
@@ -197,6 +213,15 @@ proc model::run_deck {source name directory includes} {
         fail "ngspice reported '$match' in $log"
     }
     return [figures $text]
+}
+
+proc model::stop_deck {run} {
+    catch {exec kill {*}[pid [dict get $run channel]]}
+    catch {close [dict get $run channel]}
+}
+
+proc model::run_deck {source name directory includes} {
+    finish_deck [start_deck $source $name $directory $includes]
 }
 
 proc model::run_model {view directory} {
@@ -215,6 +240,20 @@ proc model::run_model {view directory} {
         fail "the model run failed: $message"
     }
     return [sfdr::read_samples $samples 64]
+}
+
+# parameter runs, then the view file of the corner
+proc model::view {benches directory corner includes} {
+    set transfer [run_deck [file join $benches model transfer.sp] transfer $directory $includes]
+    set track [run_deck [file join $benches model track.sp] track $directory $includes]
+    set noise [run_deck [file join $benches noise.sp] noise $directory $includes]
+    set parameters [parameters $transfer $track $noise]
+    dict for {name value} $parameters {
+        puts "model_$name = $value"
+    }
+    set view [file join $directory turret_track_$corner.svh]
+    write_text $view [view_text $corner $parameters]
+    return $view
 }
 
 proc model::main {arguments} {
@@ -244,28 +283,30 @@ proc model::main {arguments} {
         append includes "\n.include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
     }
 
-    # parameters
+    # the transistor sfdr is by far the longest run, so it starts first and the parameter runs
+    # and the model share its wall time, one ngspice beside it
     set benches [file join $root benches]
-    set transfer [run_deck [file join $benches model transfer.sp] transfer $directory $includes]
-    set track [run_deck [file join $benches model track.sp] track $directory $includes]
-    set startup [run_deck [file join $benches startup.sp] startup $directory $includes]
-    set noise [run_deck [file join $benches noise.sp] noise $directory $includes]
-    set parameters [parameters $transfer $track $startup $noise]
-    dict for {name value} $parameters {
-        puts "model_$name = $value"
+    set view_only [expr {$option(view-only) ne ""}]
+    if {!$view_only} {
+        set transistor [start_deck [file join $benches sfdr.sp] sfdr $directory $includes]
     }
+    try {
+        set view [view $benches $directory $corner $includes]
+        if {$view_only} {
+            file mkdir [file dirname $option(view-only)]
+            file copy -force $view $option(view-only)
+            return
+        }
 
-    set view [file join $directory turret_track_$corner.svh]
-    write_text $view [view_text $corner $parameters]
-    if {$option(view-only) ne ""} {
-        file mkdir [file dirname $option(view-only)]
-        file copy -force $view $option(view-only)
-        return
+        # the agreement run turns the model's noise off, because the transistor transient is noiseless
+        set model_sfdr [sfdr::sfdr_db [run_model $view $directory]]
+    } on error {message options} {
+        if {!$view_only} {
+            stop_deck $transistor
+        }
+        return -options $options $message
     }
-
-    # the agreement run turns the model's noise off, because the transistor transient is noiseless
-    set model_sfdr [sfdr::sfdr_db [run_model $view $directory]]
-    set transistor [run_deck [file join $benches sfdr.sp] sfdr $directory $includes]
+    finish_deck $transistor
     set transistor_sfdr [sfdr::sfdr_db [sfdr::read_samples [file join $directory samples.txt] 64]]
 
     puts [format "model_sfdr_db = %.3f" $model_sfdr]

@@ -36,13 +36,13 @@ test model-figures-garbled "a garbled figure fails" -body {
 } -returnCodes error -result "model: figure pedestal_3_uv is not a number: '-6a4.1'"
 
 test model-figure-missing "a figure the run did not print fails" -body {
-    model::parameters [model::figures [read_case model_no_settling.log]] {} {} {}
+    model::parameters [model::figures [read_case model_no_settling.log]] {} {}
 } -returnCodes error -match glob -result "model: the track run printed no *"
 
 test model-figure-missing-settling "a missing settling figure fails" -body {
     set track [dict create track_tau_xhigh_rise_ns 0.1 track_tau_xhigh_fall_ns 0.1 \
         track_tau_xmid_rise_ns 0.1 track_tau_xmid_fall_ns 0.1 track_tau_xlow_rise_ns 0.1 track_tau_xlow_fall_ns 0.1]
-    model::parameters [model::figures [read_case model_no_settling.log]] $track {} {}
+    model::parameters [model::figures [read_case model_no_settling.log]] $track {}
 } -returnCodes error -result "model: the transfer run printed no settle_tau_ns"
 
 test model-transfer-cubic "a planted cubic is recovered from the four levels" -body {
@@ -77,10 +77,73 @@ test model-track-negative "a negative time constant fails" -body {
 } -returnCodes error -match glob -result "model: the track run gave a time constant of *"
 
 test model-bias-start-order "the slowest bias line sets the start in either order" -body {
-    set first [dict create settle_vbp_ns 40 settle_vbpc_ns 60 settle_vbnc_ns 80 settle_vbn_ns 20 settle_vsum_ns 20 settle_outcm_ns 200]
-    set second [dict create settle_vbp_ns 80 settle_vbpc_ns 60 settle_vbnc_ns 40 settle_vbn_ns 20 settle_vsum_ns 20 settle_outcm_ns 200]
+    set first [dict create settle_vbp_ns 40 settle_vbpc_ns 60 settle_vbnc_ns 80 settle_vbn_ns 20 settle_vsum_ns 20 settle_window_ns 377.5]
+    set second [dict create settle_vbp_ns 80 settle_vbpc_ns 60 settle_vbnc_ns 40 settle_vbn_ns 20 settle_vsum_ns 20 settle_window_ns 377.5]
     list [model::bias_start $first] [model::bias_start $second]
 } -result {80 80}
+
+test model-bias-start-late "a line still moving at the last read of the transfer run fails" -body {
+    model::bias_start [dict create settle_vbp_ns 40 settle_vbpc_ns 60 settle_vbnc_ns 80 settle_vbn_ns 20 \
+        settle_vsum_ns 397.5 settle_window_ns 377.5]
+} -returnCodes error -result "model: vsum is still moving at the end of the transfer run"
+
+test model-bias-start-missing "a missing bias line fails" -body {
+    model::bias_start [dict create settle_vbp_ns 40 settle_vbpc_ns 60 settle_vbnc_ns 80 settle_vbn_ns 20 settle_window_ns 377.5]
+} -returnCodes error -result "model: the transfer run printed no settle_vsum_ns"
+
+# two small decks at once, as the sfdr run overlaps the parameter runs
+test model-decks-overlap "decks started together each give their own figures" -setup {
+    set directory [makeDirectory model_decks]
+} -body {
+    set first [model::start_deck [file join $cases model_rc.sp] first $directory ""]
+    set second [model::start_deck [file join $cases model_rc_slow.sp] second $directory ""]
+    list [dict get [model::finish_deck $second] tau_ns] [dict get [model::finish_deck $first] tau_ns]
+} -cleanup {
+    removeDirectory model_decks
+} -result {2 1}
+
+test model-deck-broken "a deck that ngspice rejects fails" -setup {
+    set directory [makeDirectory model_broken]
+} -body {
+    model::run_deck [file join $cases model_broken.sp] broken $directory ""
+} -cleanup {
+    removeDirectory model_broken
+} -returnCodes error -match glob -result "model: ngspice *broken*"
+
+test model-deck-stopped "a stopped deck leaves no ngspice behind" -setup {
+    set directory [makeDirectory model_stopped]
+} -body {
+    set run [model::start_deck [file join $cases model_rc_long.sp] stopped $directory ""]
+    set process [pid [dict get $run channel]]
+    after 200
+    set running [file exists /proc/$process]
+    model::stop_deck $run
+    list $running [file exists /proc/$process]
+} -cleanup {
+    removeDirectory model_stopped
+} -result {1 0}
+
+# the noise seed is the hash of its name, as in the logic bench
+test model-noise-seed "the model's noise seed comes from its name" -setup {
+    set directory [makeDirectory model_seed]
+} -body {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set binary [file join $directory seed.vvp]
+    exec iverilog -g2012 "-DTURRET_TRACK_VIEW=\"[file join $root model turret_track_tt.svh]\"" -o $binary \
+        [file join $cases model_seed_tb.sv] [file join $root model turret_track.sv] [file join $root rtl sequencer.sv]
+    set seeds {}
+    foreach name {"held sample noise" "another name"} {
+        set value 0
+        foreach character [split $name ""] {
+            set value [expr {($value * 31 + [scan $character %c]) & 0xffffffff}]
+        }
+        lappend seeds [expr {$value >= 0x80000000 ? $value - 0x100000000 : $value}]
+    }
+    set printed [lindex [split [exec vvp -n $binary] \n] 0]
+    expr {$printed eq $seeds}
+} -cleanup {
+    removeDirectory model_seed
+} -result 1
 
 test model-view-text "the view names its generator and rounds every figure" -body {
     set parameters [dict create gain 0.99948812 offset_v -0.0 square_per_v 1.5e-6 cube_per_v2 -1.2049e-5 \

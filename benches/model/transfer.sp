@@ -1,4 +1,4 @@
-model transfer: held output at four dc inputs, and the hold settling and phases at +FS
+model transfer: held output at four dc inputs, the hold settling and phases at +FS, and the bias restart
 
 .include spice/turret_track.spice
 
@@ -27,7 +27,8 @@ xdut vdd 0 inp inn outp outn clk pd iref sample_valid turret_track
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
-.save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.phi1) v(xdut.phi1a) v(xdut.phi2)
+.save v(vdd) v(clk) v(pd) v(inp) v(inn) v(outp) v(outn) v(xdut.phi1) v(xdut.phi1a) v(xdut.phi2)
++ v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn) v(xdut.vsum)
 .tran {step} 420n
 
 .control
@@ -77,6 +78,38 @@ let slew_rate = 1e-9 * slew
 let settle_tau = 1e9 * (fine - coarse) / ln(100)
 echo "slew_v_per_ns = $&slew_rate"
 echo "settle_tau_ns = $&settle_tau"
+
+* bias restart after the release at 2.5 ns. Each line the ota waits for is read just before every
+* clock edge and compared with the same phase of the last period, because vsum ripples with the
+* phases; the pmos lines are judged on their distance from vdd, which sets their current
+meas tran release when v(pd)=half fall=1
+let last_read = 379.8e-9
+let window = 1e9 * (last_read - release)
+echo "settle_window_ns = $&window"
+let from_supply_vbp = 1
+let from_supply_vbpc = 1
+let from_supply_vbnc = 0
+let from_supply_vbn = 0
+let from_supply_vsum = 0
+foreach line vbp vbpc vbnc vbn vsum
+  let settled = 19.8e-9
+  let read = 19.8e-9
+  let index = 0
+  while read < last_read + 1e-12
+    let reference = 419.8e-9 - 20e-9 * (index - 2 * floor(index / 2))
+    meas tran now find v(xdut.$line) at=$&read > /dev/null
+    meas tran later find v(xdut.$line) at=$&reference > /dev/null
+    meas tran supply find v(vdd) at=$&reference > /dev/null
+    let scale = abs(later - from_supply_$line * supply)
+    if abs(now - later) > 0.01 * scale
+      let settled = read + 20e-9
+    end
+    let read = read + 20e-9
+    let index = index + 1
+  end
+  let settle = 1e9 * (settled - release)
+  echo "settle_{$line}_ns = $&settle"
+end
 .endc
 
 .end
