@@ -67,11 +67,14 @@ module turret_track #(
 
   initial noise_state = name_seed(noise_seed_name);
 
-  function automatic real tracking_tau(input real level);
+  function automatic real tracking_tau(input real level, input real plate);
     real deviation;
     deviation = level - input_cm_v;
-    return track_tau_ns + track_tau_slope_ns_per_v * deviation
-           + track_tau_curve_ns_per_v2 * deviation * deviation;
+    if (level >= plate)
+      return rise_tau_ns + rise_tau_slope_ns_per_v * deviation
+             + rise_tau_curve_ns_per_v2 * deviation * deviation;
+    return fall_tau_ns + fall_tau_slope_ns_per_v * deviation
+           + fall_tau_curve_ns_per_v2 * deviation * deviation;
   endfunction
 
   function automatic real held_value(input real level);
@@ -120,8 +123,8 @@ module turret_track #(
     bias_ready = (bias_pd === 1'b0) && ($realtime - released_at >= bias_start_ns);
 
     if (tracking) begin
-      plate_p += (inp - plate_p) * (1.0 - $exp(-time_step_ns / tracking_tau(inp)));
-      plate_n += (inn - plate_n) * (1.0 - $exp(-time_step_ns / tracking_tau(inn)));
+      plate_p += (inp - plate_p) * (1.0 - $exp(-time_step_ns / tracking_tau(inp, plate_p)));
+      plate_n += (inn - plate_n) * (1.0 - $exp(-time_step_ns / tracking_tau(inn, plate_n)));
       difference = 0.0;
     end else if (holding && bias_ready) begin
       step  = (target - difference) * (1.0 - $exp(-time_step_ns / settle_tau_ns));

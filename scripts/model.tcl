@@ -14,9 +14,12 @@ namespace eval model {
         offset_v                    %.3e
         square_per_v                %.3e
         cube_per_v2                 %.3e
-        track_tau_ns                %.4f
-        track_tau_slope_ns_per_v    %.3e
-        track_tau_curve_ns_per_v2   %.3e
+        rise_tau_ns                 %.4f
+        rise_tau_slope_ns_per_v     %.3e
+        rise_tau_curve_ns_per_v2    %.3e
+        fall_tau_ns                 %.4f
+        fall_tau_slope_ns_per_v     %.3e
+        fall_tau_curve_ns_per_v2    %.3e
         settle_tau_ns               %.3f
         slew_v_per_ns               %.3f
         noise_uvrms                 %.1f
@@ -112,11 +115,9 @@ proc model::transfer_fit {figures} {
     return [dict create offset_v $offset gain $gain square_per_v $square cube_per_v2 $cube]
 }
 
-# each level is passed rising on one copy and falling on another; the two are averaged
-proc model::track_fit {figures} {
-    set high [expr {([figure $figures track_tau_xhigh_rise_ns track] + [figure $figures track_tau_xlow_fall_ns track]) / 2.0}]
-    set middle [expr {([figure $figures track_tau_xmid_rise_ns track] + [figure $figures track_tau_xmid_fall_ns track]) / 2.0}]
-    set low [expr {([figure $figures track_tau_xhigh_fall_ns track] + [figure $figures track_tau_xlow_rise_ns track]) / 2.0}]
+# quadratic in the level through three points 0.125 V apart, for rising and falling plates apart:
+# their difference does not cancel between the two sides and gives a third harmonic of its own
+proc model::tau_fit {direction high middle low} {
     foreach value [list $high $middle $low] {
         if {$value <= 0.0} {
             fail "the track run gave a time constant of $value ns"
@@ -124,10 +125,22 @@ proc model::track_fit {figures} {
     }
     set deviation 0.125
     return [dict create \
-        track_tau_ns $middle \
-        track_tau_slope_ns_per_v [expr {($high - $low) / (2.0 * $deviation)}] \
-        track_tau_curve_ns_per_v2 [expr {($high + $low - 2.0 * $middle) / (2.0 * $deviation * $deviation)}] \
-        input_cm_v 0.5]
+        ${direction}_tau_ns $middle \
+        ${direction}_tau_slope_ns_per_v [expr {($high - $low) / (2.0 * $deviation)}] \
+        ${direction}_tau_curve_ns_per_v2 [expr {($high + $low - 2.0 * $middle) / (2.0 * $deviation * $deviation)}]]
+}
+
+# each copy passes one level rising and the mirror level falling
+proc model::track_fit {figures} {
+    set rise [tau_fit rise \
+        [figure $figures track_tau_xhigh_rise_ns track] \
+        [figure $figures track_tau_xmid_rise_ns track] \
+        [figure $figures track_tau_xlow_rise_ns track]]
+    set fall [tau_fit fall \
+        [figure $figures track_tau_xlow_fall_ns track] \
+        [figure $figures track_tau_xmid_fall_ns track] \
+        [figure $figures track_tau_xhigh_fall_ns track]]
+    return [dict merge $rise $fall [dict create input_cm_v 0.5]]
 }
 
 # bias restart time from the transfer run's own power-up: the latest of the ota's bias lines and
