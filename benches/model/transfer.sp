@@ -72,8 +72,8 @@ meas tran final find vout at=419.8n > /dev/null
 let slope = deriv(vout)
 meas tran slew max slope from=400n to=410n
 let error = abs(vout - final)
-meas tran coarse when error=10e-3 fall=last from=400n to=419n
-meas tran fine when error=0.1e-3 fall=last from=400n to=419n
+meas tran coarse when error=10e-3 fall=last from=400n to=419.8n
+meas tran fine when error=0.1e-3 fall=last from=400n to=419.8n
 let slew_rate = 1e-9 * slew
 let settle_tau = 1e9 * (fine - coarse) / ln(100)
 echo "slew_v_per_ns = $&slew_rate"
