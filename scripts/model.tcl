@@ -237,6 +237,12 @@ proc model::run_deck {source name directory includes} {
     finish_deck [start_deck $source $name $directory $includes]
 }
 
+# the agreement run tightens reltol to 1e-5, because at the corner's 1e-4 the simulator's own error
+# puts a third harmonic near -102 dBc, well above the circuit's
+proc model::agreement_includes {includes} {
+    return "$includes\n.options reltol=1e-5"
+}
+
 proc model::run_model {view directory} {
     variable root
     set binary [file join $directory sfdr_tb.vvp]
@@ -301,7 +307,7 @@ proc model::main {arguments} {
     set benches [file join $root benches]
     set view_only [expr {$option(view-only) ne ""}]
     if {!$view_only} {
-        set transistor [start_deck [file join $benches sfdr.sp] sfdr $directory $includes]
+        set transistor [start_deck [file join $benches sfdr.sp] sfdr $directory [agreement_includes $includes]]
     }
     try {
         set view [view $benches $directory $corner $includes]

@@ -128,6 +128,11 @@ test model-deck-stopped "a stopped deck leaves no ngspice behind" -setup {
     removeDirectory model_stopped
 } -result {1 0}
 
+test model-agreement-tolerance "the transistor sfdr of the agreement run comes after the corner's options" -body {
+    set deck [model::deck_text "title\n.tran 1n 10n" [model::agreement_includes ".include header.spice"]]
+    lrange [split $deck \n] 0 3
+} -result {title {.include header.spice} {.options reltol=1e-5} {.tran 1n 10n}}
+
 # the noise seed is the hash of its name, as in the logic bench
 test model-noise-seed "the model's noise seed comes from its name" -setup {
     set directory [makeDirectory model_seed]
