@@ -238,7 +238,7 @@ proc model::run_deck {source name directory includes} {
 }
 
 # the agreement run tightens reltol to 1e-5, because at the corner's 1e-4 the simulator's own error
-# puts a third harmonic near -102 dBc, well above the circuit's
+# raises the transistors' third harmonic from about -108 to -102 dBc
 proc model::agreement_includes {includes} {
     return "$includes\n.options reltol=1e-5"
 }
