@@ -5,8 +5,8 @@
 `endif
 
 module turret_track #(
-  parameter bit     noise_enabled   = 1'b1,
-  parameter integer hold_noise_seed = 7
+  parameter bit    noise_enabled   = 1'b1,
+  parameter string noise_seed_name = "held sample noise"
 ) (
   input  real  vdd, vss, inp, inn, iref,
   output real  outp, outn,
@@ -56,13 +56,25 @@ module turret_track #(
   logic    holding  = 1'b0;
   real     plate_p = 0.0, plate_n = 0.0;
   real     sampled = 0.0, target = 0.0;
-  integer  noise_state = hold_noise_seed;
+  integer  noise_state;
 
-  function automatic real tracking_tau(input real level);
+  function automatic integer name_seed(string name);
+    integer value = 0;
+    for (int i = 0; i < name.len(); i++)
+      value = value * 31 + name[i];
+    return value;
+  endfunction
+
+  initial noise_state = name_seed(noise_seed_name);
+
+  function automatic real tracking_tau(input real level, input real plate);
     real deviation;
     deviation = level - input_cm_v;
-    return track_tau_ns + track_tau_slope_ns_per_v * deviation
-           + track_tau_curve_ns_per_v2 * deviation * deviation;
+    if (level >= plate)
+      return rise_tau_ns + rise_tau_slope_ns_per_v * deviation
+             + rise_tau_curve_ns_per_v2 * deviation * deviation;
+    return fall_tau_ns + fall_tau_slope_ns_per_v * deviation
+           + fall_tau_curve_ns_per_v2 * deviation * deviation;
   endfunction
 
   function automatic real held_value(input real level);
@@ -111,8 +123,8 @@ module turret_track #(
     bias_ready = (bias_pd === 1'b0) && ($realtime - released_at >= bias_start_ns);
 
     if (tracking) begin
-      plate_p += (inp - plate_p) * (1.0 - $exp(-time_step_ns / tracking_tau(inp)));
-      plate_n += (inn - plate_n) * (1.0 - $exp(-time_step_ns / tracking_tau(inn)));
+      plate_p += (inp - plate_p) * (1.0 - $exp(-time_step_ns / tracking_tau(inp, plate_p)));
+      plate_n += (inn - plate_n) * (1.0 - $exp(-time_step_ns / tracking_tau(inn, plate_n)));
       difference = 0.0;
     end else if (holding && bias_ready) begin
       step  = (target - difference) * (1.0 - $exp(-time_step_ns / settle_tau_ns));

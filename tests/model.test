@@ -36,13 +36,13 @@ test model-figures-garbled "a garbled figure fails" -body {
 } -returnCodes error -result "model: figure pedestal_3_uv is not a number: '-6a4.1'"
 
 test model-figure-missing "a figure the run did not print fails" -body {
-    model::parameters [model::figures [read_case model_no_settling.log]] {} {} {}
+    model::parameters [model::figures [read_case model_no_settling.log]] {} {}
 } -returnCodes error -match glob -result "model: the track run printed no *"
 
 test model-figure-missing-settling "a missing settling figure fails" -body {
     set track [dict create track_tau_xhigh_rise_ns 0.1 track_tau_xhigh_fall_ns 0.1 \
         track_tau_xmid_rise_ns 0.1 track_tau_xmid_fall_ns 0.1 track_tau_xlow_rise_ns 0.1 track_tau_xlow_fall_ns 0.1]
-    model::parameters [model::figures [read_case model_no_settling.log]] $track {} {}
+    model::parameters [model::figures [read_case model_no_settling.log]] $track {}
 } -returnCodes error -result "model: the transfer run printed no settle_tau_ns"
 
 test model-transfer-cubic "a planted cubic is recovered from the four levels" -body {
@@ -57,18 +57,23 @@ test model-transfer-twice "twice the cube reads twice, not a factor off" -body {
     near [expr {$double / $single}] 2.0 1e-3
 } -result 1
 
-test model-track-fit "the time constant is fitted against the level, rising and falling averaged" -body {
-    # tau = 0.1 + 0.02 (u - 0.5) + 0.4 (u - 0.5)^2, rising 1 ps slower than falling
-    set high [expr {0.1 + 0.02 * 0.125 + 0.4 * 0.125 ** 2}]
-    set low [expr {0.1 - 0.02 * 0.125 + 0.4 * 0.125 ** 2}]
+test model-track-fit "rising and falling plates each get their own quadratic in the level" -body {
+    # rising tau = 0.1 + 0.02 (u - 0.5) + 0.4 (u - 0.5)^2, falling 1 ps faster with a slope of 0.03
+    foreach {direction slope offset} {rise 0.02 0.0 fall 0.03 -0.001} {
+        set $direction [list [expr {0.1 + $offset + $slope * 0.125 + 0.4 * 0.125 ** 2}] [expr {0.1 + $offset}] \
+            [expr {0.1 + $offset - $slope * 0.125 + 0.4 * 0.125 ** 2}]]
+    }
     set track [dict create \
-        track_tau_xhigh_rise_ns [expr {$high + 0.0005}] track_tau_xlow_fall_ns [expr {$high - 0.0005}] \
-        track_tau_xmid_rise_ns 0.1005 track_tau_xmid_fall_ns 0.0995 \
-        track_tau_xlow_rise_ns [expr {$low + 0.0005}] track_tau_xhigh_fall_ns [expr {$low - 0.0005}]]
+        track_tau_xhigh_rise_ns [lindex $rise 0] track_tau_xmid_rise_ns [lindex $rise 1] track_tau_xlow_rise_ns [lindex $rise 2] \
+        track_tau_xlow_fall_ns [lindex $fall 0] track_tau_xmid_fall_ns [lindex $fall 1] track_tau_xhigh_fall_ns [lindex $fall 2]]
     set fit [model::track_fit $track]
-    list [near [dict get $fit track_tau_ns] 0.1 1e-12] [near [dict get $fit track_tau_slope_ns_per_v] 0.02 1e-9] \
-        [near [dict get $fit track_tau_curve_ns_per_v2] 0.4 1e-9]
-} -result {1 1 1}
+    set result {}
+    foreach {name expected} {rise_tau_ns 0.1 rise_tau_slope_ns_per_v 0.02 rise_tau_curve_ns_per_v2 0.4
+                             fall_tau_ns 0.099 fall_tau_slope_ns_per_v 0.03 fall_tau_curve_ns_per_v2 0.4} {
+        lappend result [near [dict get $fit $name] $expected 1e-9]
+    }
+    set result
+} -result {1 1 1 1 1 1}
 
 test model-track-negative "a negative time constant fails" -body {
     set track [dict create track_tau_xhigh_rise_ns 0.1 track_tau_xhigh_fall_ns -0.3 \
@@ -77,20 +82,90 @@ test model-track-negative "a negative time constant fails" -body {
 } -returnCodes error -match glob -result "model: the track run gave a time constant of *"
 
 test model-bias-start-order "the slowest bias line sets the start in either order" -body {
-    set first [dict create settle_vbp_ns 40 settle_vbpc_ns 60 settle_vbnc_ns 80 settle_vbn_ns 20 settle_vsum_ns 20 settle_outcm_ns 200]
-    set second [dict create settle_vbp_ns 80 settle_vbpc_ns 60 settle_vbnc_ns 40 settle_vbn_ns 20 settle_vsum_ns 20 settle_outcm_ns 200]
+    set first [dict create settle_vbp_ns 40 settle_vbpc_ns 60 settle_vbnc_ns 80 settle_vbn_ns 20 settle_vsum_ns 20 settle_window_ns 377.5]
+    set second [dict create settle_vbp_ns 80 settle_vbpc_ns 60 settle_vbnc_ns 40 settle_vbn_ns 20 settle_vsum_ns 20 settle_window_ns 377.5]
     list [model::bias_start $first] [model::bias_start $second]
 } -result {80 80}
 
+test model-bias-start-late "a line still moving at the last read of the transfer run fails" -body {
+    model::bias_start [dict create settle_vbp_ns 40 settle_vbpc_ns 60 settle_vbnc_ns 80 settle_vbn_ns 20 \
+        settle_vsum_ns 397.5 settle_window_ns 377.5]
+} -returnCodes error -result "model: vsum is still moving at the end of the transfer run"
+
+test model-bias-start-missing "a missing bias line fails" -body {
+    model::bias_start [dict create settle_vbp_ns 40 settle_vbpc_ns 60 settle_vbnc_ns 80 settle_vbn_ns 20 settle_window_ns 377.5]
+} -returnCodes error -result "model: the transfer run printed no settle_vsum_ns"
+
+# two small decks at once, as the sfdr run overlaps the parameter runs
+test model-decks-overlap "decks started together each give their own figures" -setup {
+    set directory [makeDirectory model_decks]
+} -body {
+    set first [model::start_deck [file join $cases model_rc.sp] first $directory ""]
+    set second [model::start_deck [file join $cases model_rc_slow.sp] second $directory ""]
+    list [dict get [model::finish_deck $second] tau_ns] [dict get [model::finish_deck $first] tau_ns]
+} -cleanup {
+    removeDirectory model_decks
+} -result {2 1}
+
+test model-deck-broken "a deck that ngspice rejects fails" -setup {
+    set directory [makeDirectory model_broken]
+} -body {
+    model::run_deck [file join $cases model_broken.sp] broken $directory ""
+} -cleanup {
+    removeDirectory model_broken
+} -returnCodes error -match glob -result "model: ngspice *broken*"
+
+test model-deck-stopped "a stopped deck leaves no ngspice behind" -setup {
+    set directory [makeDirectory model_stopped]
+} -body {
+    set run [model::start_deck [file join $cases model_rc_long.sp] stopped $directory ""]
+    set process [pid [dict get $run channel]]
+    after 200
+    set running [file exists /proc/$process]
+    model::stop_deck $run
+    list $running [file exists /proc/$process]
+} -cleanup {
+    removeDirectory model_stopped
+} -result {1 0}
+
+test model-agreement-tolerance "the transistor sfdr of the agreement run comes after the corner's options" -body {
+    set deck [model::deck_text "title\n.tran 1n 10n" [model::agreement_includes ".include header.spice"]]
+    lrange [split $deck \n] 0 3
+} -result {title {.include header.spice} {.options reltol=1e-5} {.tran 1n 10n}}
+
+# the noise seed is the hash of its name, as in the logic bench
+test model-noise-seed "the model's noise seed comes from its name" -setup {
+    set directory [makeDirectory model_seed]
+} -body {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set binary [file join $directory seed.vvp]
+    exec iverilog -g2012 "-DTURRET_TRACK_VIEW=\"[file join $root model turret_track_tt.svh]\"" -o $binary \
+        [file join $cases model_seed_tb.sv] [file join $root model turret_track.sv] [file join $root rtl sequencer.sv]
+    set seeds {}
+    foreach name {"held sample noise" "another name"} {
+        set value 0
+        foreach character [split $name ""] {
+            set value [expr {($value * 31 + [scan $character %c]) & 0xffffffff}]
+        }
+        lappend seeds [expr {$value >= 0x80000000 ? $value - 0x100000000 : $value}]
+    }
+    set printed [lindex [split [exec vvp -n $binary] \n] 0]
+    expr {$printed eq $seeds}
+} -cleanup {
+    removeDirectory model_seed
+} -result 1
+
 test model-view-text "the view names its generator and rounds every figure" -body {
     set parameters [dict create gain 0.99948812 offset_v -0.0 square_per_v 1.5e-6 cube_per_v2 -1.2049e-5 \
-        track_tau_ns 0.097904 track_tau_slope_ns_per_v 0.016073 track_tau_curve_ns_per_v2 0.0041392 \
+        rise_tau_ns 0.097370 rise_tau_slope_ns_per_v 0.015376 rise_tau_curve_ns_per_v2 0.0043136 \
+        fall_tau_ns 0.098438 fall_tau_slope_ns_per_v 0.016770 fall_tau_curve_ns_per_v2 0.0039648 \
         settle_tau_ns 1.49132 slew_v_per_ns 0.431928 noise_uvrms 213.04 bias_start_ns 80.05 \
         output_cm_per_vdd 0.415824 input_cm_v 0.5 track_delay_ns 2.3269 sample_delay_ns 0.3818 hold_delay_ns 2.3617]
     set lines [split [model::view_text tt $parameters] \n]
-    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines 10] [llength $lines]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines 8] [lindex $lines 13] [llength $lines]
 } -result [list "// generated by scripts/model.tcl at tt; do not edit" "localparam real gain = 0.999488;" \
-    "localparam real offset_v = 0.000e+00;" "localparam real noise_uvrms = 213.0;" 18]
+    "localparam real offset_v = 0.000e+00;" "localparam real fall_tau_ns = 0.0984;" \
+    "localparam real noise_uvrms = 213.0;" 21]
 
 test model-view-missing "a view without every parameter fails" -body {
     model::view_text tt [dict create gain 1.0]
