@@ -232,3 +232,35 @@ at the fourth edge and not at the fifth as planned. The flag is now set by the t
 second flip-flop keeps the restart divider on until the fourth, so the analog sequence is
 unchanged. Single wake runs at tt and ss_cold then gave consumer_wake of 159.95 ns and no
 unsettled sample flagged.
+
+Model SFDR against the transistors
+----------------------------------
+
+The first model bench gave 118.65 dB for the model and 102.20 dB for the transistors at tt, 16.45
+dB apart (model bench, extracted OTA and CMFB). With the bias restart time taken from the transfer
+deck and the earlier flag merged, it gave 116.19 dB against 101.83 dB, 14.36 dB apart. The
+transistors' largest spur was the third harmonic at -101.8 dBc, the model's the third harmonic at
+-116.2 dBc from the curvature of the tracking time constant. Three attempts followed, each a model
+bench run at tt with the extracted OTA and CMFB.
+
+* The tracking time constant was fitted separately for rising and falling plates (slopes of 15.4
+  and 16.8 ps/V). The difference does not cancel between the two sides and adds a third harmonic
+  in phase with the signal. The model gave 110.93 dB against 101.83 dB, 9.10 dB apart. This
+  change was kept.
+* The sfdr bench at tt with reltol 1e-5 instead of 1e-4 put the transistors' third harmonic at
+  -107.9 dBc, with the spurs in bins 5, 9, 12 and 17 within 2 dB of it, so most of the -102 dBc
+  spur was the simulator's error. The agreement run's transistor deck was set to reltol 1e-5.
+  The model gave 110.93 dB against 107.93 dB, 3.005 dB apart, just outside the 3 dB of the
+  specification. The model's harmonic stayed in phase with the signal while the transistors'
+  was mostly in quadrature, so the tracking extraction was checked next.
+* The track deck was changed to read the charge held on the capacitors after both switches had
+  opened, against still copies at the same levels, which includes the bottom-plate turn-off and
+  the advance. It gave time constants of 0.24 ns with a smaller slope and curvature, and the
+  model gave 112.13 dB, 4.20 dB from the transistors. This change was dropped.
+
+The transfer deck was also read for a dependence of the held value on the previous sample. The
+first sample after each level step differs from the second by 0.3 uV to 0.8 uV, which is linear in
+the step, about 3e-6 of the previous output, and makes no harmonic. At reltol 1e-5 the transistor
+spectrum still holds a -109 dBc spur at the fourth harmonic (bin 12), which a balanced circuit
+does not produce, so the transistor figure is still set by the simulator at the level where the
+3 dB is decided. The row stays unmet.
