@@ -41,9 +41,9 @@ let half = mean(v(vdd)) / 2
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 
-* edge that raises sample_valid, on the 40 ns grid of the source
+* sample_valid rises at a falling edge of clk
 meas tran valid_time when v(sample_valid)=half rise=1
-* a consumer latching on the rising edge first sees the flag high at the edge after it
+* a consumer latching on the rising edge first sees the flag high at the next rising edge
 let edge = 20e-9 + 40e-9 * floor((valid_time - 20e-9) / 40e-9) + 40e-9
 
 let worst = 0

@@ -27,14 +27,13 @@ cloadn outn 0 0.5p
 .save v(outp) v(outn) v(sample_valid) v(vdd)
 .tran {step} 2.71u
 
-* the record starts at the first sample a consumer accepts, one clock after the edge that
-* raises sample_valid
+* the record starts at the first sample a consumer accepts
 .control
 run
 let half = mean(v(vdd)) / 2
 let vout = v(outp) - v(outn)
 meas tran valid_time when v(sample_valid)=half rise=1
-* a consumer latching on the rising edge first sees the flag high at the edge after it
+* sample_valid rises at a falling edge, and a consumer first sees it at the next rising edge
 let edge = 20e-9 + 40e-9 * floor((valid_time - 20e-9) / 40e-9) + 40e-9
 
 shell rm -f samples.txt

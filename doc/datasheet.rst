@@ -530,6 +530,101 @@ from the last CI run.
 
 .. image:: plots/cmfb_layout.png
 
+Model
+-----
+
+model/turret_track.sv is a real-number model of the track-and-hold for the chip's simulations.
+It runs in Icarus 13, has the ports of turret_track with real values on the analog ones, and
+contains the sequencer's own RTL, so its flag and wake-up follow the product's logic. Its
+parameters come from one include file, by default the generated typical view
+model/turret_track_tt.svh, which `make model-view` builds from block runs at tt and every sign-off
+run rebuilds and compares.
+
+The model advances in steps of 10 ps. In track, from the rising edge of clk plus the track delay,
+the outputs are shorted (0 V differential) and each input plate v follows its input u with
+
+  dv/dt = (u - v) / tau(u),  tau(u) = tau0 + tau1 (u - Vcm) + tau2 (u - Vcm)^2,
+
+with separate coefficients for a rising and a falling plate. At the falling edge plus the sample
+delay the difference of the plates, vs, is frozen, and the hold target is
+
+  vh = offset + gain vs + k2 vs^2 + k3 vs^3 (+ a normal draw of the hold noise),
+
+which the differential output approaches from the hold delay on with time constant tau_s,
+limited to the slew rate. Before the bias restart time has passed since pd fell, the output is
+held at 0 V differential. The clock generator's enables are modelled as in the circuit, so the
+first track phase starts at the third edge after the release. The output common mode settles
+to its fraction of vdd with tau_s. The noise draw is seeded from the name "held sample noise".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typical view
+     - Block run
+   * - gain, offset
+     - 0.999493, -0.094 uV
+     - benches/model/transfer.sp, whole circuit, DC inputs at -FS, 0, +FS/2 and +FS
+   * - k2, k3
+     - -8.98e-7 /V, -6.54e-5 /V^2
+     - benches/model/transfer.sp
+   * - tau0, tau1, tau2, rising plate
+     - 97.4 ps, 15.4 ps/V, 4.3 ps/V^2
+     - benches/model/track.sp, the sampler with its plates' lag behind a ramp at 0.375 V,
+       0.5 V and 0.625 V
+   * - tau0, tau1, tau2, falling plate
+     - 98.4 ps, 16.8 ps/V, 4.0 ps/V^2
+     - benches/model/track.sp
+   * - hold time constant tau_s, slew rate
+     - 1.491 ns, 0.442 V/ns
+     - benches/model/transfer.sp, the +FS hold
+   * - hold noise
+     - 213 uV rms
+     - benches/noise.sp at 27 C, an estimate from .noise and kT/(beta Cs)
+   * - bias restart time
+     - 57.5 ns
+     - benches/model/transfer.sp, the last read of vbp, vbpc, vbnc, vbn and vsum more than 1 %
+       from its settled value
+   * - output common mode
+     - 0.4152 vdd
+     - benches/model/transfer.sp
+   * - track, sample and hold delays after the clock edges
+     - 2.339 ns, 0.381 ns, 2.378 ns
+     - benches/model/transfer.sp, from phi1, phi1a and phi2
+
+The model bench (scripts/model.tcl) runs these decks at the corner it is given, writes the view,
+runs the model in Icarus on the stimulus and read-out of the sfdr bench with its noise off, because
+the transistor transient is noiseless, and runs the sfdr deck on the transistors beside them. It
+prints the two SFDRs and the magnitude of their difference, which the specification holds to 3 dB
+at tt. The transistor samples come from four runs of 16 samples side by side at reltol 1e-5
+and 80 ps, each after its own wake-up and two samples more, with the sine advanced so that every
+sample and the one before it see the inputs of the whole record. The tighter tolerance is needed
+because at the corner's reltol of 1e-4 the simulator's own error puts a third harmonic near
+-102 dBc into the transistor record, and the short runs because a long run at 1e-5 still leaves a
+floor near -108 dBc in every bin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Value
+     - Run
+   * - model SFDR, noise off
+     - MODEL_SFDR dB
+     - model bench, last CI run, model with the view built in that run
+   * - transistor SFDR, same stimulus
+     - TRANSISTOR_SFDR dB
+     - model bench, last CI run, extracted OTA and CMFB
+   * - magnitude of the difference (model_agreement, at most 3 dB)
+     - DELTA_SFDR dB, unmet
+     - model bench, last CI run
+
+Both spectra lie below -110 dBc at tt. The transistor figure moves by more than the 3 dB of the
+specification with the simulator's settings: the same stimulus gave 101.8 dB at reltol 1e-4 and
+40 ps, 107.9 dB at 1e-5 and 40 ps, 108.5 dB at 1e-5 and 80 ps in one long run, and 115.3 dB in the
+four short runs. The agreement therefore cannot be decided at tt, and the row stands unmet on the
+pending list. The attempts are in the design failure notes.
+
 Sequencer
 ---------
 

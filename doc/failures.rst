@@ -263,4 +263,19 @@ first sample after each level step differs from the second by 0.3 uV to 0.8 uV, 
 the step, about 3e-6 of the previous output, and makes no harmonic. At reltol 1e-5 the transistor
 spectrum still holds a -109 dBc spur at the fourth harmonic (bin 12), which a balanced circuit
 does not produce, so the transistor figure is still set by the simulator at the level where the
-3 dB is decided. The row stays unmet.
+3 dB is decided.
+
+A fourth run checked the transistor figure itself. The same sfdr deck at reltol 1e-5 and 80 ps
+gave 108.47 dB (against 107.93 dB at 40 ps), with its largest spurs in bins 15, 26, 27 and 7,
+none of them a harmonic, so the long run's floor near -108 dBc is the simulator's. The agreement
+run now takes the 64 transistor samples from four runs of 16 side by side at reltol 1e-5 and 80
+ps, each after its own wake-up and two samples more, with the sine advanced so that every sample
+and the one before it see the inputs of the whole record. Their spectrum has its largest spurs
+at -115.3 dBc (bins 9 and 17) and the third harmonic at -115.7 dBc, and the run takes 248 s of
+wall time instead of about 900 s. The track deck's rise and fall time constants were also run
+again at a 2 ps step and reltol 1e-6 and moved by less than 0.02 ps, so the asymmetry that the
+model carries is the circuit's. The model gave 110.93 dB against 115.27 dB, 4.34 dB apart
+(single model bench run at tt, extracted OTA and CMFB). The transistor figure moves by more than
+the 3 dB of the specification with the simulator's settings (101.8 dB to 115.3 dB over the runs
+above), so the agreement cannot be decided at tt, where both spectra lie below -110 dBc. The row
+stays unmet.

@@ -7,6 +7,7 @@ source [file join [file dirname [file normalize [info script]]] sfdr.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable parts 4
 
     # view parameters in the order written, with the format that rounds each
     variable view_format {
@@ -208,8 +209,12 @@ proc model::deck_text {deck includes} {
 
 # ngspice runs in the background on the deck, so that the sfdr run can overlap the others
 proc model::start_deck {source name directory includes} {
+    start_text [text::read $source "deck"] $name $directory $includes
+}
+
+proc model::start_text {deck name directory includes} {
     set path [file join $directory $name.sp]
-    write_text $path [deck_text [text::read $source "deck"] $includes]
+    write_text $path [deck_text $deck $includes]
     set log [file join $directory $name.log]
     set command "cd '$directory' && exec ngspice -b '$path' > '$log' 2>&1"
     return [dict create path $path log $log channel [open |[list sh -c $command] r]]
@@ -241,6 +246,35 @@ proc model::run_deck {source name directory includes} {
 # raises the transistors' third harmonic from about -108 to -102 dBc
 proc model::agreement_includes {includes} {
     return "$includes\n.options reltol=1e-5"
+}
+
+# The 64 transistor samples come from four runs of 16 side by side, each after its own wake-up and
+# two samples more, with the sine advanced so that each sample and the one before it see the
+# inputs of the whole record. These runs are the longest of the bench and four times shorter so.
+proc model::start_parts {benches directory includes} {
+    variable parts
+    set deck [text::read [file join $benches model sfdr_part.sp] "deck"]
+    set runs {}
+    for {set part 0} {$part < $parts} {incr part} {
+        if {![regsub -line {^\.param part=0 } $deck ".param part=$part " text]} {
+            fail "sfdr_part.sp has no '.param part=0' line"
+        }
+        set folder [file join $directory part$part]
+        file mkdir $folder
+        lappend runs [start_text $text sfdr_part $folder $includes]
+    }
+    return $runs
+}
+
+proc model::merge_parts {directory} {
+    variable parts
+    set lines {}
+    for {set part 0} {$part < $parts} {incr part} {
+        lappend lines [string trim [text::read [file join $directory part$part part.txt] "samples of part $part"]]
+    }
+    set path [file join $directory samples.txt]
+    write_text $path "[join $lines \n]\n"
+    return $path
 }
 
 proc model::run_model {view directory} {
@@ -302,12 +336,12 @@ proc model::main {arguments} {
         append includes "\n.include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
     }
 
-    # the transistor sfdr is by far the longest run, so it starts first and the parameter runs
-    # and the model share its wall time, one ngspice beside it
+    # the transistor sfdr is by far the longest run, so its parts start first and the parameter
+    # runs and the model share their wall time
     set benches [file join $root benches]
     set view_only [expr {$option(view-only) ne ""}]
     if {!$view_only} {
-        set transistor [start_deck [file join $benches sfdr.sp] sfdr $directory [agreement_includes $includes]]
+        set transistor [start_parts $benches $directory [agreement_includes $includes]]
     }
     try {
         set view [view $benches $directory $corner $includes]
@@ -321,12 +355,16 @@ proc model::main {arguments} {
         set model_sfdr [sfdr::sfdr_db [run_model $view $directory]]
     } on error {message options} {
         if {!$view_only} {
-            stop_deck $transistor
+            foreach run $transistor {
+                stop_deck $run
+            }
         }
         return -options $options $message
     }
-    finish_deck $transistor
-    set transistor_sfdr [sfdr::sfdr_db [sfdr::read_samples [file join $directory samples.txt] 64]]
+    foreach run $transistor {
+        finish_deck $run
+    }
+    set transistor_sfdr [sfdr::sfdr_db [sfdr::read_samples [merge_parts $directory] 64]]
 
     puts [format "model_sfdr_db = %.3f" $model_sfdr]
     puts [format "transistor_sfdr_db = %.3f" $transistor_sfdr]
