@@ -14,7 +14,7 @@ netlist: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 

@@ -152,146 +152,209 @@ Results
 -------
 
 The table lists each row of the specification and of the project with its figure from the last
-CI run, `signoff run` on the three configurations in signoff/. The OTA and the CMFB are simulated
-as extracted from their layouts, the other blocks from their schematics. No figure comes from the
-model yet.
+CI run, `signoff run` on the three configurations in signoff/. In the view "extracted OTA and
+CMFB" the whole circuit is simulated with those two blocks extracted from their layouts and the
+sampler, bias, clock generator and mapped sequencer from their schematics.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
+     - View
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
    * - held-sample error, fs/16 full-scale sine (function)
      - at most 5 mV
+     - extracted OTA and CMFB
      - 0.52
      - 0.65
      - 0.71
      - 0.45
    * - hold settling after a full-scale step (settle)
      - at most 0.5 mV
+     - extracted OTA and CMFB
      - 0.0007
      - 0.029
      - 0.0037
      - 0.0033
    * - SFDR at 11.33 MHz (sfdr)
      - at least 58 dB
+     - extracted OTA and CMFB
      - 104.2
      - 89.3
      - 105.2
      - 106.9
    * - pedestal spread, -FS to +FS (pedestal)
      - at most 1 mV
+     - extracted OTA and CMFB
      - 0.26
      - 0.27
      - 0.32
      - 0.31
    * - release to the end of the first settled hold (wake)
      - at most 240 ns
+     - extracted OTA and CMFB
      - 160.0
      - 160.0
      - 160.0
      - 158.8
    * - release to the first sample a consumer accepts (wake)
      - at most 240 ns
+     - extracted OTA and CMFB
      - 200.0
      - 200.0
      - 200.0
      - 198.8
    * - unsettled samples flagged valid (wake)
      - 0
+     - extracted OTA and CMFB
      - 0
      - 0
      - 0
      - 0
    * - power-down current (power_down)
      - at most 5 uA
+     - extracted OTA and CMFB
      -
      -
      -
      - 0.72
    * - active current (active)
      - at most 1.6 mA
+     - extracted OTA and CMFB
      - 0.82
      -
      -
      -
    * - hold-mode noise at 85 C, estimate (noise)
      - at most 300 uV
+     - extracted OTA and CMFB
      - 231
      - 223
      - 223
      - 241
    * - differential phase margin (stability)
      - at least 60 deg
+     - extracted OTA and CMFB
      - 68.2
      - 66.8
      - 69.6
      - 68.3
    * - common-mode phase margin (stability)
      - at least 45 deg
+     - extracted OTA and CMFB
      - 82.5
      - 80.8
      - 82.2
      - 82.9
    * - gain-boost loop phase margin (stability)
      - at least 45 deg
+     - extracted OTA and CMFB
      - 53.0
      - 51.2
      - 56.0
      - 54.7
    * - start-up of bias, vocm, vsum, vcmfb and output common mode to 1 % (startup)
      - at most 100 ns
+     - extracted OTA and CMFB
      - 80
      - 200, unmet
      - 180, unmet
      - 160, unmet
    * - largest boosted-device voltage over the wake-up (wake)
      - at most 1.5 V
+     - extracted OTA and CMFB
      - 1.25
      - 1.45
      - 1.24
      - 1.29
    * - largest boosted-device voltage in operation (function)
      - at most 1.5 V
+     - extracted OTA and CMFB
      - 1.25
      - 1.45
      - 1.24
      - 1.29
    * - largest junction forward bias over the wake-up (wake)
      - at most 0.3 V
+     - extracted OTA and CMFB
      - 0.21
      - 0.24
      - 0.19
      - 0.22
    * - largest junction forward bias in operation (function)
      - at most 0.3 V
+     - extracted OTA and CMFB
      - 0.21
      - 0.24
      - 0.20
      - 0.22
    * - bottom-plate advance (pedestal)
      - at least 0.3 ns
+     - extracted OTA and CMFB
      - 0.48
      - 0.58
      - 0.69
      - 0.43
    * - open-loop gain of the OTA over the output swing (ota_gain)
      - at least 66 dB
+     - extracted OTA
      - 70.7
      - 72.0
      - 67.9
      - 69.2
    * - CMFB common-mode settling (cmfb_settle)
      - at most 1 mV
+     - extracted CMFB
      - 0.088
      - 0.70
      - 0.36
      - 0.17
-
+   * - model SFDR less transistor SFDR, magnitude (model)
+     - at most 3 dB
+     - model against extracted OTA and CMFB
+     - DELTA_SFDR, unmet
+     -
+     -
+     -
+   * - failed checks of the sequencer's testbench (logic)
+     - 0
+     - model with the sequencer's RTL, Icarus
+     - LOGIC_FAILURES
+     -
+     -
+     -
+   * - unknown outputs after reset (logic)
+     - 0
+     - RTL and mapped netlist, Icarus
+     - LOGIC_UNKNOWN
+     -
+     -
+     -
+   * - worst setup slack at the slow and fast corners, 5 % derate (flow)
+     - at least 0 ns
+     - routed sequencer, extracted parasitics
+     - FLOW_SETUP
+     -
+     -
+     -
+   * - worst hold slack at the slow and fast corners, 5 % derate (flow)
+     - at least 0 ns
+     - routed sequencer, extracted parasitics
+     - FLOW_HOLD
+     -
+     -
+     -
+   * - violations after detailed routing (flow)
+     - 0
+     - routed sequencer
+     - FLOW_ROUTE
+     -
+     -
+     -
 Under mismatch the SFDR of five fixed seeds at tt lies between 101.3 dB and 104.8 dB and the
 pedestal spread between 0.251 mV and 0.258 mV. The untrimmed offset is 3.60 mV at 3 sigma of 20
 fixed seeds at tt, within the 4 mV stretch goal; a block deck of the OTA with 200 seeds, run by
