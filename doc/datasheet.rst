@@ -417,6 +417,8 @@ to 1.7 mV of the measured step unexplained. The track-and-hold itself does not s
 as a signal-dependent error, because bottom-plate sampling fixes the charge before the input
 switch opens.
 
+.. image:: plots/pedestal_reference.png
+
 Crossings of the ranges
 -----------------------
 
@@ -424,8 +426,10 @@ The sign-off corners pair slow devices with low supply and fast devices with hig
 crossings` runs each block's shortest bench at the crossings below, outside CI, with the extracted
 OTA and CMFB, and the sfdr and pedestal benches at ss_cold and ff_hot with the input common mode at
 the edges of its window, and sfdr at the slow and cold crossing with the common mode at 0.55 V.
-The figures come from one run of `make -j4 crossings` on the circuit of the last CI run, with
-every bench at its sign-off step. Passives are fast (bcs) at every crossing.
+The figures come from one run of `make -j4 crossings` on the analog circuit of the last CI run,
+made before sample_valid moved one edge earlier and before the function, pedestal and start-up
+benches took their present steps. Each of those steps agrees with its half step within 0.4 %,
+and the benches read the same samples. Passives are fast (bcs) at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -532,6 +536,35 @@ those of the same process and supply at 85 C.
 
 At ss_cold_bcs with the input common mode at 0.55 V the SFDR is 91.6 dB. The start-up row is
 missed at every crossing, for the reason given under known limitations.
+
+.. image:: plots/sfdr_common_mode.png
+
+The same target also runs the sfdr bench at tt and ss_cold with 5, 13 and 21 cycles in the 64
+samples, on the present circuit. At ss_cold the SFDR does not depend on the input frequency, so
+the distortion there is static. At tt it falls with frequency, and the tracking of the input
+switches sets it, but every figure at tt lies within a few decibels of the simulator's own floor
+(see the model's agreement).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input frequency
+     - SFDR at tt
+     - SFDR at ss_cold
+   * - 1.95 MHz (5 cycles)
+     - 117.2 dB
+     - 88.5 dB
+   * - 5.08 MHz (13 cycles)
+     - 110.3 dB
+     - 88.2 dB
+   * - 8.20 MHz (21 cycles)
+     - 106.5 dB
+     - 89.1 dB
+   * - 11.33 MHz (29 cycles, CI run)
+     - SFDR_TT dB
+     - SFDR_SSC dB
+
+.. image:: plots/sfdr_frequency.png
 
 Layout
 ------
@@ -901,9 +934,16 @@ Known limitations
 * The largest junction forward bias is 0.28 V at the crossing of slow devices, fast passives,
   1.14 V and -40 C, in the phi2b booster's plate well, against the 0.3 V bound.
 * The offset of 3.60 mV at 3 sigma rests on 20 seeds, which give it to about 16 %.
-* The sfdr bench's figure at tt depends on the time step, because spurs near -100 dBc follow the
-  time grid. The step was chosen at ss_cold, which sets the figure.
+* The sfdr bench's figures at tt, ss_hot and ff_hot, above 100 dB, lie near the simulator's own
+  floor at the project's reltol of 1e-4: the same deck at tt gave SFDR_TT dB in CI, 103.4 dB at
+  20 ps and 107.9 dB at reltol 1e-5. The figure that sets the row, at ss_cold, is static
+  distortion near -89 dBc, well above that floor.
+* The model's SFDR agreement with the transistors is unmet at tt (model_agreement, DELTA_SFDR dB
+  against 3 dB), because both spectra lie below -110 dBc, where the transistor figure moves by
+  more than 3 dB with the simulator's settings. The attempts are in the design failures.
 * Only the OTA and the CMFB are drawn. The sampler, the bias, the clock generator and the
-  sequencer are simulated from their schematics, and their wiring is estimated.
-* The real-number model, the sequencer's logic bench and reset test, and its place-and-route are
-  later work.
+  sequencer's cells are simulated from their schematics, and their wiring is estimated. The
+  sequencer is placed and routed on its own, for timing.
+* The logic bench resolves a release inside the synchroniser's recovery window in one way only,
+  so metastability is not simulated, and it draws no input below 20 mV, where the unsettled
+  output is as close to steady state as a settled one.
