@@ -129,6 +129,12 @@ proc flow::main {} {
     if {![info exists ::env(FLOW_HOME)]} {
         fail "FLOW_HOME is not set"
     }
+
+    # a parent make's -j and -k reach the flow's own make through the environment and break the
+    # order of its steps, so the flow always runs with its own settings
+    foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+        unset -nocomplain ::env($name)
+    }
     set work [file join $root build flow]
     file mkdir $work
     set variables [make_variables $work {RESULTS_DIR REPORTS_DIR LOG_DIR SLOW_LIB_FILES FAST_LIB_FILES}]
