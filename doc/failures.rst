@@ -279,3 +279,12 @@ model carries is the circuit's. The model gave 110.93 dB against 115.27 dB, 4.34
 the 3 dB of the specification with the simulator's settings (101.8 dB to 115.3 dB over the runs
 above), so the agreement cannot be decided at tt, where both spectra lie below -110 dBc. The row
 stays unmet.
+
+Flow under a parallel make
+--------------------------
+
+The first CI run with `make -k -j4 test` stopped the sequencer's flow after floorplanning, with
+"No rule to make target" for the flow's intermediate constraint files. The parent make's -j and
+-k reached the flow's own make through MAKEFLAGS and broke the order of its steps, while the same
+script run alone passed. scripts/flow.tcl now clears MAKEFLAGS, MFLAGS, MAKELEVEL and
+MAKEOVERRIDES before it calls the flow.
