@@ -25,8 +25,6 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 .save v(outp) v(outn) v(sample_valid) v(vdd)
-* KLU runs this deck about a tenth faster than the default sparse solver, with the same figures
-.options klu
 .tran {step} 2.71u
 
 * the record starts at the first sample a consumer accepts

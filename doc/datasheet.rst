@@ -819,14 +819,10 @@ edge, in mid-period, 0.5 ns and 0.2 ns before an edge. A sample is read 0.2 ns b
 edge of clk that ends its hold.
 
 Each transient bench's time step was chosen by a convergence run at tt, in which the bench was
-run again at half its step. The figures below come from single `signoff sim` runs with the
-extracted OTA and CMFB. The cmfb_settle runs, the sfdr runs at ss_cold and the startup runs at
-200 ps were made with the present OTA, the others before its input pair was widened for offset.
-The wake, offset and active runs were also made before the input bootstraps were added. The CPU
-times are user times of one run at tt on this machine, the wake time with the present circuit. With all eight
-cores loaded each run takes about 30 % longer. The last CI run took 1689 s of wall time on 8
-cores, of which 1548 s were the simulations of signoff/turret_track.toml. The longest benches,
-wake and sfdr, are listed first in that configuration, so that their runs start first.
+run again at half its step, and is kept where the two agree within 2 %. The figures below come
+from single `signoff sim` runs with the extracted OTA and CMFB on the present circuit, except
+where a row names the last CI run or an earlier circuit. The CPU times are the longest run of each
+bench in the last CI run, with all eight cores loaded.
 
 .. list-table::
    :header-rows: 1
@@ -839,83 +835,96 @@ wake and sfdr, are listed first in that configuration, so that their runs start 
      - CPU time
    * - function
      - error_mv, stress_v, junction_v
-     - 80 ps
-     - 0.51577 mV
-     - 0.51366 mV
-     - 2.6 min
+     - 160 ps
+     - 0.5169 mV
+     - 0.5178 mV
+     - CPU_FUNCTION
    * - settle
      - error_mv
      - 80 ps
-     - 0.043525 mV at ss_cold
-     - 0.043555 mV at ss_cold
-     - 1.4 min
+     - 0.029445 mV at ss_cold
+     - 0.043555 mV at 40 ps and ss_cold with the first-cut OTA pair (0.043525 mV at 80 ps)
+     - CPU_SETTLE
    * - sfdr
      - sfdr_db, from scripts/sfdr.tcl on the 64 held samples
      - 40 ps
-     - 102.0 dB, 89.33 dB at ss_cold
-     - 105.8 dB, 88.26 dB at ss_cold
-     - 9.0 min
+     - 101.83 dB (last CI run)
+     - 103.4 dB
+     - CPU_SFDR
    * - pedestal
      - spread_mv, advance_ns
-     - 80 ps
-     - 0.2678 mV
-     - 0.2658 mV
-     - 1.3 min
+     - 160 ps
+     - 0.2567 mV, 0.4819 ns
+     - 0.2558 mV, 0.4817 ns
+     - CPU_PEDESTAL
    * - wake
      - wake_ns, consumer_wake_ns, valid_unsettled, stress_v, junction_v
-     - 80 ps
-     - every sample within 1 uV of the 40 ps and 20 ps runs
-     -
-     - 14.3 min
+     - 160 ps
+     - 159.95 ns, 159.95 ns, 0, 1.2517 V, 0.2088 V
+     - 159.95 ns, 159.95 ns, 0, 1.2521 V, 0.2088 V
+     - CPU_WAKE
    * - power_down
      - idd_ua
      - 1 ns
      - 0.71361 uA at ff_hot
-     - 0.71361 uA at ff_hot
-     - 16 s
+     - 0.71361 uA at ff_hot, before the input bootstraps
+     - CPU_POWER_DOWN
    * - active
      - idd_ma
      - 80 ps
      - 0.82417 mA
-     - 0.82419 mA
-     - 1.1 min
+     - 0.82419 mA, before the input bootstraps
+     - CPU_ACTIVE
    * - startup
      - settle_ns and one settle time for each line
-     - 200 ps
-     - 80 ns, every line as at 100 ps
-     - 80 ns at 100 ps, and at 50 ps before the bootstraps
-     - 3.5 min
+     - 400 ps
+     - 80 ns at tt and 200 ns at ss_cold, every line as at 200 ps
+     - 80 ns and 200 ns
+     - CPU_STARTUP
    * - offset
      - offset_mv
      - 80 ps
-     - samples within 0.4 uV of the 40 ps run
+     - samples within 0.4 uV of the 40 ps run, before the input bootstraps
      -
-     - 1.1 min per sample
+     - CPU_OFFSET
    * - reference
      - pedestal_mv, formula_mv, overlap_mv at five input levels
      - 10 ps
      - -7.9185 mV
      - -7.9138 mV
-     - 10 s
+     - CPU_REFERENCE
+   * - model
+     - model_sfdr_db, transistor_sfdr_db, sfdr_delta_db and the parameters
+     - 80 ps and reltol 1e-5 for the transistor samples, 80 ps for the transfer deck, 10 ps for
+       the track deck
+     - 108.47 dB in one long transistor run; track time constants as at 2 ps and reltol 1e-6
+       within 0.02 ps
+     - 107.93 dB in one long transistor run
+     - CPU_MODEL
    * - cmfb_settle
      - error_mv
      - 20 ps
      - 0.0878 mV
      - 0.0877 mV
-     - 36 s
+     - CPU_CMFB
    * - noise, stability
      - noise_uvrms; pm_deg, cm_pm_deg, booster_pm_deg
      - 20 ps, for the end-of-phase levels only
      -
      -
-     - a few seconds
+     - CPU_NOISE
+   * - logic, flow
+     - failures, unknown_outputs; setup_slack_ns, hold_slack_ns, route_violations
+     -
+     -
+     -
+     - CPU_LOGIC
 
-The settle figure at tt is 0.16 uV, where the relative change of 3 % between the steps is
-numerical, so its convergence is given at ss_cold. The sfdr figure at tt does not converge:
-spurs near -100 dBc follow the time grid, and the figure rose from 95.1 dB at 80 ps to 102.0 dB
-at 40 ps and 105.8 dB at 20 ps with the first-cut input pair. The 40 ps step was taken from
-ss_cold, the corner that sets the figure, where the two steps agree within 1.1 dB (1.2 %) with the
-present OTA, and agreed within 0.54 dB with the first-cut pair. This is listed in signoff/pending.
+The settle figure at tt is 0.7 uV, where the change between steps is numerical (0.58 uV at
+160 ps), so its convergence is given at ss_cold, where 160 ps gives 0.029507 mV. The sfdr figure
+at tt lies near the simulator's floor at reltol 1e-4 (see the known limitations). The wake deck is
+solved with KLU, which gave the same figures as the default solver in 468 s instead of 584 s at
+tt; for the single circuit of the sfdr deck it saved only 2 %. The last CI run took CI_WALL s of wall time on 8 cores.
 
 Known limitations
 -----------------

@@ -33,8 +33,6 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 .save v(outp) v(outn) v(sample_valid) v(vdd)
-* KLU runs these decks faster than the default sparse solver, with the same figures
-.options klu
 .tran {step} 0.83u
 
 .control
