@@ -90,8 +90,9 @@ hold. The held sample is read 0.2 ns before that edge in every bench.
 
 sample_valid falls asynchronously as soon as pd rises. Released at any phase of clk, the block
 delivers the first sample that a consumer accepts within 160 ns of the release (consumer_wake,
-159.95 ns at tt and ss_cold in single wake runs on the sequencer of this table, extracted OTA and
-CMFB), and no unsettled sample is flagged. A release inside the synchroniser's recovery window
+159.95 ns at every corner of the last CI run, extracted OTA and CMFB), and no unsettled sample is
+flagged. sample_valid changes on the falling edge of clk, in the middle of the hold, so it is
+stable for half a period on either side of the edge where a consumer latches it. A release inside the synchroniser's recovery window
 either catches the edge that follows or not, and the count starts from the first edge caught.
 
 Blocks
@@ -183,10 +184,10 @@ sampler, bias, clock generator and mapped sequencer from their schematics.
    * - SFDR at 11.33 MHz (sfdr)
      - at least 58 dB
      - extracted OTA and CMFB
-     - 104.2
-     - 89.3
-     - 105.2
-     - 106.9
+     - 101.8
+     - 88.8
+     - 103.7
+     - 98.0
    * - pedestal spread, -FS to +FS (pedestal)
      - at most 1 mV
      - extracted OTA and CMFB
@@ -197,17 +198,17 @@ sampler, bias, clock generator and mapped sequencer from their schematics.
    * - release to the end of the first settled hold (wake)
      - at most 240 ns
      - extracted OTA and CMFB
-     - 160.0
-     - 160.0
-     - 160.0
-     - 158.8
+     - 159.95
+     - 159.95
+     - 159.95
+     - 159.95
    * - release to the first sample a consumer accepts (wake)
      - at most 240 ns
      - extracted OTA and CMFB
-     - 200.0
-     - 200.0
-     - 200.0
-     - 198.8
+     - 159.95
+     - 159.95
+     - 159.95
+     - 159.95
    * - unsettled samples flagged valid (wake)
      - 0
      - extracted OTA and CMFB
@@ -221,7 +222,7 @@ sampler, bias, clock generator and mapped sequencer from their schematics.
      -
      -
      -
-     - 0.72
+     - 0.74
    * - active current (active)
      - at most 1.6 mA
      - extracted OTA and CMFB
@@ -283,7 +284,7 @@ sampler, bias, clock generator and mapped sequencer from their schematics.
      - extracted OTA and CMFB
      - 0.21
      - 0.24
-     - 0.19
+     - 0.20
      - 0.22
    * - largest junction forward bias in operation (function)
      - at most 0.3 V
@@ -316,21 +317,21 @@ sampler, bias, clock generator and mapped sequencer from their schematics.
    * - model SFDR less transistor SFDR, magnitude (model)
      - at most 3 dB
      - model against extracted OTA and CMFB
-     - DELTA_SFDR, unmet
+     - 4.34, unmet
      -
      -
      -
    * - failed checks of the sequencer's testbench (logic)
      - 0
      - model with the sequencer's RTL, Icarus
-     - LOGIC_FAILURES
+     - 0
      -
      -
      -
    * - unknown outputs after reset (logic)
      - 0
      - RTL and mapped netlist, Icarus
-     - LOGIC_UNKNOWN
+     - 0
      -
      -
      -
@@ -355,10 +356,11 @@ sampler, bias, clock generator and mapped sequencer from their schematics.
      -
      -
      -
-Under mismatch the SFDR of five fixed seeds at tt lies between 101.3 dB and 104.8 dB and the
-pedestal spread between 0.251 mV and 0.258 mV. The untrimmed offset is 3.60 mV at 3 sigma of 20
-fixed seeds at tt, within the 4 mV stretch goal; a block deck of the OTA with 200 seeds, run by
-hand, puts it at 3.7 to 4.0 mV, so the margin is small. The noise figure is an estimate, because
+Under mismatch the SFDR of five fixed seeds at tt lies between 98.7 dB and 101.9 dB and the
+pedestal spread between 0.253 mV and 0.257 mV. The untrimmed offset is 2.56 mV at 3 sigma of 20
+fixed seeds at tt, within the 4 mV stretch goal. It was 3.60 mV in the CI run before the sequencer
+gained two cells, which reorders the mismatch draws of every device, and a block deck of the OTA
+with 200 seeds, run by hand, puts it at 3.7 to 4.0 mV, so 20 seeds do not settle the margin. The noise figure is an estimate, because
 ngspice has no periodic noise analysis: it is the output noise of the hold configuration from
 .noise plus the sampled term 2kT/(beta Cs) for both sides. The start-up row is missed at the slow
 and fast corners, for the reason given under known limitations.
@@ -485,10 +487,10 @@ and the benches read the same samples. Passives are fast (bcs) at every crossing
    * - power-down current (power_down)
      - at most 5 uA
      - 0.001
-     - 0.65
-     - 0.019
-     - 0.027
-   * - held-sample error (function)
+     -
+     -
+     -
+     - 0.74
      - at most 5 mV
      - 0.57
      - 0.52
@@ -561,8 +563,8 @@ switches sets it, but every figure at tt lies within a few decibels of the simul
      - 106.5 dB
      - 89.1 dB
    * - 11.33 MHz (29 cycles, CI run)
-     - SFDR_TT dB
-     - SFDR_SSC dB
+     - 101.8 dB
+     - 88.8 dB
 
 .. image:: plots/sfdr_frequency.png
 
@@ -706,13 +708,13 @@ floor near -108 dBc in every bin.
      - Value
      - Run
    * - model SFDR, noise off
-     - MODEL_SFDR dB
+     - 110.93 dB
      - model bench, last CI run, model with the view built in that run
    * - transistor SFDR, same stimulus
-     - TRANSISTOR_SFDR dB
+     - 115.27 dB
      - model bench, last CI run, extracted OTA and CMFB
    * - magnitude of the difference (model_agreement, at most 3 dB)
-     - DELTA_SFDR dB, unmet
+     - 4.34 dB, unmet
      - model bench, last CI run
 
 Both spectra lie below -110 dBc at tt. The transistor figure moves by more than the 3 dB of the
@@ -784,7 +786,7 @@ then running.
      - 0
      - logic bench, last CI run
    * - latest first accepted sample after release
-     - 160.0 ns
+     - 160 ns
      - logic bench, last CI run
    * - unknown outputs after reset, RTL and netlist (logic_reset, at most 0)
      - 0
@@ -944,10 +946,10 @@ Known limitations
   1.14 V and -40 C, in the phi2b booster's plate well, against the 0.3 V bound.
 * The offset of 3.60 mV at 3 sigma rests on 20 seeds, which give it to about 16 %.
 * The sfdr bench's figures at tt, ss_hot and ff_hot, above 100 dB, lie near the simulator's own
-  floor at the project's reltol of 1e-4: the same deck at tt gave SFDR_TT dB in CI, 103.4 dB at
+  floor at the project's reltol of 1e-4: the same deck at tt gave 101.8 dB in CI, 103.4 dB at
   20 ps and 107.9 dB at reltol 1e-5. The figure that sets the row, at ss_cold, is static
   distortion near -89 dBc, well above that floor.
-* The model's SFDR agreement with the transistors is unmet at tt (model_agreement, DELTA_SFDR dB
+* The model's SFDR agreement with the transistors is unmet at tt (model_agreement, 4.34 dB
   against 3 dB), because both spectra lie below -110 dBc, where the transistor figure moves by
   more than 3 dB with the simulator's settings. The attempts are in the design failures.
 * Only the OTA and the CMFB are drawn. The sampler, the bias, the clock generator and the
