@@ -29,43 +29,53 @@ described in doc/datasheet.rst.
 
 ## Results
 
-The figures below come from the last CI run, `.ci/run` in a clean clone, which took 1689 s on 8
-cores and whose `signoff run signoff/turret_track.toml` ended with SIGNOFF OPEN. The OTA and the
-CMFB are simulated as extracted from their drawn layouts. The sampler, bias, clock generator and
-the sequencer (mapped to sg13g2_stdcell) are simulated from their schematics. No figure comes from
-the model yet. Rows that are not met or not built stand in signoff/pending with their reasons.
+The figures below come from the last CI run, `.ci/run` in a clean clone, which took CI_WALL s on 8
+cores and whose `signoff run signoff/turret_track.toml` ended with SIGNOFF OPEN. The analog rows
+simulate the whole circuit with the OTA and the CMFB extracted from their drawn layouts and the
+sampler, bias, clock generator and sequencer (mapped to sg13g2_stdcell) from their schematics. The
+model row compares the real-number model with those transistors, the logic rows run the model and
+the sequencer's RTL in Icarus, and the flow rows time the routed sequencer. Rows that are not met
+stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | function_typical, function: largest held-sample error | <= 5 mV | 0.52 | 0.65 | 0.71 | 0.45 | function |
 | hold_settling: error after a full-scale step | <= 0.5 mV | 0.0007 | 0.029 | 0.0037 | 0.0033 | settle |
-| sfdr: 29 cycles in 64 samples, 11.33 MHz | >= 58 dB | 104.2 | 89.3 | 105.2 | 106.9 | sfdr |
-| sfdr_mismatch: five fixed seeds at tt | >= 58 dB | 101.3 to 104.8 | | | | sfdr |
-| sfdr_typical (stretch) | >= 66 dB | 104.2 | | | | sfdr |
+| sfdr: 29 cycles in 64 samples, 11.33 MHz | >= 58 dB | 101.8 | 88.8 | 103.7 | 98.0 | sfdr |
+| sfdr_mismatch: five fixed seeds at tt | >= 58 dB | 98.7 to 101.9 | | | | sfdr |
+| sfdr_typical (stretch) | >= 66 dB | 101.8 | | | | sfdr |
 | pedestal_spread: -FS, 0 and +FS | <= 1 mV | 0.26 | 0.27 | 0.32 | 0.31 | pedestal |
-| wake: release to the end of the first settled hold | <= 240 ns | 160.0 | 160.0 | 160.0 | 158.8 | wake |
-| power_down_current | <= 5 uA | | | | 0.72 | power_down |
+| wake: release to the end of the first settled hold | <= 240 ns | 159.95 | 159.95 | 159.95 | 159.95 | wake |
+| power_down_current | <= 5 uA | | | | 0.74 | power_down |
 | active_current | <= 1.6 mA | 0.82 | | | | active |
 | noise at 85 C, estimate from .noise and kT/(beta Cs) | <= 300 uV | 231 | 223 | 223 | 241 | noise |
 | stability: differential phase margin | >= 60 deg | 68.2 | 66.8 | 69.6 | 68.3 | stability |
 | cm_stability: common-mode phase margin | >= 45 deg | 82.5 | 80.8 | 82.2 | 82.9 | stability |
 | startup: bias, vocm, vsum, vcmfb and output common mode within 1 % | <= 100 ns | 80 | 200, unmet | 180, unmet | 160, unmet | startup |
-| offset (stretch): 3 sigma of 20 fixed seeds | +-4 mV | 3.60 | | | | offset |
+| model_agreement: model SFDR less transistor SFDR, magnitude | <= 3 dB | 4.34, unmet | | | | model |
+| logic_bench: failed checks of the sequencer's testbench | 0 | 0 | | | | logic |
+| logic_reset: unknown outputs after reset, RTL and netlist | 0 | 0 | | | | logic |
+| flow_setup: worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | FLOW_SETUP | | | | flow |
+| flow_hold: worst hold slack, slow and fast corners, 5 % derate | >= 0 ns | FLOW_HOLD | | | | flow |
+| flow_route: violations after detailed routing | 0 | FLOW_ROUTE | | | | flow |
+| offset (stretch): 3 sigma of 20 fixed seeds | +-4 mV | 2.56 | | | | offset |
 | reference_pedestal (stretch, printed): plain switch at 0.5 V | none | -7.92 | -6.39 | -6.41 | -9.90 | reference |
-| consumer_wake (project): first sample a consumer accepts | <= 240 ns | 200.0 | 200.0 | 200.0 | 198.8 | wake |
+| consumer_wake (project): first sample a consumer accepts | <= 240 ns | 159.95 | 159.95 | 159.95 | 159.95 | wake |
 | valid_unsettled (project): unsettled samples flagged valid | 0 | 0 | 0 | 0 | 0 | wake |
-| pedestal_mismatch (project): five fixed seeds at tt | <= 1 mV | 0.251 to 0.258 | | | | pedestal |
+| pedestal_mismatch (project): five fixed seeds at tt | <= 1 mV | 0.253 to 0.257 | | | | pedestal |
 | wake_stress (project): boosted devices over the wake-up | <= 1.5 V | 1.25 | 1.45 | 1.24 | 1.29 | wake |
 | function_stress (project): boosted devices in operation | <= 1.5 V | 1.25 | 1.45 | 1.24 | 1.29 | function |
-| wake_junction (project): junction forward bias over the wake-up | <= 0.3 V | 0.21 | 0.24 | 0.19 | 0.22 | wake |
+| wake_junction (project): junction forward bias over the wake-up | <= 0.3 V | 0.21 | 0.24 | 0.20 | 0.22 | wake |
 | function_junction (project): junction forward bias in operation | <= 0.3 V | 0.21 | 0.24 | 0.20 | 0.22 | function |
 | advance (project): bottom plate ahead of the input switch | >= 0.3 ns | 0.48 | 0.58 | 0.69 | 0.43 | pedestal |
 | booster_stability (project): gain-boost loop phase margin | >= 45 deg | 53.0 | 51.2 | 56.0 | 54.7 | stability |
 | ota_gain (ota configuration, OTA alone): open-loop gain over the output swing | >= 66 dB | 70.7 | 72.0 | 67.9 | 69.2 | ota_gain |
 | cmfb_settle (cmfb configuration): common-mode settling | <= 1 mV | 0.088 | 0.70 | 0.36 | 0.17 | cmfb_settle |
-| model_agreement, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | pending, not built | | | | |
 
-The crossings of the ranges, run by `make crossings` outside CI, are recorded in the datasheet.
+The model's agreement cannot be decided at tt, because both spectra lie below -110 dBc, where
+the transistor figure moves by more than 3 dB with the simulator's settings. The datasheet gives
+the runs. The crossings of the ranges and an input-frequency sweep, run by `make crossings` outside
+CI, are recorded in the datasheet.
 
 ## Set-up
 
