@@ -151,7 +151,7 @@ the project's benches at other stimuli and corners. Each finding has the test or
        the sequencer's edge count, not an analog figure.
      - major
      - The flag is set by the fourth edge and is high at the fifth, which ends the first settled
-       hold. wake prints the analog figure (end of the first hold within 1 mV that stays there)
+       hold (moved one edge earlier by W1). wake prints the analog figure (end of the first hold within 1 mV that stays there)
        and the time to the first sample that a consumer accepts, with a fourth release 0.2 ns
        before an edge and both signs of full scale.
      - wake at every corner: wake_ns (wake row), consumer_wake_ns (project row consumer_wake,
@@ -221,10 +221,11 @@ the project's benches at other stimuli and corners. Each finding has the test or
      - CI took 31 minutes on 8 cores before extraction, faults, the model and the flow. The SFDR
        bench alone took about 126 CPU minutes.
      - minor
-     - Each transient bench's time step is chosen by a convergence run at tt, except the sfdr
-       bench's, whose figure at tt follows the time grid and whose step was taken at ss_cold.
+     - Each transient bench's time step is chosen by a convergence run at tt. The wake deck is
+       solved with KLU, and the model's transistor samples come from four short runs side by
+       side.
      - the datasheet's bench table gives each step, its figure at half the step and the CPU
-       time. CI prints its wall time, 1689 s on 8 cores in the last run.
+       time. CI prints its wall time, CI_WALL s on 8 cores in the last run.
 
 Review of the wake flag
 -----------------------
