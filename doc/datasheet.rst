@@ -25,7 +25,8 @@ at once, without waiting for a clock. Until the fourth rising edge of clk after 
 and vsum are held by a restart divider of a sixteenth of the main one's resistance, so the OTA's
 common-mode current during the preset cannot pull them away. Two flip-flops on clk synchronise the
 release. The common-mode feedback is preset to its references until the third rising edge, where
-the clock generator begins its first track phase, and the same edge sets sample_valid.
+the clock generator begins its first track phase, and the falling edge that follows raises
+sample_valid.
 
 Ports
 -----
@@ -82,7 +83,7 @@ hold. The held sample is read 0.2 ns before that edge in every bench.
      - low
      - about 0 V differential, the synchroniser is filling
    * - 3
-     - low, set by this edge
+     - low, raised at the falling edge that follows
      - about 0 V differential, the preset ends and the first track phase begins
    * - 4 and later
      - high
