@@ -288,3 +288,14 @@ The first CI run with `make -k -j4 test` stopped the sequencer's flow after floo
 -k reached the flow's own make through MAKEFLAGS and broke the order of its steps, while the same
 script run alone passed. scripts/flow.tcl now clears MAKEFLAGS, MFLAGS, MAKELEVEL and
 MAKEOVERRIDES before it calls the flow.
+
+Hold at the flag's consumer
+---------------------------
+
+With sample_valid launched by the rising edge, the routed sequencer had -0.090 ns of hold slack at
+the flow's fast corner (1.32 V, -40 C), because the flag changed 0.41 ns after the edge while the
+constraints give a consumer latching on that edge 0.5 ns for its hold time and clock skew. The
+flow's hold repair inserted nothing, since its delay cell would have broken the 2 ns bound from pd
+to the flag at the slow corner. The flag is now launched by the falling edge from the register
+that ends the preset, and the flow bench gave 0.514 ns of setup and 0.124 ns of hold slack over
+both corners.
