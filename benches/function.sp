@@ -32,7 +32,7 @@ cloadn outn 0 0.5p
 + v(xdut.xsampler.stackp)
 + v(xdut.xsampler.gaten) v(xdut.xsampler.topn) v(xdut.xsampler.bottomn) v(xdut.xsampler.passn)
 + v(xdut.xsampler.stackn)
-.tran {step} 900n
+.tran {step} 781n
 
 .control
 run

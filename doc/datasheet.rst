@@ -925,9 +925,9 @@ bench in the last CI run, with all eight cores loaded.
 
 The settle figure at tt is 0.7 uV, where the change between steps is numerical (0.58 uV at
 160 ps), so its convergence is given at ss_cold, where 160 ps gives 0.029507 mV. The sfdr figure
-at tt lies near the simulator's floor at reltol 1e-4 (see the known limitations). The wake deck is
-solved with KLU, which gave the same figures as the default solver in 468 s instead of 584 s at
-tt; for the single circuit of the sfdr deck it saved only 2 %. The last CI run took CI_WALL s of wall time on 8 cores.
+at tt lies near the simulator's floor at reltol 1e-4 (see the known limitations). KLU in place of
+the default sparse solver gave the same figures, but made the wake deck a fifth faster at tt and a
+quarter slower at ss_cold, so it is not used. The last CI run took CI_WALL s of wall time on 8 cores.
 
 Known limitations
 -----------------

@@ -296,11 +296,27 @@ proc model::run_model {view directory} {
 }
 
 # parameter runs, then the view file of the corner
+# the three parameter decks run side by side
 proc model::view {benches directory corner includes} {
-    set transfer [run_deck [file join $benches model transfer.sp] transfer $directory $includes]
-    set track [run_deck [file join $benches model track.sp] track $directory $includes]
-    set noise [run_deck [file join $benches noise.sp] noise $directory $includes]
-    set parameters [parameters $transfer $track $noise]
+    set runs [dict create]
+    foreach {name source} [list transfer [file join $benches model transfer.sp] \
+            track [file join $benches model track.sp] noise [file join $benches noise.sp]] {
+        dict set runs $name [start_deck $source $name $directory $includes]
+    }
+    set figures [dict create]
+    try {
+        dict for {name run} $runs {
+            dict set figures $name [finish_deck $run]
+        }
+    } on error {message options} {
+        dict for {name run} $runs {
+            if {![dict exists $figures $name]} {
+                stop_deck $run
+            }
+        }
+        return -options $options $message
+    }
+    set parameters [parameters [dict get $figures transfer] [dict get $figures track] [dict get $figures noise]]
     dict for {name value} $parameters {
         puts "model_$name = $value"
     }
