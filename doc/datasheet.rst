@@ -339,21 +339,21 @@ sampler, bias, clock generator and mapped sequencer from their schematics.
    * - worst setup slack at the slow and fast corners, 5 % derate (flow)
      - at least 0 ns
      - routed sequencer, extracted parasitics
-     - FLOW_SETUP
+     - 0.514
      -
      -
      -
    * - worst hold slack at the slow and fast corners, 5 % derate (flow)
      - at least 0 ns
      - routed sequencer, extracted parasitics
-     - FLOW_HOLD
+     - 0.124
      -
      -
      -
    * - violations after detailed routing (flow)
      - 0
      - routed sequencer
-     - FLOW_ROUTE
+     - 0
      -
      -
      -

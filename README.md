@@ -55,9 +55,9 @@ stand in signoff/pending with their reasons.
 | model_agreement: model SFDR less transistor SFDR, magnitude | <= 3 dB | 4.34, unmet | | | | model |
 | logic_bench: failed checks of the sequencer's testbench | 0 | 0 | | | | logic |
 | logic_reset: unknown outputs after reset, RTL and netlist | 0 | 0 | | | | logic |
-| flow_setup: worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | FLOW_SETUP | | | | flow |
-| flow_hold: worst hold slack, slow and fast corners, 5 % derate | >= 0 ns | FLOW_HOLD | | | | flow |
-| flow_route: violations after detailed routing | 0 | FLOW_ROUTE | | | | flow |
+| flow_setup: worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | 0.514 | | | | flow |
+| flow_hold: worst hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.124 | | | | flow |
+| flow_route: violations after detailed routing | 0 | 0 | | | | flow |
 | offset (stretch): 3 sigma of 20 fixed seeds | +-4 mV | 2.56 | | | | offset |
 | reference_pedestal (stretch, printed): plain switch at 0.5 V | none | -7.92 | -6.39 | -6.41 | -9.90 | reference |
 | consumer_wake (project): first sample a consumer accepts | <= 240 ns | 159.95 | 159.95 | 159.95 | 159.95 | wake |
