@@ -863,8 +863,8 @@ bench in the last CI run, with all eight cores loaded.
    * - wake
      - wake_ns, consumer_wake_ns, valid_unsettled, stress_v, junction_v
      - 160 ps
-     - 159.95 ns, 159.95 ns, 0, 1.2517 V, 0.2088 V
-     - 159.95 ns, 159.95 ns, 0, 1.2521 V, 0.2088 V
+     - 159.95 ns, 159.95 ns, 0, 1.2517 V, 0.2088 V, in a run to 420 ns
+     - 159.95 ns, 159.95 ns, 0, 1.2521 V, 0.2088 V, in a run to 420 ns
      - CPU_WAKE
    * - power_down
      - idd_ua
