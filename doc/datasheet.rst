@@ -158,6 +158,13 @@ CI run, `signoff run` on the three configurations in signoff/. In the view "extr
 CMFB" the whole circuit is simulated with those two blocks extracted from their layouts and the
 sampler, bias, clock generator and mapped sequencer from their schematics.
 
+The last CI run, at ea6921f, printed only its open and stretch figures (startup 80.05 ns to
+200.05 ns, model_agreement 4.336 dB, sfdr_typical 101.83 dB, offset 2.56 mV), which equal those
+of the CI run at 3bf50e3, and a later `signoff run --release` emptied its run folder. The table
+therefore gives the figures of the run at 3bf50e3, whose benches differ only in the wake and
+function run lengths and the flow, which failed there under the parallel make; the flow figures
+come from the flow bench on the present sources. The plots come from the same run.
+
 .. list-table::
    :header-rows: 1
 
@@ -841,61 +848,61 @@ bench in the last CI run, with all eight cores loaded.
      - 160 ps
      - 0.5169 mV
      - 0.5178 mV
-     - CPU_FUNCTION
+     - 117 s
    * - settle
      - error_mv
      - 80 ps
      - 0.029445 mV at ss_cold
      - 0.043555 mV at 40 ps and ss_cold with the first-cut OTA pair (0.043525 mV at 80 ps)
-     - CPU_SETTLE
+     - 92 s
    * - sfdr
      - sfdr_db, from scripts/sfdr.tcl on the 64 held samples
      - 40 ps
      - 101.83 dB (last CI run)
      - 103.4 dB
-     - CPU_SFDR
+     - 870 s
    * - pedestal
      - spread_mv, advance_ns
      - 160 ps
      - 0.2567 mV, 0.4819 ns
      - 0.2558 mV, 0.4817 ns
-     - CPU_PEDESTAL
+     - 91 s
    * - wake
      - wake_ns, consumer_wake_ns, valid_unsettled, stress_v, junction_v
      - 160 ps
      - 159.95 ns, 159.95 ns, 0, 1.2517 V, 0.2088 V, in a run to 420 ns
      - 159.95 ns, 159.95 ns, 0, 1.2521 V, 0.2088 V, in a run to 420 ns
-     - CPU_WAKE
+     - 937 s, at ss_cold
    * - power_down
      - idd_ua
      - 1 ns
      - 0.71361 uA at ff_hot
      - 0.71361 uA at ff_hot, before the input bootstraps
-     - CPU_POWER_DOWN
+     - 14 s
    * - active
      - idd_ma
      - 80 ps
      - 0.82417 mA
      - 0.82419 mA, before the input bootstraps
-     - CPU_ACTIVE
+     - 77 s
    * - startup
      - settle_ns and one settle time for each line
      - 400 ps
      - 80 ns at tt and 200 ns at ss_cold, every line as at 200 ps
      - 80 ns and 200 ns
-     - CPU_STARTUP
+     - 397 s, at ff_hot
    * - offset
      - offset_mv
      - 80 ps
      - samples within 0.4 uV of the 40 ps run, before the input bootstraps
      -
-     - CPU_OFFSET
+     - 30 s to 51 s per sample, in the CI run at 3bf50e3
    * - reference
      - pedestal_mv, formula_mv, overlap_mv at five input levels
      - 10 ps
      - -7.9185 mV
      - -7.9138 mV
-     - CPU_REFERENCE
+     - 9 s
    * - model
      - model_sfdr_db, transistor_sfdr_db, sfdr_delta_db and the parameters
      - 80 ps and reltol 1e-5 for the transistor samples, 80 ps for the transfer deck, 10 ps for
@@ -903,31 +910,36 @@ bench in the last CI run, with all eight cores loaded.
      - 108.47 dB in one long transistor run; track time constants as at 2 ps and reltol 1e-6
        within 0.02 ps
      - 107.93 dB in one long transistor run
-     - CPU_MODEL
+     - 461 s of wall time, with up to seven ngspice runs side by side
    * - cmfb_settle
      - error_mv
      - 20 ps
      - 0.0878 mV
      - 0.0877 mV
-     - CPU_CMFB
+     - 32 s for the four corners
    * - noise, stability
      - noise_uvrms; pm_deg, cm_pm_deg, booster_pm_deg
      - 20 ps, for the end-of-phase levels only
      -
      -
-     - CPU_NOISE
+     - 15 s; 31 s
    * - logic, flow
      - failures, unknown_outputs; setup_slack_ns, hold_slack_ns, route_violations
      -
      -
      -
-     - CPU_LOGIC
+     - 42 s; 131 s
 
 The settle figure at tt is 0.7 uV, where the change between steps is numerical (0.58 uV at
 160 ps), so its convergence is given at ss_cold, where 160 ps gives 0.029507 mV. The sfdr figure
 at tt lies near the simulator's floor at reltol 1e-4 (see the known limitations). KLU in place of
 the default sparse solver gave the same figures, but made the wake deck a fifth faster at tt and a
-quarter slower at ss_cold, so it is not used. The last CI run took CI_WALL s of wall time on 8 cores.
+quarter slower at ss_cold, so it is not used. The last CI run took 2146 s of wall time on 8 cores, over the 30 minutes that CI aims at, and the
+one before it, with the same benches but for the wake and function run lengths, 1821 s. The
+critical path is an sfdr run (about 730 s loaded) followed by a wake run (about 900 s loaded),
+because the specification's row order starts the wake runs only when the sfdr runs end. Splitting
+the wake deck's eight copies over runs side by side would take about half the wake time off that
+path, and is not done yet.
 
 Known limitations
 -----------------

@@ -226,7 +226,7 @@ the project's benches at other stimuli and corners. Each finding has the test or
        samples come from four short runs side by side, and its parameter decks also run side by
        side.
      - the datasheet's bench table gives each step, its figure at half the step and the CPU
-       time. CI prints its wall time, CI_WALL s on 8 cores in the last run.
+       time. CI prints its wall time, 2146 s on 8 cores in the last run, over the 30 minutes aimed at.
 
 Review of the wake flag
 -----------------------

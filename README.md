@@ -29,13 +29,16 @@ described in doc/datasheet.rst.
 
 ## Results
 
-The figures below come from the last CI run, `.ci/run` in a clean clone, which took CI_WALL s on 8
-cores and whose `signoff run signoff/turret_track.toml` ended with SIGNOFF OPEN. The analog rows
+The figures below come from the last CI run, `.ci/run` in a clean clone, which took 2146 s on 8
+cores (over the 30 minutes that CI aims at) and whose `signoff run signoff/turret_track.toml` ended with SIGNOFF OPEN. The analog rows
 simulate the whole circuit with the OTA and the CMFB extracted from their drawn layouts and the
 sampler, bias, clock generator and sequencer (mapped to sg13g2_stdcell) from their schematics. The
 model row compares the real-number model with those transistors, the logic rows run the model and
 the sequencer's RTL in Icarus, and the flow rows time the routed sequencer. Rows that are not met
 stand in signoff/pending with their reasons.
+The table gives the figures of the CI run at 3bf50e3. The last CI run, at ea6921f, printed the same
+open and stretch figures, and its run folder was emptied by a later `signoff run --release`, as the
+datasheet's results section explains.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
