@@ -64,7 +64,7 @@ x8 pdsrcd clksrc inhn inhp refsupply vdd outp8 outn8 valid8 copy
 + v(x7.xdut.xsampler.gatep) v(x7.xdut.xsampler.topp) v(x7.xdut.xsampler.bottomp) v(x7.xdut.xsampler.passp) v(x7.xdut.xsampler.stackp) v(x7.xdut.xsampler.gaten) v(x7.xdut.xsampler.topn) v(x7.xdut.xsampler.bottomn) v(x7.xdut.xsampler.passn) v(x7.xdut.xsampler.stackn)
 + v(x8.inp) v(x8.inn) v(x8.xdut.phi2b) v(x8.xdut.xsampler.ap) v(x8.xdut.xsampler.an) v(x8.xdut.xclkgen.boost2_top) v(x8.xdut.xclkgen.boost2_gate) v(x8.xdut.xclkgen.boost2_foot)
 + v(x8.xdut.xsampler.gatep) v(x8.xdut.xsampler.topp) v(x8.xdut.xsampler.bottomp) v(x8.xdut.xsampler.passp) v(x8.xdut.xsampler.stackp) v(x8.xdut.xsampler.gaten) v(x8.xdut.xsampler.topn) v(x8.xdut.xsampler.bottomn) v(x8.xdut.xsampler.passn) v(x8.xdut.xsampler.stackn)
-.tran {step} 381n
+.tran {step} 421n
 
 * samples are read 0.2 ns before each rising edge, where a consumer latches outp, outn and
 * sample_valid together; steady state is the last sample of the run
@@ -73,7 +73,7 @@ run
 define larger(a, b) (a + b + abs(a - b)) / 2
 let half = mean(v(vdd)) / 2
 let first_edge = 20e-9
-let last_read = 380e-9 - 0.2e-9
+let last_read = 420e-9 - 0.2e-9
 meas tran release_a when v(pdsrca)=half fall=1
 meas tran release_b when v(pdsrcb)=half fall=1
 meas tran release_c when v(pdsrcc)=half fall=1

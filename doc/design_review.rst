@@ -221,8 +221,8 @@ the project's benches at other stimuli and corners. Each finding has the test or
      - CI took 31 minutes on 8 cores before extraction, faults, the model and the flow. The SFDR
        bench alone took about 126 CPU minutes.
      - minor
-     - Each transient bench's time step is chosen by a convergence run at tt. The wake run ends
-       at its last sample and the function run one period after it. The model's transistor
+     - Each transient bench's time step is chosen by a convergence run at tt. The function run
+       ends one period after its last sample. The model's transistor
        samples come from four short runs side by side, and its parameter decks also run side by
        side.
      - the datasheet's bench table gives each step, its figure at half the step and the CPU
