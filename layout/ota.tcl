@@ -13,8 +13,9 @@ set pcascode_unit 3
 set ncascode_fingers 16
 set ncascode_unit 2
 set sink_fingers 6
-set sink_unit 2
+set sink_unit 3
 set cmsink_fingers 2
+set cmsink_unit 1
 
 # devices: model, finger width, length, drain, gate, source
 array set device {
@@ -263,9 +264,9 @@ proc alternating {letters count} {
     string range [string repeat $letters $count] 0 [expr {$count - 1}]
 }
 
-# the right half is the left one reflected, with the p and n devices exchanged
-proc mirrored {half} {
-    return $half[string map {A B B A C D D C} [string reverse $half]]
+# the right half is the left one reflected, so that every device is centred on the row
+proc palindrome {half} {
+    return $half[string reverse $half]
 }
 
 proc sequence {pattern legend} {
@@ -299,23 +300,23 @@ set pattern(pair_bottom) D[repeat BAAB $pair_repeat]D
 set pattern(tail) D[repeat T [expr {$tail_fingers / $tail_unit}]]D
 set tail_legend [dict create T [list Mtail $tail_unit] D {D 1 Mtail}]
 
-set pattern(sources) D[mirrored [alternating AB [expr {$source_fingers / $source_unit}]]]D
+set pattern(sources) D[repeat ABBA [expr {$source_fingers / $source_unit / 2}]]D
 set source_legend [dict create A [list Msrcp $source_unit] B [list Msrcn $source_unit] \
     D {D 1 Msrcp}]
 
-set pattern(pcascodes) D[mirrored [alternating AB [expr {$pcascode_fingers / $pcascode_unit}]]]D
+set pattern(pcascodes) D[repeat ABBA [expr {$pcascode_fingers / $pcascode_unit / 2}]]D
 set pcascode_legend [dict create A [list Mpcp $pcascode_unit] B [list Mpcn $pcascode_unit] \
     D {D 1 Mpcp}]
 
-set pattern(ncascodes) D[mirrored [alternating AB [expr {$ncascode_fingers / $ncascode_unit}]]]D
+set pattern(ncascodes) D[repeat ABBA [expr {$ncascode_fingers / $ncascode_unit / 2}]]D
 set ncascode_legend [dict create A [list Mncp $ncascode_unit] B [list Mncn $ncascode_unit] \
     D {D 1 Mncp}]
 
-# the cm sinks at the centre
-set half [alternating AB [expr {$sink_fingers / $sink_unit}]][alternating CD [expr {$cmsink_fingers / $sink_unit}]]
-set pattern(sinks) E[mirrored $half]E
+# the cm sinks at the centre, each device split in two units placed symmetrically
+set half [alternating AB [expr {$sink_fingers / $sink_unit}]][alternating CD [expr {$cmsink_fingers / $cmsink_unit}]]
+set pattern(sinks) E[palindrome $half]E
 set sink_legend [dict create A [list Mskp $sink_unit] B [list Mskn $sink_unit] \
-    C [list Mcmp $sink_unit] D [list Mcmn $sink_unit] E {D 1 Mskp}]
+    C [list Mcmp $cmsink_unit] D [list Mcmn $cmsink_unit] E {D 1 Mskp}]
 
 set booster_units [list {Maop 2} {Madp 2} {Matp 3} {Mrh 1} {Matn 3} {Madn 2} {Maon 2}]
 set reference_units [list {Mmop 1} {Mmdp 1} {Mrs 1} {Mrf 3} {Mmdn 1} {Mmon 1}]

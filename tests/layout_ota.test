@@ -31,6 +31,13 @@ test layout-ota-centroid "the two halves of the input pair share their centroid 
     apart [centroid::offset [drawn] Minp Minn] 0.01
 } -result 1
 
+test layout-ota-matched-centroids "every matched pair of the ota shares its centroid within 10 nm" -body {
+    set placements [drawn]
+    lmap pair {{Msrcp Msrcn} {Mpcp Mpcn} {Mncp Mncn} {Mskp Mskn} {Mcmp Mcmn}} {
+        list {*}$pair [apart [centroid::offset $placements {*}$pair] 0.01]
+    }
+} -result {{Msrcp Msrcn 1} {Mpcp Mpcn 1} {Mncp Mncn 1} {Mskp Mskn 1} {Mcmp Mcmn 1}}
+
 test layout-ota-rows "each row of the pair is ABBA or BAAB between two dummies" -body {
     set rows [centroid::pair_rows [drawn] Minp Minn]
     list [llength $rows] [lmap row $rows {centroid::row_ok $row}]
@@ -53,6 +60,12 @@ test centroid-aabb-case "AABB in both rows, 2 um apart, moves the centroids 4 um
     set rows [centroid::pair_rows $placements Minp Minn]
     list [format %.3f $dx] [format %.3f $dy] [lmap row $rows {centroid::row_ok $row}]
 } -result {-4.000 0.000 {0 0}}
+
+test centroid-mirrored-case "a mirrored row EABACDBABE puts the two sinks 1.67 units apart" -body {
+    set placements [centroid::read_mag [file join $cases centroid_mirrored.mag]]
+    lassign [centroid::offset $placements Mskp Mskn] dx dy
+    list [format %.3f $dx] [format %.3f $dy]
+} -result {-3.333 0.000}
 
 test centroid-same-rows-case "ABBA over ABBA keeps the centroid but does not alternate" -body {
     set placements [centroid::read_mag [file join $cases centroid_abba_twice.mag]]
