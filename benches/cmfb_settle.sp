@@ -1,8 +1,7 @@
 * cmfb common-mode settling after the preset and after a step at the outputs
-.include build/xschem/ota.spice
 .include build/xschem/bias.spice
 .include build/xschem/sampler.spice
-.param vbst = {vdd + 0.4}
+.include build/xschem/clkgen.spice
 
 * supply and bias
 vvdd vdd 0 {vdd}
@@ -17,13 +16,11 @@ vinn inns 0 0.5
 rinp inps inp 50
 rinn inns inn 50
 
-* phases at 25 MHz with the clock generator's gaps, ideal sources outside the block under test
-* cm_init stays high for two clocks as after a power-down release
-vphi1 phi1 0 pulse({vdd} 0 20n 0.3n 0.3n 19.7n 40n)
-vphi1a phi1a 0 pulse({vdd} 0 20n 0.3n 0.3n 19.7n 40n)
-vphi1b phi1b 0 pulse({vdd} 0 20.6n 0.3n 0.3n 19.1n 40n)
-vphi2 phi2 0 pulse(0 {vdd} 21.5n 0.3n 0.3n 16.9n 40n)
-vphi2b phi2b 0 pulse(0 {vbst} 21.5n 0.3n 0.3n 16.9n 40n)
+* phases from the clock generator, hold while clk is low, clock through 50 ohm with 0.5 ns edges, so that phi2b has the
+* level the booster makes at each corner; cm_init stays high for two clocks as after a power-down release
+vclk clksrc 0 pulse({vdd} 0 20n 0.5n 0.5n 19.5n 40n)
+rclk clksrc clk 50
+xclkgen clk vdd phi1 phi1a phi1b phi2 phi2b vdd 0 clkgen
 vcminit cm_init 0 pwl(0 {vdd} 80n {vdd} 80.3n 0)
 
 * hold loop
@@ -39,7 +36,7 @@ istepn 0 outn pwl(0 0 262n 0 262.1n 50u 263n 50u 263.1n 0)
 
 .control
 set noaskquit
-save outp outn vocm vcmfb
+save outp outn vocm vcmfb phi2 phi2b
 tran 0.02n 600n
 
 * ends of hold: three clocks after the preset, before the step, three clocks after it, and eight after it
@@ -61,6 +58,8 @@ echo step_mv = $&step_mv
 echo release_mv = $&release_mv
 echo residue_mv = $&residue_mv
 echo offset_mv = $&offset_mv
+meas tran phi2b_high find v(phi2b) at=238.5n > /dev/null
+echo phi2b_high_v = $&phi2b_high
 echo error_mv = $&residue_mv
 .endc
 .end
