@@ -1,5 +1,6 @@
 * turret_track hold-mode output noise
 .param vbst = {vdd + 0.4}
+.include spice/routes.spice
 
 * supply and bias
 vvdd vdd 0 {vdd}
@@ -23,10 +24,21 @@ vphi2 phi2 0 dc {vdd} pwl(0 0 21.5n 0 21.8n {vdd} 38.7n {vdd} 39n 0 61.5n 0 61.8
 vphi2b phi2b 0 dc {vbst} pwl(0 0 21.5n 0 21.8n {vbst} 38.7n {vbst} 39n 0 61.5n 0 61.8n {vbst})
 vcminit cm_init 0 dc 0 pwl(0 {vdd} 4n {vdd} 4.3n 0)
 
+* the clock generator on its own clock, hold while clk is low, with a sampler as its load, gives
+* phi2b's level at this corner for the phase sources above
+vfclk fclksrc 0 pulse({vdd} 0 20n 0.5n 0.5n 19.5n 40n)
+rfclk fclksrc fclk 50
+xfclkgen fclk vdd fphi1 fphi1a fphi1b fphi2 fphi2b vdd 0 clkgen
+xfsampler fin fin fsp fsn fout fout fsum fphi1 fphi1a fphi1b fphi2b vdd 0 sampler
+vfin fin 0 0.5
+vfout fout 0 0.5
+efsum fsum 0 vsum 0 1
+
 * hold configuration
 xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b vdd 0 sampler
 xota sn sp outp outn vcmfb vbp vbpc vbnc vbn vdd 0 ota
 xcmfb outp outn vcmfb vocm vcmref phi1 phi2 cm_init vdd 0 cmfb
+xroutes outp outn vcmfb vocm vsum 0 routes
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 ibetap 0 outp dc 0 ac 0
@@ -63,7 +75,15 @@ vcmshift cmshift 0 0.2
 
 .control
 set noaskquit
-save vdd outp outn sp sn vcmfb tkelvin xcs.ap xcs.an vcssum#branch
+save vdd outp outn sp sn vcmfb tkelvin xcs.ap xcs.an vcssum#branch fphi2b
+
+* phi2b at the end of the fixture's third hold, then the phase sources at that level
+tran 0.02n 120n
+meas tran phi2b_high find v(fphi2b) at=118.5n > /dev/null
+echo phi2b_high_v = $&phi2b_high
+alterparam vbst = $&phi2b_high
+reset
+
 
 * end-of-hold levels
 tran 0.02n 80n
@@ -113,8 +133,8 @@ alter @vcsinn[acmag] = 0
 * ota noise at the outputs
 * the save list must be cleared first, otherwise the noise analysis keeps no vectors
 delete all
+* the integrated noise is the current plot after the analysis, whose number the reset above moves
 noise v(outp,outn) vinp dec 20 1k 10g
-setplot noise2
 let ota = onoise_total
 set ota = $&ota
 

@@ -150,6 +150,19 @@ proc stability::booster_control {} {
     return $lines
 }
 
+# the decks run in the run folder, so an include named from the project root gets its full path
+proc stability::rooted_includes {deck root} {
+    set lines {}
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^(\s*\.include\s+)(\S+)\s*$} $line -> keyword path]
+                && [file pathtype $path] eq "relative"} {
+            set line $keyword[file join $root $path]
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
 proc stability::run_deck {path} {
     set directory [file dirname $path]
     set log [file rootname $path].log
@@ -186,7 +199,7 @@ proc stability::main {arguments} {
             fail "$name is not set, so this runs only under signoff"
         }
     }
-    set deck [read_text $option(deck) "stability deck"]
+    set deck [rooted_includes [read_text $option(deck) "stability deck"] [pwd]]
     set netlist [read_text $::env(SIGNOFF_NETLIST) "netlist"]
     set directory [file normalize $::env(SIGNOFF_DIR)]
     set includes ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)"

@@ -37,6 +37,10 @@ test stability-missing-cell "a netlist without the ota fails" -body {
     stability::subckt ".subckt bias iref vbp\n.ends\n" ota
 } -returnCodes error -match glob -result {*no complete .subckt ota*}
 
+test stability-rooted-includes "a relative include gets the root, an absolute one and other lines stay" -body {
+    stability::rooted_includes "title\n.include spice/routes.spice\n.include /opt/models.lib\n* .include spice/x\nr1 a b 1k" /work/project
+} -result "title\n.include /work/project/spice/routes.spice\n.include /opt/models.lib\n* .include spice/x\nr1 a b 1k"
+
 test stability-missing-netlist "a missing netlist fails" -body {
     stability::read_text [file join $cases no_such_netlist.spice] netlist
 } -returnCodes error -match glob -result {*netlist not found*}
