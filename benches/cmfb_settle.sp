@@ -16,8 +16,9 @@ vinn inns 0 0.5
 rinp inps inp 50
 rinn inns inn 50
 
-* phases from the clock generator, hold while clk is low, clock through 50 ohm with 0.5 ns edges, so that phi2b has the
-* level the booster makes at each corner; cm_init stays high for two clocks as after a power-down release
+* phases from the clock generator, which holds while clk is low, so that phi2b has the level the
+* booster makes at each corner; clock through 50 ohm with 0.5 ns edges, and cm_init high for two
+* clocks as after a power-down release
 vclk clksrc 0 pulse({vdd} 0 20n 0.5n 0.5n 19.5n 40n)
 rclk clksrc clk 50
 xclkgen clk vdd phi1 phi1a phi1b phi2 phi2b vdd 0 clkgen
