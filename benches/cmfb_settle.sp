@@ -2,6 +2,7 @@
 .include build/xschem/bias.spice
 .include build/xschem/sampler.spice
 .include build/xschem/clkgen.spice
+.include spice/routes.spice
 
 * supply and bias
 vvdd vdd 0 {vdd}
@@ -28,8 +29,13 @@ vcminit cm_init 0 pwl(0 {vdd} 80n {vdd} 80.3n 0)
 xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b vdd 0 sampler
 xota sn sp outp outn vcmfb vbp vbpc vbnc vbn vdd 0 ota
 xcmfb outp outn vcmfb vocm vcmref phi1 phi2 cm_init vdd 0 cmfb
+xroutes outp outn vcmfb vocm vsum 0 routes
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
+
+* starting guess for the outputs, without which the operating point at ss_cold fails once the
+* route capacitors are in the matrix
+.nodeset v(outp)={0.417 * vdd} v(outn)={0.417 * vdd}
 
 * common-mode step: 50 fC into each output early in the hold of the seventh clock
 istepp 0 outp pwl(0 0 262n 0 262.1n 50u 263n 50u 263.1n 0)

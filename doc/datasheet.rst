@@ -591,9 +591,9 @@ top level with the extracted OTA and CMFB. The other blocks are simulated from t
      - Matching
    * - ota
      - input pair as a 2-D common centroid, ABBA over BAAB, with a dummy finger at each end of
-       each row; sinks, common-mode sinks, sources and cascodes interdigitated in rows and
-       mirrored about the centre line; one booster per side, mirrored; substrate and well ties
-       within 20 um of every active area
+       each row; sources, PMOS cascodes and NMOS cascodes in ABBA rows; sinks and common-mode
+       sinks in one row ABCDDCBA, so that every matched pair shares its centroid; one booster
+       per side, mirrored; substrate and well ties within 20 um of every active area
    * - cmfb
      - sensing and refresh capacitors mirrored about the centre line, both vcmfb switches next
        to it
@@ -631,6 +631,75 @@ from the last CI run.
      - 1 fF
      - 7.3 fF to 9.1 fF
      - included in cmfb_settle
+
+The layout test (tests/layout_ota.test) reads the placed units from the OTA's layout and checks
+that each matched pair (Minp and Minn, Msrcp and Msrcn, Mpcp and Mpcn, Mncp and Mncn, Mskp and
+Mskn, Mcmp and Mcmn) shares its centroid within 10 nm. The booster and reference rows are
+mirrored about the centre line, not common-centroid: a booster's offset moves only its fold node,
+whose voltage sets the sinks' drain voltage and not their current.
+
+Floorplan and routes
+~~~~~~~~~~~~~~~~~~~~
+
+Until the whole block is drawn, the nets between the blocks carry estimated route capacitors
+(spice/routes.spice, and four more in spice/turret_track.spice for the sequencer's lines), sized
+from this floorplan. The OTA and CMFB sizes are the drawn ones and the sequencer's is the flow's
+die. The sampler, bias and clock generator sizes are estimates from their device areas.
+
+::
+
+   +------------------+  +-------------+
+   |     sampler      |  |             |
+   |    90 x 80 um    |  |     ota     |
+   +---------+--------+  |   48.6 x    |
+   | clkgen  |  bias  |  |   215.3 um  |
+   | 40 x 40 | 60 x 60|  |             |
+   +---------+--------+  |             |
+   |    sequencer     |  |             |
+   |    96 x 96 um    |  +-------------+
+   |                  |  |    cmfb     |
+   +------------------+  | 51.3 x 22.8 |
+                         +-------------+
+
+Each route is taken as Metal3 (Metal2 for the sequencer's lines) at minimum width with one
+neighbour at minimum space, 0.1 fF/um from the kit's extraction rules (12 aF/um2 of area,
+31 aF/um of fringe per edge and 38 aF/um to the neighbour). The bias lines and vcmref (30 fF
+each), the phases and the summing nodes already carry route estimates in their own cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Route
+     - Length
+     - Capacitance
+   * - outp, outn
+     - OTA outputs to the sampler's flip and reset switches and down to the CMFB
+     - 150 um
+     - 15 fF each
+   * - vcmfb
+     - CMFB to the OTA's common-mode sinks
+     - 40 um
+     - 4 fF
+   * - vocm, vsum
+     - bias cell to the CMFB and to the sampler
+     - 80 um
+     - 8 fF each
+   * - cm_init
+     - sequencer to the CMFB
+     - 100 um
+     - 10 fF
+   * - run
+     - sequencer to the clock generator
+     - 40 um
+     - 4 fF
+   * - bias_pd, restart_n
+     - sequencer to the bias cell
+     - 60 um
+     - 6 fF each
+
+The stability, noise and cmfb_settle decks, which build the hold loop from the blocks, include
+the same routes.
 
 .. image:: plots/ota_layout.png
 
