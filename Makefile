@@ -80,13 +80,15 @@ signoff: netlist rtl layout model-view
 
 # datasheet plots from the last sign-off run and make crossings
 RUNS := build/signoff/turret_track/spec
+WAKE_BENCHES := wake wake_mid wake_late wake_edge
 
 plots:
 	@mkdir -p build/plots doc/plots
 	tclsh scripts/plot_spectrum.tcl -file $(RUNS)/sfdr/tt/samples.txt \
 	  -title "sfdr bench at tt, extracted OTA and CMFB" -output build/plots/sfdr_spectrum.svg
-	tclsh scripts/plot_wake.tcl -file $(RUNS)/wake/tt/wake_samples.txt \
-	  -title "wake bench at tt, extracted OTA and CMFB, +FS and -FS, four release phases" -output build/plots/wake.svg
+	sort -s -n -k1,1 $(WAKE_BENCHES:%=$(RUNS)/%/tt/wake_samples.txt) > build/plots/wake_samples.txt
+	tclsh scripts/plot_wake.tcl -file build/plots/wake_samples.txt \
+	  -title "wake benches at tt, extracted OTA and CMFB, +FS and -FS, four release phases" -output build/plots/wake.svg
 	tclsh scripts/datasheet_curves.tcl -runs $(RUNS) -crossings build/crossings -output build/plots
 	tclsh scripts/plot_curves.tcl -file build/plots/sfdr_frequency.txt \
 	  -title "sfdr against input frequency, sfdr bench and make crossings, extracted OTA and CMFB" \

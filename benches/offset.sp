@@ -25,7 +25,7 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 .save v(outp) v(outn) v(sample_valid) v(vdd)
-.tran {step} 221n
+.tran {step} 141n
 
 .control
 run

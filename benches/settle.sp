@@ -37,7 +37,7 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 .save v(outp) v(outn)
-.tran {step} 590n
+.tran {step} 541n
 
 * each stretched hold read at its normal end and at its stretched end
 .meas tran high_normal find par('v(outp)-v(outn)') at=299.8n

@@ -1,8 +1,16 @@
-sfdr: 64 coherent samples of a full-scale sine of an odd number of cycles, 29 by default
+sfdr: one part of 64 coherent samples of a full-scale sine of an odd number of cycles, 29 by default
 
 .include spice/turret_track.spice
 
 .param period=40n cycles=29 fin='cycles/(64*period)' amplitude=0.125 vcm=0.5 step=40p
+.param part=0 count=64 warm=0
+
+* the sine is advanced so that the first kept sample meets the input of sample part*count of the
+* whole record, and the warm-up samples thrown away before it meet that record's own inputs
+.param shift='(part*count - warm)*period' phase='360*fin*shift' stop='140n + (warm + count - 1)*period + 1n'
+.csparam part={part}
+.csparam count={count}
+.csparam warm={warm}
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -15,8 +23,8 @@ rclk clksrc clk 50
 vpd pdsrc 0 pwl(0 {vdd} 2n {vdd} 2.5n 0)
 rpd pdsrc pd 50
 
-vinp insrcp 0 sin({vcm} {amplitude} {fin})
-vinn insrcn 0 sin({vcm} {-amplitude} {fin})
+vinp insrcp 0 sin({vcm} {amplitude} {fin} 0 0 {phase})
+vinn insrcn 0 sin({vcm} {-amplitude} {fin} 0 0 {phase})
 rinp insrcp inp 50
 rinn insrcn inn 50
 
@@ -25,9 +33,10 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 .save v(outp) v(outn) v(sample_valid) v(vdd)
-.tran {step} 2.71u
+.tran {step} {stop}
 
-* the record starts at the first sample a consumer accepts
+* the record starts at the first sample a consumer accepts, and its samples are written under their
+* index in the whole record
 .control
 run
 let half = mean(v(vdd)) / 2
@@ -35,13 +44,21 @@ let vout = v(outp) - v(outn)
 meas tran valid_time when v(sample_valid)=half rise=1
 * sample_valid rises at a falling edge, and a consumer first sees it at the next rising edge
 let edge = 20e-9 + 40e-9 * floor((valid_time - 20e-9) / 40e-9) + 40e-9
+let stop_time = time[length(time) - 1]
+let last_read = edge + (warm + count - 1) * 40e-9 - 0.2e-9
+if last_read > stop_time
+  echo "sfdr: the run ends at $&stop_time s, before the last sample at $&last_read s"
+  quit 1
+end
 
-shell rm -f samples.txt
+shell rm -f part.txt
+let first = part * count
 let k = 0
-while k < 64
-  let read = edge + k * 40e-9 - 0.2e-9
+while k < count
+  let read = edge + (warm + k) * 40e-9 - 0.2e-9
+  let index = first + k
   meas tran held find vout at=$&read
-  echo "$&k $&held" >> samples.txt
+  echo "$&index $&held" >> part.txt
   let k = k + 1
 end
 .endc

@@ -824,9 +824,19 @@ Benches
 Every bench is a plain ngspice deck in benches/. Inputs, clock and pd are driven through 50 ohm
 with 0.5 ns edges, every output carries 0.5 pF, and iref comes from its own supply so that it is
 not counted in the supply current. The transient benches start in power-down and release pd at
-2 ns, except wake, which releases eight copies of the circuit, at +FS and -FS, 1 ns after an
-edge, in mid-period, 0.5 ns and 0.2 ns before an edge. A sample is read 0.2 ns before the rising
-edge of clk that ends its hold.
+2 ns, except the four wake benches. Each of them releases two copies of the circuit, at +FS and
+-FS, at one phase of the clock: wake 1 ns after an edge, wake_mid in mid-period, wake_late 0.5 ns
+and wake_edge 0.2 ns before an edge. They share their circuit and read-out through
+benches/wake_copies.inc, and the project's rows hold every wake figure of wake_mid, wake_late and
+wake_edge to the limits of the wake bench. A sample is read 0.2 ns before the rising edge of clk
+that ends its hold.
+
+The sfdr bench is a command, scripts/sfdr_parts.tcl, which runs benches/sfdr.sp as two parts of
+32 samples side by side and takes the SFDR of the 64 samples with scripts/sfdr.tcl. The first part
+starts at the first sample a consumer accepts, as the whole record does. The second part wakes up
+on its own and throws two samples away, with the sine advanced so that every kept sample and the
+one before it see the inputs of the whole record. The part deck with its defaults is the whole
+record.
 
 Each transient bench's time step was chosen by a convergence run at tt, in which the bench was
 run again at half its step, and is kept where the two agree within 2 %. The figures below come
@@ -856,23 +866,23 @@ bench in the last CI run, with all eight cores loaded.
      - 0.043555 mV at 40 ps and ss_cold with the first-cut OTA pair (0.043525 mV at 80 ps)
      - 92 s
    * - sfdr
-     - sfdr_db, from scripts/sfdr.tcl on the 64 held samples
+     - sfdr_db, from scripts/sfdr.tcl on the 64 held samples of both parts
      - 40 ps
-     - 101.83 dB (last CI run)
-     - 103.4 dB
-     - 870 s
+     - 101.83 dB (last CI run, whole record)
+     - 103.4 dB (whole record)
+     - 870 s for the whole record; 297 s and 338 s for the two parts at tt, unloaded
    * - pedestal
      - spread_mv, advance_ns
      - 160 ps
      - 0.2567 mV, 0.4819 ns
      - 0.2558 mV, 0.4817 ns
      - 91 s
-   * - wake
+   * - wake, wake_mid, wake_late, wake_edge
      - wake_ns, consumer_wake_ns, valid_unsettled, stress_v, junction_v
      - 160 ps
-     - 159.95 ns, 159.95 ns, 0, 1.2517 V, 0.2088 V, in a run to 420 ns
-     - 159.95 ns, 159.95 ns, 0, 1.2521 V, 0.2088 V, in a run to 420 ns
-     - 937 s, at ss_cold
+     - 159.95 ns, 159.95 ns, 0, 1.2518 V, 0.2088 V, the largest of the four benches
+     - 159.95 ns, 159.95 ns, 0, 1.2521 V, 0.2088 V, eight-copy deck in a run to 420 ns
+     - 937 s at ss_cold for the eight-copy deck; 157 s to 174 s a bench at ss_cold, unloaded
    * - power_down
      - idd_ua
      - 1 ns
@@ -934,12 +944,99 @@ The settle figure at tt is 0.7 uV, where the change between steps is numerical (
 160 ps), so its convergence is given at ss_cold, where 160 ps gives 0.029507 mV. The sfdr figure
 at tt lies near the simulator's floor at reltol 1e-4 (see the known limitations). KLU in place of
 the default sparse solver gave the same figures, but made the wake deck a fifth faster at tt and a
-quarter slower at ss_cold, so it is not used. The last CI run took 2146 s of wall time on 8 cores, over the 30 minutes that CI aims at, and the
-one before it, with the same benches but for the wake and function run lengths, 1821 s. The
-critical path is an sfdr run (about 730 s loaded) followed by a wake run (about 900 s loaded),
-because the specification's row order starts the wake runs only when the sfdr runs end. Splitting
-the wake deck's eight copies over runs side by side would take about half the wake time off that
-path, and is not done yet.
+quarter slower at ss_cold, so it is not used.
+
+CPU time
+--------
+
+A CI run in a clean clone before the split took 2589 s of wall time and 301 CPU minutes on 8
+cores. Of those, the nine sfdr runs took about 920 s each and the four wake runs about 990 s each,
+and the wake runs could start only when the sfdr runs freed the pool. The split benches were run alone, one or two
+ngspice runs at a time, and their CPU times below are unloaded. With all eight cores loaded the
+same runs took about 1.45 times as long in CI.
+
+Nearly all of the CPU goes into evaluating the transistors. In the whole sfdr record at tt (run
+stat_sfdr_tt, the deck by hand with ngspice's rusage) the matrix load took 574 s of 630 s. The
+record has 85483 time points, 7147 of them rejected, and 2.6 Newton iterations a point, at the
+40 ps limit for most of its 2.71 us. The whole circuit holds 594 transistors: 202 in the mapped
+sequencer, 185 in the OTA, 102 in the clock generator, 43 in the bias, 35 in the sampler and 27 in
+the CMFB, with 290 extracted capacitors in the OTA and CMFB. The eight-copy wake deck (run
+stat_wake_tt) had 16851 equations, 6033 time points with 1151 rejected, and 3.3 iterations a point.
+Each two-copy wake deck has 4221 equations and about 5700 time points, so the split saves 30 % of
+the wake CPU at tt (runs split_wake*_tt). At ss_cold it saves 5 % (runs split_wake*_ss_cold and
+stat_wake_ss_cold), because there the small decks need 3.8 to 5.0 iterations a point against 3.5
+in the eight-copy deck. The stress figure at ss_cold depends on where the time points fall on the
+boosted edges: the four two-copy decks give 1.4515 V to 1.4525 V, wake at half the step 1.4479 V
+(run half_wake_ss_cold), and the eight-copy deck 1.4674 V, against 1.5 V. The junction figure
+there is 0.2395 V to 0.2405 V in the two-copy decks and 0.2341 V in the eight-copy deck. The
+wake times and flags agree, and the held samples at tt agree within 0.2 uV.
+
+The sfdr record simulates 140 ns of wake-up before its first sample and, before this change,
+50 ns after its last. Every part now ends 1 ns after its last read, and the offset and settle
+benches end 1.2 ns after theirs instead of 81 ns and 50 ns.
+
+The second sfdr part's own wake-up and its two thrown samples add 220 ns, about 5 % of the whole
+record's CPU, and halve its wall time. The parts agree with the whole record: 101.90 dB against
+101.83 dB at tt (runs parts2_tt and stat_sfdr_tt) and 88.64 dB against 88.77 dB at ss_cold (runs
+parts2_ss_cold and whole_ss_cold, the part deck run as one part). The first part's samples equal
+the whole record's, and the second part's lie within 0.4 uV of them at tt and 7.4 uV at ss_cold.
+Four parts, as in the model bench, would add about a fifth (776 s against 631 s at tt in run
+parts4_tt), for little gain in a pool that is full anyway. That run also threw two samples away in
+its first part, and gave 104.45 dB at tt. The first sample a consumer accepts lies 18 uV from the
+value that the same input gives two samples later, and this wake-up residue alone raises the
+third harmonic from -104.4 dBc to -101.8 dBc in the whole record.
+
+The totals below are CI minutes with all cores loaded, and the estimates scale them by the ratio of
+the unloaded runs after and before. Two seeds of the offset bench (runs offset_old and offset_new)
+and the settle bench at ss_cold (runs settle_old and settle_new) gave the same figures to the last
+digit printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - Step
+     - CPU a run, before
+     - CPU a run, after
+     - CPU total, before
+     - CPU total, after (estimate)
+   * - wake
+     - 4, then 16
+     - 160 ps
+     - 655 s at tt, 698 s at ss_cold, one eight-copy deck
+     - 101 s to 119 s at tt, 157 s to 174 s at ss_cold, each of four decks
+     - 66 min
+     - 54 min
+   * - sfdr
+     - 9, each of one part, then of two side by side
+     - 40 ps
+     - 631 s at tt to 2.71 us, 626 s at ss_cold to 2.661 us, whole record
+     - 642 s at tt, 657 s at ss_cold, both parts
+     - 138 min
+     - 143 min
+   * - offset
+     - 20
+     - 80 ps
+     - about 35 s at tt
+     - about 18 s at tt
+     - 13 min
+     - 7 min
+   * - settle
+     - 4
+     - 80 ps
+     - about 92 s at ss_cold
+     - about 89 s at ss_cold
+     - 6 min
+     - 6 min
+
+With these changes and the model bench's tighter transistor reference, which adds about 22 CPU
+minutes, CI is estimated at about 310 CPU minutes with all cores loaded, against 301 before. That
+is at least 39 minutes of wall time on 8 cores, so the 30 minutes that CI aims at are still
+missed. On 2 cores it is about 107 minutes if each core runs as fast as one core of this machine
+with the others idle, and about 155 minutes if it runs as fast as a loaded one. The longest single
+runs are now a startup run (about 400 s loaded) and an sfdr part (about 490 s loaded), so no run
+holds the end of the pool by itself.
 
 Known limitations
 -----------------
