@@ -960,8 +960,13 @@ stat_sfdr_tt, the deck by hand with ngspice's rusage) the matrix load took 574 s
 record has 85483 time points, 7147 of them rejected, and 2.6 Newton iterations a point, at the
 40 ps limit for most of its 2.71 us. The whole circuit holds 594 transistors: 202 in the mapped
 sequencer, 185 in the OTA, 102 in the clock generator, 43 in the bias, 35 in the sampler and 27 in
-the CMFB, with 290 extracted capacitors in the OTA and CMFB. The eight-copy wake deck (run
-stat_wake_tt) had 16851 equations, 6033 time points with 1151 rejected, and 3.3 iterations a point.
+the CMFB, with 290 extracted capacitors in the OTA and CMFB. The first sfdr part run to 700 ns at
+tt took 155.5 s, and 100.4 s with the sequencer replaced by ideal sources that step its outputs
+at the edges that its RTL gives, with the same number of time points and iterations (run seq_cost,
+by hand and outside CI). The mapped sequencer thus costs about a third of every transient run,
+although its outputs stand still while the sfdr, function, pedestal, settle and offset benches
+read their samples. The eight-copy wake deck (run stat_wake_tt) had 16851 equations, 6033 time
+points with 1151 rejected, and 3.3 iterations a point.
 Each two-copy wake deck has 4221 equations and about 5700 time points, so the split saves 30 % of
 the wake CPU at tt (runs split_wake*_tt). At ss_cold it saves 5 % (runs split_wake*_ss_cold and
 stat_wake_ss_cold), because there the small decks need 3.8 to 5.0 iterations a point against 3.5
