@@ -28,7 +28,13 @@ xschem/ota.sch xschem/ota.sym &: xschem/ota.tcl xschem/schematic.tcl
 xschem/cmfb.sch xschem/cmfb.sym &: xschem/cmfb.tcl xschem/schematic.tcl
 	tclsh xschem/cmfb.tcl
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/merged/ota.spice
+
+# the ota's fingers merged into the schematic's devices for the whole-circuit benches, which spend
+# most of their time evaluating transistors
+build/merged/ota.spice: build/layout/ota.gds build/xschem/ota.spice scripts/merge_fingers.tcl
+	signoff extract signoff/ota.toml ota
+	tclsh scripts/merge_fingers.tcl -input build/extracted/ota.spice -output $@
 
 # magic exits 0 after an error in its script, so the log is searched and the GDS must be new
 build/layout/%.gds: layout/%.tcl
