@@ -68,43 +68,31 @@ C {devices/lab_pin.sym} 520 -340 0 1 {name=l38 lab=vss}
 T {short, takes the full vds in power-down} 440 -300 0 0 0.2 0.2 {}
 T {the reference stays biased in power-down. only one mirror hangs on it, since every mirror drain that jumps at release kicks the gate, which recovers slowly at 10 uA.} 440 -240 0 0 0.2 0.2 {}
 T {pmos diodes and feeds} 840 -920 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=Mdiode_p l=1u w=70.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=Mdiode_p l=1u w=282u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -770 0 1 {name=l39 lab=vbp}
 C {devices/lab_pin.sym} 880 -800 0 0 {name=l40 lab=vbp}
 C {devices/lab_pin.sym} 920 -830 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 920 -800 0 1 {name=l42 lab=vdd}
-T {six fingers of the ota tail, 50 uA so vbp recovers from its kick quickly. 70.5 um instead of 72 um makes up for the larger vsd than in the cascoded ota sources} 840 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -660 0 0 {name=Mfeed_n l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {24 fingers of the ota tail at 200 uA, so vbp settles well before the preset ends, which the cm replica follows within 0.5 mV. 282 um instead of 288 um makes up for the larger vsd than in the cascoded ota sources} 840 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -660 0 0 {name=Mfeed_n l=0.5u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -630 0 1 {name=l43 lab=vbn}
 C {devices/lab_pin.sym} 880 -660 0 0 {name=l44 lab=feed_gate}
 C {devices/lab_pin.sym} 920 -690 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 920 -660 0 1 {name=l46 lab=vdd}
-T {copy of Mdiode_f, 25 uA} 840 -620 0 0 0.2 0.2 {}
+T {four copies of Mdiode_f, 100 uA} 840 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -520 0 0 {name=Mfeed_nc l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -490 0 1 {name=l47 lab=vbnc}
 C {devices/lab_pin.sym} 880 -520 0 0 {name=l48 lab=feed_gate}
 C {devices/lab_pin.sym} 920 -550 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 920 -520 0 1 {name=l50 lab=vdd}
 T {copy of Mdiode_f, 25 uA} 840 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -380 0 0 {name=Mfeed_cm l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 -350 0 1 {name=l51 lab=vcmref}
-C {devices/lab_pin.sym} 880 -380 0 0 {name=l52 lab=feed_gate}
-C {devices/lab_pin.sym} 920 -410 0 1 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} 920 -380 0 1 {name=l54 lab=vdd}
-T {copy of Mdiode_f, 25 uA} 840 -340 0 0 0.2 0.2 {}
 T {nmos diodes and cascode replicas} 1240 -920 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -800 0 0 {name=Mdiode_n l=1.25u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -800 0 0 {name=Mdiode_n l=1.25u w=60u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -830 0 1 {name=l55 lab=vbn}
 C {devices/lab_pin.sym} 1280 -800 0 0 {name=l56 lab=vbn}
 C {devices/lab_pin.sym} 1320 -770 0 1 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 1320 -800 0 1 {name=l58 lab=vss}
-T {one 15 um finger of the 90/1.25 sinks at 25 uA} 1240 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -660 0 0 {name=Mdiode_cm l=1.25u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -690 0 1 {name=l59 lab=vcmref}
-C {devices/lab_pin.sym} 1280 -660 0 0 {name=l60 lab=vcmref}
-C {devices/lab_pin.sym} 1320 -630 0 1 {name=l61 lab=vss}
-C {devices/lab_pin.sym} 1320 -660 0 1 {name=l62 lab=vss}
-T {copy of Mdiode_n, the cm sinks run at the same density} 1240 -620 0 0 0.2 0.2 {}
+T {four 15 um fingers of the 90/1.25 sinks at 100 uA, so vbn settles well before the preset ends} 1240 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -520 0 0 {name=Mrep_nc l=0.3u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -550 0 1 {name=l63 lab=vbnc}
 C {devices/lab_pin.sym} 1280 -520 0 0 {name=l64 lab=vbnc}
@@ -168,7 +156,7 @@ C {devices/lab_pin.sym} 2120 -270 0 1 {name=l99 lab=vcmref}
 C {devices/lab_pin.sym} 2080 -240 0 0 {name=l100 lab=bias_pd}
 C {devices/lab_pin.sym} 2120 -210 0 1 {name=l101 lab=vss}
 C {devices/lab_pin.sym} 2120 -240 0 1 {name=l102 lab=vss}
-T {as Mclamp_n, also holds the cm sinks off through the preset} 2040 -200 0 0 0.2 0.2 {}
+T {as Mclamp_n. the cmfb preset switch is closed in power-down, so this also holds vcmfb and the ota cm sinks off} 2040 -200 0 0 0.2 0.2 {}
 T {restart charge} 2440 -920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -800 0 0 {name=Mcharge_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -770 0 1 {name=l103 lab=store_n}
@@ -182,11 +170,11 @@ C {devices/lab_pin.sym} 2480 -660 0 0 {name=l108 lab=on_late}
 C {devices/lab_pin.sym} 2520 -630 0 1 {name=l109 lab=store_n}
 C {devices/lab_pin.sym} 2520 -660 0 1 {name=l110 lab=vss}
 T {shares in about 1 ns, then leaves Cstore_n as a decoupling cap on vbn} 2440 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 -520 0 0 {name=Cstore_n model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
+C {sg13g2_pr/cap_cmim.sym} 2500 -520 0 0 {name=Cstore_n model=cap_cmim w=17.5e-6 l=17.5e-6 m=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=17.5e-6 l=17.5e-6 mm_ok=1 m=@m"}
 C {devices/lab_pin.sym} 2500 -550 0 1 {name=l111 lab=store_n}
 C {devices/lab_pin.sym} 2500 -490 0 1 {name=l112 lab=vss}
-T {lands vbn near 0.3 V with the 2 pF of ota sinks} 2440 -480 0 0 0.2 0.2 {}
+T {shares with the gates of the ota sinks and the replica and lands vbn near 0.25 V at tt, 60 mV under its level. Mfeed_n takes it the rest of the way} 2440 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -380 0 0 {name=Mcharge_cm l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -350 0 1 {name=l113 lab=store_cm}
 C {devices/lab_pin.sym} 2480 -380 0 0 {name=l114 lab=on}
@@ -203,21 +191,21 @@ C {sg13g2_pr/cap_cmim.sym} 2500 -100 0 0 {name=Cstore_cm model=cap_cmim w=12e-6 
 format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
 C {devices/lab_pin.sym} 2500 -130 0 1 {name=l121 lab=store_cm}
 C {devices/lab_pin.sym} 2500 -70 0 1 {name=l122 lab=vss}
-T {sized for the cm sinks and the cmfb capacitors in preset} 2440 -60 0 0 0.2 0.2 {}
-T {kick and store capacitors are sized against the ota gate load and must follow any change of the ota devices.} 2440 20 0 0 0.2 0.2 {}
+T {brings vcmref and the preset vcmfb most of the way up before the replica has current} 2440 -60 0 0 0.2 0.2 {}
+T {kick and store capacitors are sized against the gate load of the ota and the cm replica and must follow any change of either.} 2440 20 0 0 0.2 0.2 {}
 T {restart kicks} 2840 -920 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 -800 0 0 {name=Ckick_p model=cap_cmim w=31e-6 l=31e-6 m=1 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
+C {sg13g2_pr/cap_cmim.sym} 2900 -800 0 0 {name=Ckick_p model=cap_cmim w=43e-6 l=43e-6 m=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=43e-6 l=43e-6 mm_ok=1 m=@m"}
 C {devices/lab_pin.sym} 2900 -830 0 1 {name=l123 lab=vbp}
 C {devices/lab_pin.sym} 2900 -770 0 1 {name=l124 lab=pd_late}
 T {pulls vbp about 0.5 V below vdd when pd_late falls} 2840 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 -660 0 0 {name=Ckick_pc model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
+C {sg13g2_pr/cap_cmim.sym} 2900 -660 0 0 {name=Ckick_pc model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=17e-6 l=17e-6 mm_ok=1 m=@m"}
 C {devices/lab_pin.sym} 2900 -690 0 1 {name=l125 lab=vbpc}
 C {devices/lab_pin.sym} 2900 -630 0 1 {name=l126 lab=pd_late}
 T {takes vbpc most of the way, Msink_pc finishes it} 2840 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 -520 0 0 {name=Ckick_nc model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
+C {sg13g2_pr/cap_cmim.sym} 2900 -520 0 0 {name=Ckick_nc model=cap_cmim w=6.7e-6 l=6.7e-6 m=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=6.7e-6 l=6.7e-6 mm_ok=1 m=@m"}
 C {devices/lab_pin.sym} 2900 -550 0 1 {name=l127 lab=vbnc}
 C {devices/lab_pin.sym} 2900 -490 0 1 {name=l128 lab=on_late}
 T {lifts vbnc about 0.5 V when on_late rises} 2840 -480 0 0 0.2 0.2 {}
@@ -275,35 +263,35 @@ C {devices/lab_pin.sym} 880 -240 0 0 {name=l154 lab=feed_gate}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l155 lab=vdd}
 C {devices/lab_pin.sym} 920 -240 0 1 {name=l156 lab=vdd}
 T {internal 25 uA diode, keeps the feeds off the heavy vbp line} 840 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -240 0 0 {name=Mcascode_p l=0.3u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -240 0 0 {name=Mcascode_p l=0.3u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -270 0 1 {name=l157 lab=sink_top}
 C {devices/lab_pin.sym} 1680 -240 0 0 {name=l158 lab=vbnc}
 C {devices/lab_pin.sym} 1720 -210 0 1 {name=l159 lab=sink_p}
 C {devices/lab_pin.sym} 1720 -240 0 1 {name=l160 lab=vss}
-T {two copies of Mrep_nc, hold sink_p at 0.2 V like the ota sinks} 1640 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=Msink_p l=1.25u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {eight copies of Mrep_nc, hold sink_p at 0.2 V like the ota sinks} 1640 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=Msink_p l=1.25u w=120u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -130 0 1 {name=l161 lab=sink_p}
 C {devices/lab_pin.sym} 1680 -100 0 0 {name=l162 lab=vbn}
 C {devices/lab_pin.sym} 1720 -70 0 1 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 1720 -100 0 1 {name=l164 lab=vss}
-T {two copies of Mdiode_n. the ota balances when each finger here carries what a sink finger carries} 1640 -60 0 0 0.2 0.2 {}
+T {eight sink fingers. the ota balances when each finger here carries what a sink finger carries} 1640 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -100 0 0 {name=Mclamp_f l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -70 0 1 {name=l165 lab=feed_gate}
 C {devices/lab_pin.sym} 2080 -100 0 0 {name=l166 lab=on}
 C {devices/lab_pin.sym} 2120 -130 0 1 {name=l167 lab=vdd}
 C {devices/lab_pin.sym} 2120 -100 0 1 {name=l168 lab=vdd}
 T {as Mclamp_p} 2040 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 -380 0 0 {name=Ckick_f model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1 m=@m"}
+C {sg13g2_pr/cap_cmim.sym} 2900 -380 0 0 {name=Ckick_f model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=4e-6 l=4e-6 mm_ok=1 m=@m"}
 C {devices/lab_pin.sym} 2900 -410 0 1 {name=l169 lab=feed_gate}
 C {devices/lab_pin.sym} 2900 -350 0 1 {name=l170 lab=pd_late}
-T {pulls the feed diode most of the way on} 2840 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 40 0 0 {name=Mgate_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pulls the feed diode most of the way on, sized for the gates of Mfeed_n} 2840 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 40 0 0 {name=Mgate_p l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 10 0 1 {name=l171 lab=vbp}
 C {devices/lab_pin.sym} 2080 40 0 0 {name=l172 lab=on}
 C {devices/lab_pin.sym} 2120 70 0 1 {name=l173 lab=sink_top}
 C {devices/lab_pin.sym} 2120 40 0 1 {name=l174 lab=vss}
-T {short switch keeps the full vds off the 60 um cascode, which would leak about 1 uA} 2040 80 0 0 0.2 0.2 {}
+T {short switch keeps the full vds off the 240 um cascode, which would leak about 4 uA} 2040 80 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 40 -1100 0 0 {name=p1 lab=iref}
 C {devices/ipin.sym} 40 -1070 0 0 {name=p2 lab=bias_pd}
 C {devices/opin.sym} 240 -1100 0 0 {name=p3 lab=vbp}
@@ -381,3 +369,90 @@ T {From release until sample_valid (restart_n low) vocm and vsum are tied to a s
 stays up when the summing nodes first connect. The string draws 0.64 mA in that time only. Out of it, the tap switches see no
 gate drive and the string falls to vss.} 4380 -300 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 40 -1040 0 0 {name=p12 lab=restart_n}
+T {common-mode replica} 5640 -920 0 0 0.3 0.3 {}
+T {the cmfb presets vcmfb to vcmref and refreshes from it, so vcmref must be the cm gate level that balances the ota at this corner. the replica is half of one ota side, with its cm sink diode-connected through the boosted cascode, so vcmref settles where the half side balances with its input at vsum and its fold node at the ota fold reference.} 5640 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 -800 0 0 {name=Mcm_src l=1u w=72u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5720 -830 0 1 {name=l301 lab=vdd}
+C {devices/lab_pin.sym} 5680 -800 0 0 {name=l302 lab=vbp}
+C {devices/lab_pin.sym} 5720 -770 0 1 {name=l303 lab=cm_src}
+C {devices/lab_pin.sym} 5720 -800 0 1 {name=l304 lab=vdd}
+T {half an ota branch source} 5640 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 -660 0 0 {name=Mcm_pc l=0.5u w=90u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5720 -690 0 1 {name=l305 lab=cm_src}
+C {devices/lab_pin.sym} 5680 -660 0 0 {name=l306 lab=vbpc}
+C {devices/lab_pin.sym} 5720 -630 0 1 {name=l307 lab=vcmref}
+C {devices/lab_pin.sym} 5720 -660 0 1 {name=l308 lab=vdd}
+T {half an ota pmos cascode} 5640 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 -520 0 0 {name=Mcm_nc l=0.3u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5720 -550 0 1 {name=l309 lab=vcmref}
+C {devices/lab_pin.sym} 5680 -520 0 0 {name=l310 lab=cm_gb}
+C {devices/lab_pin.sym} 5720 -490 0 1 {name=l311 lab=cm_fold}
+C {devices/lab_pin.sym} 5720 -520 0 1 {name=l312 lab=vss}
+T {half an ota nmos cascode, boosted like it} 5640 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 -380 0 0 {name=Mcm_sink l=1.25u w=45u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5720 -410 0 1 {name=l313 lab=cm_fold}
+C {devices/lab_pin.sym} 5680 -380 0 0 {name=l314 lab=vbn}
+C {devices/lab_pin.sym} 5720 -350 0 1 {name=l315 lab=vss}
+C {devices/lab_pin.sym} 5720 -380 0 1 {name=l316 lab=vss}
+T {half an ota sink in whole 15 um fingers. a quarter in narrower fingers carried 10 % less at this overdrive} 5640 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 -240 0 0 {name=Mcm_diode l=1.25u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5720 -270 0 1 {name=l317 lab=cm_fold}
+C {devices/lab_pin.sym} 5680 -240 0 0 {name=l318 lab=vcmref}
+C {devices/lab_pin.sym} 5720 -210 0 1 {name=l319 lab=vss}
+C {devices/lab_pin.sym} 5720 -240 0 1 {name=l320 lab=vss}
+T {half an ota cm sink} 5640 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6100 -800 0 0 {name=Mcm_tail l=1u w=72u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 6120 -830 0 1 {name=l321 lab=vdd}
+C {devices/lab_pin.sym} 6080 -800 0 0 {name=l322 lab=vbp}
+C {devices/lab_pin.sym} 6120 -770 0 1 {name=l323 lab=cm_tail}
+C {devices/lab_pin.sym} 6120 -800 0 1 {name=l324 lab=vdd}
+T {half of one side of the ota tail} 6040 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6100 -660 0 0 {name=Mcm_in l=0.2u w=76.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 6120 -690 0 1 {name=l325 lab=cm_tail}
+C {devices/lab_pin.sym} 6080 -660 0 0 {name=l326 lab=vsum}
+C {devices/lab_pin.sym} 6120 -630 0 1 {name=l327 lab=cm_fold}
+C {devices/lab_pin.sym} 6120 -660 0 1 {name=l328 lab=vdd}
+T {half an ota input device} 6040 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6100 -520 0 0 {name=Mcm_rh l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 6120 -550 0 1 {name=l329 lab=vdd}
+C {devices/lab_pin.sym} 6080 -520 0 0 {name=l330 lab=vbpc}
+C {devices/lab_pin.sym} 6120 -490 0 1 {name=l331 lab=cm_rd}
+C {devices/lab_pin.sym} 6120 -520 0 1 {name=l332 lab=vdd}
+T {copy of the ota fold reference} 6040 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6100 -380 0 0 {name=Mcm_rf l=0.3u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6120 -410 0 1 {name=l333 lab=cm_rd}
+C {devices/lab_pin.sym} 6080 -380 0 0 {name=l334 lab=vbnc}
+C {devices/lab_pin.sym} 6120 -350 0 1 {name=l335 lab=cm_ref}
+C {devices/lab_pin.sym} 6120 -380 0 1 {name=l336 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6100 -240 0 0 {name=Mcm_rs l=1.25u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6120 -270 0 1 {name=l337 lab=cm_ref}
+C {devices/lab_pin.sym} 6080 -240 0 0 {name=l338 lab=vbn}
+C {devices/lab_pin.sym} 6120 -210 0 1 {name=l339 lab=vss}
+C {devices/lab_pin.sym} 6120 -240 0 1 {name=l340 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6500 -800 0 0 {name=Mcm_at l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 6520 -830 0 1 {name=l341 lab=vdd}
+C {devices/lab_pin.sym} 6480 -800 0 0 {name=l342 lab=feed_gate}
+C {devices/lab_pin.sym} 6520 -770 0 1 {name=l343 lab=cm_at}
+C {devices/lab_pin.sym} 6520 -800 0 1 {name=l344 lab=vdd}
+T {25 uA like the ota booster tail, but from the feed line, which is up before vbp. on vbp the replica cascode came on late and vcmref swung from 0.44 V to 0.13 V} 6440 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6500 -660 0 0 {name=Mcm_ad l=1u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 6520 -690 0 1 {name=l345 lab=cm_at}
+C {devices/lab_pin.sym} 6480 -660 0 0 {name=l346 lab=cm_ref}
+C {devices/lab_pin.sym} 6520 -630 0 1 {name=l347 lab=cm_ad}
+C {devices/lab_pin.sym} 6520 -660 0 1 {name=l348 lab=vdd}
+T {copy of an ota booster, so cm_fold sits at the fold reference with the booster offset of the ota} 6440 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6500 -520 0 0 {name=Mcm_ao l=1u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 6520 -550 0 1 {name=l349 lab=cm_at}
+C {devices/lab_pin.sym} 6480 -520 0 0 {name=l350 lab=cm_fold}
+C {devices/lab_pin.sym} 6520 -490 0 1 {name=l351 lab=cm_gb}
+C {devices/lab_pin.sym} 6520 -520 0 1 {name=l352 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6500 -380 0 0 {name=Mcm_md l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6520 -410 0 1 {name=l353 lab=cm_ad}
+C {devices/lab_pin.sym} 6480 -380 0 0 {name=l354 lab=cm_ad}
+C {devices/lab_pin.sym} 6520 -350 0 1 {name=l355 lab=vss}
+C {devices/lab_pin.sym} 6520 -380 0 1 {name=l356 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6500 -240 0 0 {name=Mcm_mo l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6520 -270 0 1 {name=l357 lab=cm_gb}
+C {devices/lab_pin.sym} 6480 -240 0 0 {name=l358 lab=cm_ad}
+C {devices/lab_pin.sym} 6520 -210 0 1 {name=l359 lab=vss}
+C {devices/lab_pin.sym} 6520 -240 0 1 {name=l360 lab=vss}

@@ -41,9 +41,9 @@ proc ota::build {} {
     nmos Mskn {1590 -160} foldn vbn vss 90 1.25 6 \
         "fixed 150 uA, with the cm sink 150 um2 for offset"
     nmos Mcmp {1140 20} foldp vcmfb vss 30 1.25 2 \
-        "cm share of 50 uA at the sink density, so vcmref = vbn"
+        "cm share of 50 uA at the sink density"
     nmos Mcmn {1590 20} foldn vcmfb vss 30 1.25 2 \
-        "cm share of 50 uA at the sink density, so vcmref = vbn"
+        "cm share of 50 uA at the sink density"
 
     heading "fold reference" 60 -480
     pmos Mrh {150 -380} rd vbpc vdd 4 0.13 1 \
