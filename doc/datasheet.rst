@@ -115,14 +115,28 @@ Blocks
      - switched-capacitor common-mode feedback with 100 fF sensing and 50 fF refresh capacitors
        per side, preset while cm_init is high
    * - bias
-     - cascode biases from iref, Vocm, vsum and the common-mode reference, with power-down clamps,
-       charge kept for a fast restart and a restart divider on vocm and vsum until the fourth edge
+     - cascode biases from iref, Vocm and vsum, a common-mode reference from a replica of half an
+       OTA side, power-down clamps, charge kept for a fast restart and a restart divider on vocm
+       and vsum until the fourth edge
    * - clkgen
      - non-overlapping phase generator with the advanced phase phi1a, the late track phase phi1b
        for the input bootstraps, and a bootstrapped booster for phi2b
    * - sequencer
      - SystemVerilog wake-up logic, mapped to sg13g2_stdcell and simulated as the kit's
        transistor netlists
+
+The common-mode reference vcmref comes from a replica of half of one OTA side in the bias cell:
+a branch source and PMOS cascode, half a tail side feeding half an input device whose gate is at
+vsum, a sink and a cm sink in the OTA's own 15 um fingers, and an NMOS cascode boosted by a copy
+of an OTA booster against a copy of the OTA's fold reference. The cm sink's gate is tied to the
+replica's output node, so vcmref settles at the gate level where the half side balances, which is
+the level that the OTA's cm sinks need at that corner. The CMFB presets vcmfb to vcmref until the
+third edge and refreshes from it, so the switched-capacitor loop is left with mismatch only. In
+an operating-point run by hand of the bias schematic with the extracted OTA, its inputs at vsum
+and its outputs held at vocm, vcmref lies within 0.4 mV of the vcmfb at which the OTA carries no
+common-mode current, at the four corners and the four crossings. The replica draws 150 uA, and the
+vbp and vbn diodes carry 200 uA and 100 uA, so that the bias has settled when the preset ends. In
+power-down the replica's gates sit at their rails and vcmref is clamped to vss.
 
 Changes from the published circuit
 ----------------------------------
@@ -370,8 +384,8 @@ fixed seeds at tt, within the 4 mV stretch goal. It was 3.60 mV in the CI run be
 gained two cells, which reorders the mismatch draws of every device, and a block deck of the OTA
 with 200 seeds, run by hand, puts it at 3.7 to 4.0 mV, so 20 seeds do not settle the margin. The noise figure is an estimate, because
 ngspice has no periodic noise analysis: it is the output noise of the hold configuration from
-.noise plus the sampled term 2kT/(beta Cs) for both sides. The start-up row is missed at the slow
-and fast corners, for the reason given under known limitations.
+.noise plus the sampled term 2kT/(beta Cs) for both sides. The start-up figures in the table
+predate the common-mode replica in the bias cell. The known limitations give the present ones.
 
 .. image:: plots/sfdr_spectrum.png
 
@@ -544,8 +558,8 @@ those of the same process and supply at 85 C.
      - 0.29 mV
      - 0.31 mV
 
-At ss_cold_bcs with the input common mode at 0.55 V the SFDR is 91.6 dB. The start-up row is
-missed at every crossing, for the reason given under known limitations.
+At ss_cold_bcs with the input common mode at 0.55 V the SFDR is 91.6 dB. The start-up figures in
+the table predate the common-mode replica. The known limitations give the present ones.
 
 .. image:: plots/sfdr_common_mode.png
 
@@ -669,10 +683,10 @@ to its fraction of vdd with tau_s. The noise draw is seeded from the name "held 
      - Typical view
      - Block run
    * - gain, offset
-     - 0.999493, -0.094 uV
+     - 0.999494, -0.075 uV
      - benches/model/transfer.sp, whole circuit, DC inputs at -FS, 0, +FS/2 and +FS
    * - k2, k3
-     - -8.98e-7 /V, -6.54e-5 /V^2
+     - 4.01e-7 /V, -8.43e-5 /V^2
      - benches/model/transfer.sp
    * - tau0, tau1, tau2, rising plate
      - 97.4 ps, 15.4 ps/V, 4.3 ps/V^2
@@ -682,17 +696,17 @@ to its fraction of vdd with tau_s. The noise draw is seeded from the name "held 
      - 98.4 ps, 16.8 ps/V, 4.0 ps/V^2
      - benches/model/track.sp
    * - hold time constant tau_s, slew rate
-     - 1.491 ns, 0.442 V/ns
+     - 1.490 ns, 0.431 V/ns
      - benches/model/transfer.sp, the +FS hold
    * - hold noise
      - 213 uV rms
      - benches/noise.sp at 27 C, an estimate from .noise and kT/(beta Cs)
    * - bias restart time
-     - 57.5 ns
+     - 37.5 ns
      - benches/model/transfer.sp, the last read of vbp, vbpc, vbnc, vbn and vsum more than 1 %
        from its settled value
    * - output common mode
-     - 0.4152 vdd
+     - 0.4153 vdd
      - benches/model/transfer.sp
    * - track, sample and hold delays after the clock edges
      - 2.339 ns, 0.381 ns, 2.378 ns
@@ -944,17 +958,21 @@ path, and is not done yet.
 Known limitations
 -----------------
 
-* The start-up row is missed at the slow and fast corners: the output common mode needs 200 ns
-  at ss_cold, 180 ns at ss_hot and 160 ns at ff_hot, and 120 to 220 ns at the crossings, while
-  every bias line, vocm and vsum settle within about 100 ns. The common-mode preset sets vcmfb
-  to vcmref, which differs from the level the OTA needs by the corner's imbalance between its
-  PMOS sources and NMOS sinks, and the switched-capacitor loop then removes about a third of the
-  difference each clock. A preset level that follows the OTA would be needed. The attempts are
-  in the design failures.
+* The start-up row is missed at ss_cold by one read, 100.05 ns against 100 ns, and at the
+  crossings ss_cold_bcs and ss_hot_bcs by two, 120.05 ns. tt, ss_hot and ff_hot give 40.05 ns, as
+  do the crossings ff_hot_low and ff_cold_high. These figures come from single `signoff sim` runs
+  of the startup bench on the present circuit with the extracted OTA and CMFB, made after the
+  last CI run. The failing read is the last one of the preset, where the outputs are held at
+  vocm. During the preset the summing nodes float about 80 mV above vsum, where the OTA needs
+  about 1.5 mV less on vcmfb than the common-mode replica gives, so the OTA pulls the outputs
+  3.4 mV under vocm, while in operation the held output common mode at +FS lies 3.6 mV above it
+  (ss_cold, startup deck run by hand). Holding the summing nodes at vsum during the preset would
+  remove that step. The attempts are in the design failures.
 * Vocm and vsum are fixed fractions of vdd, so the output common mode follows the supply: it is
   442 mV at ss_cold (1.14 V) and 549 mV at ff_hot (1.26 V) in the stability bench of the last CI
-  run. The input common-mode range of 0.45 V to 0.55 V holds at both supplies, where the crossing
-  runs give at least 86.8 dB of SFDR and at most 0.31 mV of pedestal spread.
+  run. With the common-mode replica it settles at 474.8 mV at ss_cold in a single stability run
+  on the present circuit. The input common-mode range of 0.45 V to 0.55 V holds at both supplies,
+  where the crossing runs give at least 86.8 dB of SFDR and at most 0.31 mV of pedestal spread.
 * The largest junction forward bias is 0.28 V at the crossing of slow devices, fast passives,
   1.14 V and -40 C, in the phi2b booster's plate well, against the 0.3 V bound.
 * The offset of 3.60 mV at 3 sigma rests on 20 seeds, which give it to about 16 %.

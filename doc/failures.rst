@@ -158,8 +158,56 @@ needs a vcmfb that differs from it by the corner's imbalance between its PMOS so
 sinks. After the preset the switched-capacitor loop removes about a third of that difference
 each clock, so an imbalance of a few tens of millivolts takes four to five clocks to fall within
 1 %. Meeting 100 ns at every corner needs a preset level that follows the OTA, such as a replica
-of its common-mode path, or a continuous common-mode loop during the preset. Neither has been
-built, and the row stands unmet with these figures.
+of its common-mode path, or a continuous common-mode loop during the preset. The replica that was
+built is the subject of the next entry.
+
+Preset level of the common-mode feedback
+----------------------------------------
+
+vcmref, the CMFB's preset and refresh level, now comes from a replica of half of one OTA side in
+the bias cell, with its cm sink diode-connected through a boosted cascode, so that it settles at
+the gate level where that half side balances. Five failures were met on the way. The figures come
+from the startup deck run by hand at each corner with the extracted OTA and CMFB and the bias
+schematic swapped in, read as the bench reads it, and from an operating-point deck of the bias
+schematic with the extracted OTA, its inputs at vsum and its outputs held at vocm, which gives the
+vcmfb at which the OTA carries no common-mode current. The first three were design failures of
+the replica itself.
+
+* A quarter-scale replica in 11.25 um sink fingers and a 7.5 um cm finger put vcmref 38 to 48 mV
+  above the OTA's level at the four corners, because those fingers carry 10 to 20 % less than the
+  OTA's 15 um ones at this overdrive. The replica is now half a side in the OTA's own fingers.
+* With its cascode gate on vbnc, the replica's fold node sat 30 mV below the OTA's, since that
+  cascode has only 0.05 to 0.2 V across it, and vcmref was 4 to 13 mV off. A copy of an OTA
+  booster and of the OTA's fold reference now hold the replica's fold node where the OTA's sits.
+  The operating-point deck then puts vcmref within 0.4 mV of the OTA's level at the four corners
+  and the four crossings.
+* With the replica's booster tail on vbp, the booster came on after the replica's PMOS side, and
+  vcmref swung from 0.44 V down to 0.13 V before it settled (300 ns at ss_cold). The booster tail
+  now hangs on the feed line, which is up before vbp, and the kick and store capacitors were
+  enlarged for the replica's gate load (120 ns at ss_cold and tt).
+
+The next two were the slow tails of the bias lines. The replica follows vbp with a gain of three
+to five, and the output common mode repeats a move of vcmfb after the preset about three times
+over, so a vbp still 0.2 mV off at the end of the preset costs a read.
+
+* Twice the vbp diode current gave 60 ns at tt and ff_hot but 120 ns at ss_cold and ss_hot, and
+  four times (200 uA) gave 80 ns at ss_cold and 120 ns at ss_hot, where vbn, fed by 25 uA, was
+  still 3 mV low 40 ns after the release. The vbn diode now carries 100 uA as well, and Cstore_n
+  and Ckick_pc grew with their loads, which gave 40 ns at ss_hot.
+* A 25 mV tap above vsum on the replica's input device, to aim the preset between the OTA's
+  levels in the preset and in operation, moved the failing read at ss_cold by 0.4 mV, because the
+  held output common mode in operation moved with it. It was left out, as was an RC filter on the
+  same gate against the step on vsum at the first track phase (0.2 mV).
+
+With the replica settled, ss_cold misses by one read, the last one of the preset. During the
+preset the summing nodes float 80 mV above vsum, lifted through the input pair's gate
+capacitance as the tail node rises, and there the OTA needs about 1.5 mV less on vcmfb than in
+operation. It therefore sinks current through the preset switches, which leaves the outputs
+3.4 mV under vocm and vocm 0.8 mV under its level, while the held output common mode at +FS in
+operation lies 3.6 mV above vocm. That read is 7.9 mV under the value 1 us later, against 4.8 mV
+allowed. Holding the summing nodes at vsum during the preset, for example by closing the
+bottom-plate switches while cm_init is high, would remove the step. That changes the clock
+generator or the sampler's ports and has not been built.
 
 Wiring of the drawn OTA's fold nodes
 ------------------------------------
