@@ -45,10 +45,13 @@ proc fingers::device {line} {
     return $result
 }
 
-# Magic writes one device for each finger, so the parallel fingers of a drawn device, which share
-# gate, bulk, length and the pair of diffusion nets in either order, become one device of ng
-# fingers with the summed width and with the diffusion area and perimeter that Magic gave each
-# net. A dummy with every terminal on one net carries no current and is dropped.
+# Magic writes one device for each finger. Fingers that are the same in every respect, with
+# drain and source and their diffusions in either order, become one instance of the kit's device
+# with m set to their count and every other parameter kept (pre_layout=0 drops the model's own
+# estimate of the gate fringe, which the extraction holds). The kit passes m to the model's multiplier, so the instance is those
+# fingers exactly. Fingers are not summed into a wider device: the model's junction perimeter is
+# not linear in the perimeters that Magic gives each finger, and ng would change the model's own
+# finger geometry. A dummy with every terminal on one net carries no current and is dropped.
 proc fingers::merge {text} {
     set header {}
     set others {}
@@ -76,22 +79,23 @@ proc fingers::merge {text} {
         }
         dict with device {}
         if {$d eq $g && $g eq $s && $s eq $b} continue
-        set key [list $model $g $b $l [lsort [list $d $s]]]
+        if {[string compare $d $s] > 0} {
+            lassign [list $s $d $as $ad $ps $pd] d s ad as pd ps
+        }
+        set extra {}
+        dict for {field text} $device {
+            if {$field ni {name d g s b model w l ad as pd ps}} {
+                lappend extra $field=$text
+            }
+        }
+        set key [list $model $d $g $s $b $w $l $ad $as $pd $ps [lsort $extra]]
         if {![dict exists $groups $key]} {
             lappend order $key
-            dict set groups $key [dict create name $name d $d s $s w 0.0 ng 0 ad 0.0 as 0.0 pd 0.0 ps 0.0]
+            dict set groups $key [dict create name $name count 0]
         }
-        set group [dict get $groups $key]
-        set drain [dict get $group d]
-        if {$d eq $drain} {
-            set adds [list ad $ad as $as pd $pd ps $ps]
-        } else {
-            set adds [list ad $as as $ad pd $ps ps $pd]
+        dict with groups $key {
+            incr count
         }
-        foreach {field amount} [concat [list w $w ng 1] $adds] {
-            dict set group $field [expr {[dict get $group $field] + $amount}]
-        }
-        dict set groups $key $group
     }
     if {!$inside} {
         fail "no .subckt in the netlist"
@@ -101,13 +105,13 @@ proc fingers::merge {text} {
     }
 
     set lines $header
+    lappend lines "* parallel fingers merged by scripts/merge_fingers.tcl"
     foreach key $order {
-        lassign $key model g b l
-        set group [dict get $groups $key]
-        dict with group {
-            lappend lines [format "%s %s %s %s %s %s w=%.6gu l=%.6gu ng=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu" \
-                $name $d $g $s $b $model [expr {$w * 1e6}] [expr {$l * 1e6}] $ng \
-                [expr {$ad * 1e12}] [expr {$as * 1e12}] [expr {$pd * 1e6}] [expr {$ps * 1e6}]]
+        lassign $key model d g s b w l ad as pd ps extra
+        dict with groups $key {
+            lappend lines [string trimright [format "%s %s %s %s %s %s w=%.6gu l=%.6gu m=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu %s" \
+                $name $d $g $s $b $model [expr {$w * 1e6}] [expr {$l * 1e6}] $count \
+                [expr {$ad * 1e12}] [expr {$as * 1e12}] [expr {$pd * 1e6}] [expr {$ps * 1e6}] [join $extra]]]
         }
     }
     lappend lines {*}$others $ends

@@ -7,22 +7,22 @@ set cases [file join [file dirname [info script]] cases]
 set netlist [text::read [file join $cases merge_fingers.spice] "case"]
 
 proc merged_lines {text} {
-    lrange [split [string trim [fingers::merge $text]] \n] 2 end
+    lrange [split [string trim [fingers::merge $text]] \n] 3 end
 }
 
-test fingers-merge "two fingers with their diffusions exchanged merge into one device of two fingers" -body {
+test fingers-merge "two equal fingers, one with drain and source exchanged, become one instance of two" -body {
     lindex [merged_lines $netlist] 0
-} -result {X0 out in vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=0.8p pd=3.2u ps=5.6u}
+} -result {X0 out in vss vss sg13_lv_nmos w=2u l=0.13u m=2 ad=0.6p as=0.4p pd=3.2u ps=2.8u pre_layout=0}
 
-test fingers-keep "other lengths, the other type and every other line stay as they are" -body {
+test fingers-keep "other diffusions, lengths, the other type and every other line stay apart" -body {
     lrange [merged_lines $netlist] 1 end
-} -result {{X3 out in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=0.5p as=0.5p pd=3u ps=3u} {X4 out in vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.4p pd=3.2u ps=2.8u} {X5 out vss cap_cmim l=5u w=5u} {C1 out vss 1.5e-15} {.ends amp}}
+} -result {{X3 out in vdd vdd sg13_lv_pmos w=4u l=0.13u m=1 ad=0.5p as=0.5p pd=3u ps=3u pre_layout=0} {X4 out in vss vss sg13_lv_nmos w=2u l=0.5u m=1 ad=0.6p as=0.4p pd=3.2u ps=2.8u pre_layout=0} {X6 out in vss vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.6p as=0p pd=3.2u ps=0u pre_layout=0} {X5 out vss cap_cmim l=5u w=5u} {C1 out vss 1.5e-15} {.ends amp}}
 
-test fingers-reversed "with the fingers in the other order each net keeps the same area" -body {
+test fingers-reversed "with the fingers in the other order the instance takes the first name and the same terminals" -body {
     set lines [split $netlist \n]
     set swapped [join [concat [lrange $lines 0 1] [list [lindex $lines 3] [lindex $lines 2]] [lrange $lines 4 end]] \n]
     lindex [merged_lines $swapped] 0
-} -result {X1 vss in out vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.8p as=0.6p pd=5.6u ps=3.2u}
+} -result {X1 out in vss vss sg13_lv_nmos w=2u l=0.13u m=2 ad=0.6p as=0.4p pd=3.2u ps=2.8u pre_layout=0}
 
 test fingers-dummy "a device with every terminal on one net is dropped" -body {
     lsearch -glob [merged_lines $netlist] {X2 *}
