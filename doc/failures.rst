@@ -347,3 +347,39 @@ flow's hold repair inserted nothing, since its delay cell would have broken the 
 to the flag at the slow corner. The flag is now launched by the falling edge from the register
 that ends the preset, and the flow bench gave 0.514 ns of setup and 0.124 ns of hold slack over
 both corners.
+
+Operating point of cmfb_settle with route capacitors
+----------------------------------------------------
+
+With the route capacitors on outp, outn, vcmfb, vocm and vsum, the cmfb_settle deck's operating
+point failed at ss_cold (dynamic and true gmin stepping, source stepping and the transient
+operating point), although capacitors are open at DC. The extra entries changed the sparse
+matrix's pivot order, and the floating sensing capacitors left gmin stepping no good path. With
+only the capacitors on vocm and vsum removed the run passed, so the deck now gives the outputs a
+starting guess at 0.417 vdd, as the ota_gain deck does. cmfb_settle then gave 0.4187 mV at
+ss_cold (single `signoff sim` runs, extracted OTA and CMFB).
+
+OTA gain with the output common mode 45 mV low
+----------------------------------------------
+
+Run at the output common mode that the closed loop settles at in each corner and at that level
++-45 mV, the ota_gain bench gave 65.92 dB at ss_hot with the common mode 45 mV low, against
+66 dB (single `signoff sim` run of signoff/ota.toml, extracted OTA). At the bottom of the swing
+the NMOS cascodes had about 0.11 V across them, near the 4kT/q that a device in weak inversion
+needs at 85 C, while the sinks had the fold node's 0.19 V. The fold reference resistor Rrep_nc
+was cut from 6.6 kohm to 5.6 kohm, which lowers the fold node to 0.15 V at tt and 0.16 V at
+ss_hot. The lowest gain over the three common modes is now 66.90 dB at ss_hot, 67.90 dB at ff_hot
+and 70.33 dB at tt (single runs); 5.9 kohm gave 66.77 dB at ss_hot.
+
+Merged fingers of the extracted OTA
+-----------------------------------
+
+To cut the transient benches' CPU, the extracted OTA's 185 finger devices were first summed into
+the schematic's 26 devices with ng fingers each. The stability bench at ss_cold then gave
+64.70 degrees of phase margin and a feedback factor of 0.807, against 66.08 degrees and 0.831 with
+Magic's netlist. Two causes were found. ng changes the model's own finger geometry, so the summed
+device is not the drawn one. And the merge dropped Magic's pre_layout=0, so the kit's model added
+its own estimate of the gate fringe on top of the extracted wiring, 53 fF more at each OTA input
+in a deck of the OTA alone. scripts/merge_fingers.tcl now merges only fingers that are equal in
+every parameter, as m copies of one instance with every parameter kept, which is the same
+circuit: 45 instances and the stability figures equal to Magic's to five digits.

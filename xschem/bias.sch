@@ -99,10 +99,10 @@ C {devices/lab_pin.sym} 1280 -520 0 0 {name=l64 lab=vbnc}
 C {devices/lab_pin.sym} 1320 -490 0 1 {name=l65 lab=fold_rep}
 C {devices/lab_pin.sym} 1320 -520 0 1 {name=l66 lab=vss}
 T {three 10/0.3 fingers of the reference follower at 8.33 uA each, same body effect} 1240 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -380 0 0 {name=Rrep_nc w=1e-6 l=25.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 -380 0 0 {name=Rrep_nc w=1e-6 l=21.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1300 -410 0 1 {name=l67 lab=fold_rep}
 C {devices/lab_pin.sym} 1300 -350 0 1 {name=l68 lab=vss}
-T {6.6 kohm, puts the ota fold reference at 0.2 V at tt} 1240 -340 0 0 0.2 0.2 {}
+T {5.6 kohm, puts the ota fold reference at 0.15 V at tt and 0.16 V at ss_hot, low enough that the nmos cascodes keep their gain at the bottom of the swing with the output common mode 45 mV low} 1240 -340 0 0 0.2 0.2 {}
 T {pmos cascode replica} 1640 -920 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1700 -800 0 0 {name=Rrep_pc w=4e-6 l=43.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1700 -830 0 1 {name=l69 lab=vdd}
