@@ -17,9 +17,10 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 * the switched-capacitor cmfb cannot hold a dc operating point, so a bench fixture takes its place:
-* an ideal amplifier that holds the output common mode at vocm. It sees only the common mode, so
-* it leaves the differential gain alone.
-ecm vcmfb 0 vol='v(vcmref) + 20 * ((v(outp) + v(outn)) / 2 - v(vocm))'
+* an ideal amplifier that holds the output common mode at the level the closed loop settles at in
+* this corner (cm_settled, from the corner's parameters), moved by cm_shift. It sees only the common
+* mode, so it leaves the differential gain alone.
+ecm vcmfb 0 vol='v(vcmref) + 20 * ((v(outp) + v(outn)) / 2 - {cm_settled} - {cm_shift})'
 
 * starting guess at the balanced state, without which the operating point at ss_cold needs
 * ngspice's transient fallback
