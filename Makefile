@@ -6,7 +6,7 @@ LAYOUTS  := build/layout/ota.gds build/layout/cmfb.gds
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl layout rules model-view function flow test tcltest signoff plots crossings clean
+.PHONY: all netlist rtl layout rules model-view function flow test tcltest signoff plots crossings convergence clean
 
 all: netlist rtl layout model-view function
 
@@ -121,6 +121,45 @@ build/crossings/%.log: netlist rtl layout
 	  at=$${3:+--at $$(echo $$3 | sed -E 's/^([a-z]+)(.*)$$/\1=\2/')}; \
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner -j 1 --samples 0 $$at \
 	    --out build/crossings/$* > $@ 2>&1 || { echo "crossing run $* failed"; exit 1; }
+
+# the model bench's transistor sfdr at tt over reltol, vntol and step, outside CI: make
+# convergence, then read build/convergence/summary.txt. A run is named reltol_vntol_step in ps, and
+# a fit row adds the parameter decks' reltol and vntol and writes only the view, whose model sfdr
+# comes from model_terms.tcl. The step of 10 ps at reltol 1e-8 is left out, because it did not end
+# within the bench's 30 minutes at the commit where the table was first taken
+CONVERGENCE_RUNS := 1e-5_1e-6_80 1e-6_1e-9_80 1e-6_1e-9_40 1e-6_1e-9_20 1e-7_1e-9_40 1e-7_1e-9_20
+CONVERGENCE_FITS := 1e-6_1e-9_80_1e-6_1e-9
+MODEL_JOBS       ?= 2
+
+convergence: $(CONVERGENCE_RUNS:%=build/convergence/%.log) $(CONVERGENCE_FITS:%=build/convergence/%.log)
+	@{ echo "reltol vntol step_ps fit_reltol fit_vntol transistor_sfdr_db model_sfdr_db sfdr_delta_db transistor_cpu_s fit_cpu_s"; \
+	  for run in $(CONVERGENCE_RUNS) $(CONVERGENCE_FITS); do \
+	    set -- $$(echo $$run | tr _ ' '); \
+	    line="$$1 $$2 $$3 $${4:-corner} $${5:-default}"; \
+	    for name in transistor_sfdr_db model_sfdr_db sfdr_delta_db transistor_cpu_s fit_cpu_s; do \
+	      value=$$(sed -n -E "s/^.*\<$$name ?= ?([-+.0-9eE]+).*$$/\1/p" build/convergence/$$run.log | tail -1); \
+	      line="$$line $${value:--}"; \
+	    done; \
+	    echo "$$line"; \
+	  done; } | column -t | tee build/convergence/summary.txt
+	@tclsh scripts/model_terms.tcl -directory build/convergence/terms | tee build/convergence/terms.txt
+
+# signoff sim exits 1 after a view-only run, which prints no agreement, so each run is judged by
+# what it printed
+build/convergence/%.log: | netlist rtl layout
+	@mkdir -p build/convergence
+	@set -- $(subst _, ,$*); rm -rf build/convergence/$*; view=; \
+	  if [ -n "$$4" ]; then view=build/convergence/$*/turret_track_tt.svh; fi; \
+	  MODEL_RELTOL=$$1 MODEL_VNTOL=$$2 MODEL_STEP_PS=$$3 MODEL_FIT_RELTOL=$$4 MODEL_FIT_VNTOL=$$5 \
+	  MODEL_JOBS=$(MODEL_JOBS) MODEL_VIEW_ONLY=$$view \
+	    signoff sim convergence/convergence.toml model --corner tt -j 1 --samples 0 \
+	    --out build/convergence/$*/run > $@.part 2>&1; \
+	  if [ -n "$$view" ]; then \
+	    test -s $$view && tclsh scripts/model_terms.tcl -view $$view -directory build/convergence/$*/terms >> $@.part; \
+	  else \
+	    grep -Eq 'sfdr_delta_db ?= ?[0-9]' $@.part; \
+	  fi || { echo "convergence run $* failed, see $@.part"; exit 1; }; \
+	  mv $@.part $@
 
 clean:
 	rm -rf build

@@ -9,6 +9,14 @@ namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable parts 4
 
+    # ngspice runs of this process, and how many may run at once (0 for all)
+    variable runs
+    variable next_run 0
+    variable waiting {}
+    variable active 0
+    variable changes 0
+    variable jobs 0
+
     # view parameters in the order written, with the format that rounds each
     variable view_format {
         gain                        %.6f
@@ -212,18 +220,65 @@ proc model::start_deck {source name directory includes} {
     start_text [text::read $source "deck"] $name $directory $includes
 }
 
+# bash times ngspice, so that every run leaves its own cpu seconds beside its log
 proc model::start_text {deck name directory includes} {
+    variable runs
+    variable next_run
+    variable waiting
     set path [file join $directory $name.sp]
     write_text $path [deck_text $deck $includes]
-    set log [file join $directory $name.log]
-    set command "cd '$directory' && exec ngspice -b '$path' > '$log' 2>&1"
-    return [dict create path $path log $log channel [open |[list sh -c $command] r]]
+    set run [incr next_run]
+    set runs($run) [dict create path $path log [file join $directory $name.log] \
+        cpu [file join $directory $name.cpu] directory $directory state waiting]
+    lappend waiting $run
+    launch
+    return $run
+}
+
+proc model::launch {} {
+    variable runs
+    variable waiting
+    variable active
+    variable jobs
+    while {[llength $waiting] > 0 && ($jobs == 0 || $active < $jobs)} {
+        set waiting [lassign $waiting run]
+        dict with runs($run) {
+            set command "cd '$directory' && TIMEFORMAT='%3U %3S' && { time ngspice -b '$path' > '$log' 2>&1; } 2> '$cpu'"
+        }
+        set channel [open |[list bash -c $command] r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list model::ended $run]
+        dict set runs($run) channel $channel
+        dict set runs($run) state running
+        incr active
+    }
+}
+
+proc model::ended {run} {
+    variable runs
+    variable active
+    variable changes
+    set channel [dict get $runs($run) channel]
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fileevent $channel readable {}
+    fconfigure $channel -blocking 1
+    dict set runs($run) state [expr {[catch {close $channel}] ? "failed" : "done"}]
+    incr active -1
+    incr changes
+    launch
 }
 
 proc model::finish_deck {run} {
-    set path [dict get $run path]
-    set log [dict get $run log]
-    if {[catch {close [dict get $run channel]}]} {
+    variable runs
+    while {[dict get $runs($run) state] in {waiting running}} {
+        vwait model::changes
+    }
+    set path [dict get $runs($run) path]
+    set log [dict get $runs($run) log]
+    if {[dict get $runs($run) state] ne "done"} {
         fail "ngspice failed on $path, see $log"
     }
     set text [text::read $log "ngspice log"]
@@ -233,27 +288,101 @@ proc model::finish_deck {run} {
     return [figures $text]
 }
 
+# user and system seconds of a finished run
+proc model::cpu_seconds {run} {
+    variable runs
+    set path [dict get $runs($run) cpu]
+    set times [string trim [text::read $path "cpu time"]]
+    if {[llength $times] != 2 || ![string is double -strict [lindex $times 0]]
+            || ![string is double -strict [lindex $times 1]]} {
+        fail "no cpu time in $path"
+    }
+    return [expr {[lindex $times 0] + [lindex $times 1]}]
+}
+
+# ngspice is a child of the timing shell, so it is ended by its own id and the shell then exits
 proc model::stop_deck {run} {
-    catch {exec kill {*}[pid [dict get $run channel]]}
-    catch {close [dict get $run channel]}
+    variable runs
+    variable waiting
+    variable active
+    switch -- [dict get $runs($run) state] {
+        waiting {
+            set waiting [lsearch -all -inline -not -exact $waiting $run]
+        }
+        running {
+            set channel [dict get $runs($run) channel]
+            set shell [pid $channel]
+            if {[catch {exec kill {*}[exec pgrep -P $shell]}]} {
+                catch {exec kill $shell}
+            }
+            fileevent $channel readable {}
+            fconfigure $channel -blocking 1
+            catch {close $channel}
+            incr active -1
+        }
+    }
+    dict set runs($run) state stopped
 }
 
 proc model::run_deck {source name directory includes} {
     finish_deck [start_deck $source $name $directory $includes]
 }
 
-# the agreement run tightens reltol to 1e-5, because at the corner's 1e-4 the simulator's own error
-# raises the transistors' third harmonic from about -108 to -102 dBc
-proc model::agreement_includes {includes} {
-    return "$includes\n.options reltol=1e-5"
+# settings of the transistor reference and of the parameter decks, from the environment where
+# given. The reference runs at reltol 1e-6 and vntol 1e-9, because the corner's reltol of 1e-4
+# and ngspice's vntol of 1 uV leave the spurs near -110 dBc to the simulator. At 80 ps it lies
+# 0.6 dB from the 113.2 dB of reltol 1e-7, where halving the step changes nothing
+proc model::settings {} {
+    set settings [dict create reltol 1e-6 vntol 1e-9 step_ps 80 fit_reltol "" fit_vntol "" jobs 0]
+    foreach name [dict keys $settings] {
+        set variable MODEL_[string toupper $name]
+        if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+            continue
+        }
+        set value $::env($variable)
+        if {$name eq "jobs"} {
+            if {![string is integer -strict $value] || $value < 0} {
+                fail "$variable must be a count, not '$value'"
+            }
+        } elseif {![string is double -strict $value] || $value <= 0.0} {
+            fail "$variable must be a positive number, not '$value'"
+        }
+        dict set settings $name $value
+    }
+    return $settings
+}
+
+proc model::tolerance_includes {includes reltol vntol} {
+    set options {}
+    if {$reltol ne ""} {
+        lappend options reltol=$reltol
+    }
+    if {$vntol ne ""} {
+        lappend options vntol=$vntol
+    }
+    if {[llength $options] == 0} {
+        return $includes
+    }
+    return "$includes\n.options [join $options]"
+}
+
+proc model::agreement_includes {includes settings} {
+    tolerance_includes $includes [dict get $settings reltol] [dict get $settings vntol]
+}
+
+proc model::fit_includes {includes settings} {
+    tolerance_includes $includes [dict get $settings fit_reltol] [dict get $settings fit_vntol]
 }
 
 # The 64 transistor samples come from four runs of 16 side by side, each after its own wake-up and
 # two samples more, with the sine advanced so that each sample and the one before it see the
 # inputs of the whole record. These runs are the longest of the bench and four times shorter so.
-proc model::start_parts {benches directory includes} {
+proc model::start_parts {benches directory includes step_ps} {
     variable parts
     set deck [text::read [file join $benches model sfdr_part.sp] "deck"]
+    if {![regsub -line {^(\.param\s.*\s)step=\S+} $deck "\\1step=${step_ps}p" deck]} {
+        fail "sfdr_part.sp has no step parameter"
+    }
     set runs {}
     for {set part 0} {$part < $parts} {incr part} {
         if {![regsub -line {^\.param part=0 } $deck ".param part=$part " text]} {
@@ -295,8 +424,7 @@ proc model::run_model {view directory} {
     return [sfdr::read_samples $samples 64]
 }
 
-# parameter runs, then the view file of the corner
-# the three parameter decks run side by side
+# parameter runs side by side, then the view file of the corner
 proc model::view {benches directory corner includes} {
     set runs [dict create]
     foreach {name source} [list transfer [file join $benches model transfer.sp] \
@@ -320,6 +448,11 @@ proc model::view {benches directory corner includes} {
     dict for {name value} $parameters {
         puts "model_$name = $value"
     }
+    set cpu 0.0
+    dict for {name run} $runs {
+        set cpu [expr {$cpu + [cpu_seconds $run]}]
+    }
+    puts [format "fit_cpu_s = %.1f" $cpu]
     set view [file join $directory turret_track_$corner.svh]
     write_text $view [view_text $corner $parameters]
     return $view
@@ -327,6 +460,7 @@ proc model::view {benches directory corner includes} {
 
 proc model::main {arguments} {
     variable root
+    variable jobs
     set options {
         {view-only.arg  ""  "write the view to this file and stop before the sfdr runs"}
     }
@@ -341,6 +475,8 @@ proc model::main {arguments} {
     }
     set directory [file normalize $::env(SIGNOFF_DIR)]
     set corner $::env(SIGNOFF_CORNER)
+    set settings [settings]
+    set jobs [dict get $settings jobs]
 
     # the sequencer's kit cells, where the netlist does not carry them
     set includes ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)"
@@ -357,10 +493,11 @@ proc model::main {arguments} {
     set benches [file join $root benches]
     set view_only [expr {$option(view-only) ne ""}]
     if {!$view_only} {
-        set transistor [start_parts $benches $directory [agreement_includes $includes]]
+        set transistor [start_parts $benches $directory [agreement_includes $includes $settings] \
+            [dict get $settings step_ps]]
     }
     try {
-        set view [view $benches $directory $corner $includes]
+        set view [view $benches $directory $corner [fit_includes $includes $settings]]
         if {$view_only} {
             file mkdir [file dirname $option(view-only)]
             file copy -force $view $option(view-only)
@@ -377,11 +514,24 @@ proc model::main {arguments} {
         }
         return -options $options $message
     }
-    foreach run $transistor {
-        finish_deck $run
+    set cpu 0.0
+    try {
+        foreach run $transistor {
+            finish_deck $run
+            set cpu [expr {$cpu + [cpu_seconds $run]}]
+        }
+    } on error {message options} {
+        foreach run $transistor {
+            stop_deck $run
+        }
+        return -options $options $message
     }
     set transistor_sfdr [sfdr::sfdr_db [sfdr::read_samples [merge_parts $directory] 64]]
 
+    puts [format "reference_reltol = %g" [dict get $settings reltol]]
+    puts [format "reference_vntol = %g" [dict get $settings vntol]]
+    puts [format "reference_step_ps = %g" [dict get $settings step_ps]]
+    puts [format "transistor_cpu_s = %.1f" $cpu]
     puts [format "model_sfdr_db = %.3f" $model_sfdr]
     puts [format "transistor_sfdr_db = %.3f" $transistor_sfdr]
     puts [format "sfdr_delta_db = %.3f" [expr {abs($model_sfdr - $transistor_sfdr)}]]

@@ -119,19 +119,93 @@ test model-deck-stopped "a stopped deck leaves no ngspice behind" -setup {
     set directory [makeDirectory model_stopped]
 } -body {
     set run [model::start_deck [file join $cases model_rc_long.sp] stopped $directory ""]
-    set process [pid [dict get $run channel]]
     after 200
-    set running [file exists /proc/$process]
+    set shell [pid [dict get $model::runs($run) channel]]
+    set simulator [exec pgrep -P $shell]
+    set running [file exists /proc/$simulator]
     model::stop_deck $run
-    list $running [file exists /proc/$process]
+    list $running [file exists /proc/$simulator] [file exists /proc/$shell]
 } -cleanup {
     removeDirectory model_stopped
-} -result {1 0}
+} -result {1 0 0}
+
+test model-deck-cpu "every deck leaves its cpu seconds" -setup {
+    set directory [makeDirectory model_cpu]
+} -body {
+    set run [model::start_deck [file join $cases model_rc.sp] timed $directory ""]
+    model::finish_deck $run
+    string is double -strict [model::cpu_seconds $run]
+} -cleanup {
+    removeDirectory model_cpu
+} -result 1
+
+test model-decks-one-at-a-time "with one job the second deck waits for the first" -setup {
+    set directory [makeDirectory model_jobs]
+    set model::jobs 1
+} -body {
+    set first [model::start_deck [file join $cases model_rc_slow.sp] first $directory ""]
+    set second [model::start_deck [file join $cases model_rc.sp] second $directory ""]
+    set waited [dict get $model::runs($second) state]
+    list $waited [dict get [model::finish_deck $second] tau_ns] [dict get [model::finish_deck $first] tau_ns]
+} -cleanup {
+    set model::jobs 0
+    removeDirectory model_jobs
+} -result {waiting 1 2}
 
 test model-agreement-tolerance "the transistor sfdr of the agreement run comes after the corner's options" -body {
-    set deck [model::deck_text "title\n.tran 1n 10n" [model::agreement_includes ".include header.spice"]]
+    set settings [dict create reltol 1e-6 vntol 1e-9]
+    set deck [model::deck_text "title\n.tran 1n 10n" [model::agreement_includes ".include header.spice" $settings]]
     lrange [split $deck \n] 0 3
-} -result {title {.include header.spice} {.options reltol=1e-5} {.tran 1n 10n}}
+} -result {title {.include header.spice} {.options reltol=1e-6 vntol=1e-9} {.tran 1n 10n}}
+
+test model-fit-tolerance "the parameter decks keep the corner's options unless told" -body {
+    model::fit_includes ".include header.spice" [model::settings]
+} -result {.include header.spice}
+
+test model-settings-default "the reference runs at reltol 1e-6, vntol 1e-9 and 80 ps by default" -body {
+    set settings [model::settings]
+    list [dict get $settings reltol] [dict get $settings vntol] [dict get $settings step_ps]
+} -result {1e-6 1e-9 80}
+
+test model-settings-environment "settings come from the environment" -setup {
+    set ::env(MODEL_RELTOL) 1e-7
+    set ::env(MODEL_STEP_PS) 40
+} -body {
+    set settings [model::settings]
+    list [dict get $settings reltol] [dict get $settings step_ps]
+} -cleanup {
+    unset ::env(MODEL_RELTOL) ::env(MODEL_STEP_PS)
+} -result {1e-7 40}
+
+test model-settings-garbled "a setting that is not a number fails" -setup {
+    set ::env(MODEL_VNTOL) 1n
+} -body {
+    model::settings
+} -cleanup {
+    unset ::env(MODEL_VNTOL)
+} -returnCodes error -result "model: MODEL_VNTOL must be a positive number, not '1n'"
+
+test model-part-step "the parts take the step they are given" -setup {
+    set directory [makeDirectory model_step]
+    set benches [file join $directory benches]
+    file mkdir [file join $benches model]
+    set channel [open [file join $benches model sfdr_part.sp] w]
+    puts $channel "part step\n.param period=40n amplitude=0.125 step=80p\n.param part=0 count=16\n.end"
+    close $channel
+    set model::jobs 1
+} -body {
+    set runs [model::start_parts $benches $directory "" 40]
+    foreach run $runs {
+        model::stop_deck $run
+    }
+    set channel [open [file join $directory part3 sfdr_part.sp] r]
+    set text [read $channel]
+    close $channel
+    regexp -inline -all -line {^\.param.*$} $text
+} -cleanup {
+    set model::jobs 0
+    removeDirectory model_step
+} -result {{.param period=40n amplitude=0.125 step=40p} {.param part=3 count=16}}
 
 # the noise seed is the hash of its name, as in the logic bench
 test model-noise-seed "the model's noise seed comes from its name" -setup {
