@@ -128,19 +128,19 @@ build/crossings/%.log: netlist rtl layout
 # comes from model_terms.tcl. The step of 10 ps at reltol 1e-8 is left out, because it did not end
 # within the bench's 30 minutes at the commit where the table was first taken
 CONVERGENCE_RUNS := 1e-5_1e-6_80 1e-6_1e-9_80 1e-6_1e-9_40 1e-6_1e-9_20 1e-7_1e-9_40 1e-7_1e-9_20
-CONVERGENCE_FITS := 1e-6_1e-9_80_1e-6_1e-9
+CONVERGENCE_FITS := 1e-6_1e-9_80_1e-4_1e-6 1e-6_1e-9_80_1e-6_1e-9 1e-6_1e-9_80_1e-7_1e-9
 MODEL_JOBS       ?= 2
 
 convergence: $(CONVERGENCE_RUNS:%=build/convergence/%.log) $(CONVERGENCE_FITS:%=build/convergence/%.log)
 	@{ echo "reltol vntol step_ps fit_reltol fit_vntol transistor_sfdr_db model_sfdr_db sfdr_delta_db transistor_cpu_s fit_cpu_s"; \
 	  for run in $(CONVERGENCE_RUNS) $(CONVERGENCE_FITS); do \
-	    set -- $$(echo $$run | tr _ ' '); \
-	    line="$$1 $$2 $$3 $${4:-corner} $${5:-default}"; \
-	    for name in transistor_sfdr_db model_sfdr_db sfdr_delta_db transistor_cpu_s fit_cpu_s; do \
+	    line=; \
+	    for name in setting_reltol setting_vntol setting_step_ps setting_fit_reltol setting_fit_vntol \
+	        transistor_sfdr_db model_sfdr_db sfdr_delta_db transistor_cpu_s fit_cpu_s; do \
 	      value=$$(sed -n -E "s/^.*\<$$name ?= ?([-+.0-9eE]+).*$$/\1/p" build/convergence/$$run.log | tail -1); \
 	      line="$$line $${value:--}"; \
 	    done; \
-	    echo "$$line"; \
+	    echo $$line; \
 	  done; } | column -t | tee build/convergence/summary.txt
 	@tclsh scripts/model_terms.tcl -directory build/convergence/terms | tee build/convergence/terms.txt
 

@@ -329,11 +329,12 @@ proc model::run_deck {source name directory includes} {
 }
 
 # settings of the transistor reference and of the parameter decks, from the environment where
-# given. The reference runs at reltol 1e-6 and vntol 1e-9, because the corner's reltol of 1e-4
-# and ngspice's vntol of 1 uV leave the spurs near -110 dBc to the simulator. At 80 ps it lies
-# 0.6 dB from the 113.2 dB of reltol 1e-7, where halving the step changes nothing
+# given. Both run at reltol 1e-6 and vntol 1e-9, because the corner's reltol of 1e-4 and
+# ngspice's vntol of 1 uV leave the spurs near -110 dBc to the simulator. At 80 ps the reference
+# lies 0.6 dB from the 113.2 dB of reltol 1e-7, where halving the step changes nothing. The
+# transfer deck's cubic moves by half at the corner's tolerance and not at all from 1e-6 to 1e-7
 proc model::settings {} {
-    set settings [dict create reltol 1e-6 vntol 1e-9 step_ps 80 fit_reltol "" fit_vntol "" jobs 0]
+    set settings [dict create reltol 1e-6 vntol 1e-9 step_ps 80 fit_reltol 1e-6 fit_vntol 1e-9 jobs 0]
     foreach name [dict keys $settings] {
         set variable MODEL_[string toupper $name]
         if {![info exists ::env($variable)] || $::env($variable) eq ""} {
@@ -477,6 +478,9 @@ proc model::main {arguments} {
     set corner $::env(SIGNOFF_CORNER)
     set settings [settings]
     set jobs [dict get $settings jobs]
+    foreach name {reltol vntol step_ps fit_reltol fit_vntol} {
+        puts [format "setting_%s = %g" $name [dict get $settings $name]]
+    }
 
     # the sequencer's kit cells, where the netlist does not carry them
     set includes ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)"
@@ -528,9 +532,6 @@ proc model::main {arguments} {
     }
     set transistor_sfdr [sfdr::sfdr_db [sfdr::read_samples [merge_parts $directory] 64]]
 
-    puts [format "reference_reltol = %g" [dict get $settings reltol]]
-    puts [format "reference_vntol = %g" [dict get $settings vntol]]
-    puts [format "reference_step_ps = %g" [dict get $settings step_ps]]
     puts [format "transistor_cpu_s = %.1f" $cpu]
     puts [format "model_sfdr_db = %.3f" $model_sfdr]
     puts [format "transistor_sfdr_db = %.3f" $transistor_sfdr]

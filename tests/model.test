@@ -158,9 +158,9 @@ test model-agreement-tolerance "the transistor sfdr of the agreement run comes a
     lrange [split $deck \n] 0 3
 } -result {title {.include header.spice} {.options reltol=1e-6 vntol=1e-9} {.tran 1n 10n}}
 
-test model-fit-tolerance "the parameter decks keep the corner's options unless told" -body {
+test model-fit-tolerance "the parameter decks run at the reference's tolerance by default" -body {
     model::fit_includes ".include header.spice" [model::settings]
-} -result {.include header.spice}
+} -result ".include header.spice\n.options reltol=1e-6 vntol=1e-9"
 
 test model-settings-default "the reference runs at reltol 1e-6, vntol 1e-9 and 80 ps by default" -body {
     set settings [model::settings]
