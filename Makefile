@@ -132,9 +132,9 @@ CONVERGENCE_FITS := 1e-6_1e-9_80_1e-4_1e-6 1e-6_1e-9_80_1e-6_1e-9 1e-6_1e-9_80_1
 MODEL_JOBS       ?= 2
 
 convergence: $(CONVERGENCE_RUNS:%=build/convergence/%.log) $(CONVERGENCE_FITS:%=build/convergence/%.log)
-	@{ echo "reltol vntol step_ps fit_reltol fit_vntol transistor_sfdr_db model_sfdr_db sfdr_delta_db transistor_cpu_s fit_cpu_s"; \
+	@{ echo "run reltol vntol step_ps fit_reltol fit_vntol transistor_sfdr_db model_sfdr_db sfdr_delta_db transistor_cpu_s fit_cpu_s"; \
 	  for run in $(CONVERGENCE_RUNS) $(CONVERGENCE_FITS); do \
-	    line=; \
+	    line=$$run; \
 	    for name in setting_reltol setting_vntol setting_step_ps setting_fit_reltol setting_fit_vntol \
 	        transistor_sfdr_db model_sfdr_db sfdr_delta_db transistor_cpu_s fit_cpu_s; do \
 	      value=$$(sed -n -E "s/^.*\<$$name ?= ?([-+.0-9eE]+).*$$/\1/p" build/convergence/$$run.log | tail -1); \
