@@ -280,6 +280,25 @@ the 3 dB of the specification with the simulator's settings (101.8 dB to 115.3 d
 above), so the agreement cannot be decided at tt, where both spectra lie below -110 dBc. The row
 stays unmet.
 
+Tolerance of the model's agreement run
+--------------------------------------
+
+The model bench's transistor reference ran at reltol 1e-5 with the default vntol of 1 uV, which
+is -108 dB of the 0.25 V peak, so the spurs near -110 dBc that decide the agreement were inside
+the simulator's tolerance. With vntol 1e-9 the transistor SFDR at tt settled at 113.18 dB at
+reltol 1e-7, at 40 ps and 20 ps alike, against 115.27 dB at the bench's setting (model bench
+runs at 6c1ed0c and make convergence at 2ee8a6e, extracted OTA and CMFB). The reference now runs
+at reltol 1e-6, vntol 1e-9 and 80 ps, which gives 112.60 dB, 0.58 dB from the converged figure.
+
+The model's parameter decks ran at the corner's reltol of 1e-4, where the transfer deck's cubic is
+fitted from differences of about 1 uV in the held values. At reltol 1e-6 with vntol 1e-9 the
+cubic moved from -6.54e-5 to -9.94e-5 /V^2, and did not move further at 1e-7, and the model's
+SFDR went from 110.93 dB to 109.72 dB. The decks now run at reltol 1e-6 and vntol 1e-9 as well,
+and the typical view was rebuilt. The model bench at 6c03d9f gave 109.72 dB against 112.60 dB,
+2.87 dB apart. Against the converged transistor figure the model is 3.46 dB off, so the agreement
+is met in the bench only by the reference's own error. The model's third harmonic comes from the
+rising and falling plates' different tracking slopes and from the cubic, in about equal parts.
+
 Flow under a parallel make
 --------------------------
 
