@@ -125,10 +125,12 @@ build/crossings/%.log: netlist rtl layout
 # the model bench's transistor sfdr at tt over reltol, vntol and step, outside CI: make
 # convergence, then read build/convergence/summary.txt. A run is named reltol_vntol_step in ps, and
 # a fit row adds the parameter decks' reltol and vntol and writes only the view, whose model sfdr
-# comes from model_terms.tcl. The step of 10 ps at reltol 1e-8 is left out, because it did not end
-# within the bench's 30 minutes at the commit where the table was first taken
+# comes from model_terms.tcl. Reltol 1e-8 at 10 ps is left out, because it did not end within the
+# bench's 30 minutes at 6c1ed0c, while the two steps at 1e-7 already agree
 CONVERGENCE_RUNS := 1e-5_1e-6_80 1e-6_1e-9_80 1e-6_1e-9_40 1e-6_1e-9_20 1e-7_1e-9_40 1e-7_1e-9_20
 CONVERGENCE_FITS := 1e-6_1e-9_80_1e-4_1e-6 1e-6_1e-9_80_1e-6_1e-9 1e-6_1e-9_80_1e-7_1e-9
+
+# ngspice runs at once in each model bench
 MODEL_JOBS       ?= 2
 
 convergence: $(CONVERGENCE_RUNS:%=build/convergence/%.log) $(CONVERGENCE_FITS:%=build/convergence/%.log)
