@@ -767,9 +767,9 @@ transistor runs on the shared machine, in minutes where it was recorded so with 
      - 1e-9
      - 40 ps
      - 111.86 dB
-     - 2.14 dB
-     - 36 min
-     - model bench at 6c1ed0c
+     - 2.13 dB
+     - 1837 s
+     - make convergence at 02fc518, the same as at 6c1ed0c
    * - 1e-6
      - 1e-9
      - 20 ps
@@ -783,7 +783,7 @@ transistor runs on the shared machine, in minutes where it was recorded so with 
      - 113.18 dB
      - 3.46 dB
      - 2838 s
-     - make convergence at 2ee8a6e
+     - make convergence at 2ee8a6e, the same as at 6c1ed0c
    * - 1e-7
      - 1e-9
      - 20 ps
@@ -1030,7 +1030,7 @@ bench in the last CI run, with all eight cores loaded.
      - 80 ps for the transistor samples and the transfer deck, 10 ps for the track deck, all at
        reltol 1e-6 and vntol 1e-9
      - 112.60 dB (model bench at 6c03d9f); track time constants as at 2 ps within 0.02 ps
-     - 111.86 dB (model bench at 6c1ed0c); 113.18 dB at reltol 1e-7 (see the model)
+     - 111.86 dB (make convergence at 02fc518); 113.18 dB at reltol 1e-7 (see the model)
      - 1550 s over the four transistor runs and 213 s for the parameter decks, two ngspice runs
        at a time (model bench at 6c03d9f)
    * - cmfb_settle
