@@ -761,8 +761,8 @@ transistor runs on the shared machine, in minutes where it was recorded so with 
      - 80 ps
      - 112.60 dB
      - 2.87 dB
-     - 1630 s, and 1550 s at 6c03d9f
-     - model bench at 2ee8a6e, and again at 6c03d9f
+     - 1630 s, 1550 s and 1545 s
+     - model bench at 2ee8a6e and at 6c03d9f, and make convergence at 305f88a
    * - 1e-6
      - 1e-9
      - 40 ps
