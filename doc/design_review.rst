@@ -263,3 +263,85 @@ sequencer.
        consumer half a period of hold margin. pd still clears it asynchronously.
      - flow (flow_setup, flow_hold and flow_route rows); wake and the logic bench for the
        consumer's view.
+
+Review of the drawn core
+------------------------
+
+The drawn OTA and CMFB, the model, the sequencer bench and the flow were read against the
+specification and the plan, and the sign-off logs and the pending list were read a second time.
+No case failed a binding row. Each finding has the test or run below, and the figures are from
+the CI run that the datasheet names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The ota_gain bench held the output common mode at vocm with an ideal loop, while the closed
+       loop settled at 442 mV at ss_cold and 549 mV at ff_hot, so the gain over the swing was not
+       checked over the swing in use.
+     - moderate
+     - The bench holds the output common mode at the level that the closed hold loop settles at
+       in each corner (a parameter of each corner in signoff/ota.toml, from the stability
+       bench) and at that level +-45 mV. The new points found 65.92 dB at ss_hot 45 mV low,
+       which lowering the fold reference to 0.15 V repaired (design failures).
+     - ota_gain at every corner and three common modes.
+   * - E2
+     - cmfb_settle ran the drawn CMFB against the OTA's schematic, without its extracted wiring.
+     - minor
+     - signoff/cmfb.toml lists the OTA with its layout, so the hold loop of cmfb_settle uses
+       the extracted OTA.
+     - cmfb_settle at every corner.
+   * - E3
+     - No route between the blocks carried capacitance.
+     - minor
+     - Estimated route capacitors on outp, outn, vcmfb, vocm, vsum and the sequencer's lines at
+       the top level, sized from a floorplan of the drawn blocks in the datasheet. The decks that
+       build the hold loop from the blocks include the same routes.
+     - stability, settle and cmfb_settle at every corner.
+   * - E4
+     - The stability, noise and cmfb_settle decks drove phi2b from an ideal source at VDD + 0.4 V,
+       while the booster makes VDD + 0.29 V to VDD + 0.40 V over the corners.
+     - minor
+     - cmfb_settle takes every phase from the clock generator. The stability and noise decks run
+       the clock generator with a sampler as its load, read phi2b at the end of its third hold,
+       and set their phase sources to that level before their own analyses.
+     - stability, noise and cmfb_settle at every corner; each prints phi2b_high_v.
+   * - E5
+     - Documents: the crossings table was misaligned and older than the flag change, the offset
+       was given three ways, the README table was older than the last CI run, and two comments
+       in bias.sch were untrue.
+     - minor
+     - make crossings rerun and its table rewritten; the offset given once with its sample
+       count and spread beside the 200-seed block run; README and datasheet from one CI run;
+       the Mclamp_cm and Cstore_n comments say what the circuit does.
+     - make crossings, recorded in the datasheet; README and datasheet against the CI run they
+       name.
+   * - E6
+     - The OTA's sinks and sources were mirrored, not common-centroid, so a linear gradient gave
+       a systematic offset.
+     - minor
+     - Sources and both cascode rows are ABBA rows, and the sinks and common-mode sinks one
+       ABCDDCBA row (three-finger and one-finger units).
+     - tests/layout_ota.test checks the centroid of every matched pair within 10 nm;
+       broken_centroid is still caught; offset at 3 sigma.
+   * - E7
+     - Start-up missed 100 ns at three corners, because the preset put vcmfb at a fixed vcmref.
+     - major
+     - vcmref comes from a replica of half of one OTA side whose common-mode sink gate settles
+       where that side balances, so the preset and the refresh reference follow the OTA.
+     - startup at every corner and crossing, with the startup bench unchanged; wake,
+       consumer_wake, valid_unsettled, power_down and active.
+   * - E8
+     - The model's agreement was undecidable at tt, because the transistor figure moved from
+       101.8 dB to 115.3 dB with the simulator's settings.
+     - major
+     - make convergence runs the transistor reference over reltol, vntol and step and records
+       each figure and its CPU. The bench's reference and the model's parameter decks run at
+       reltol 1e-6 and vntol 1e-9, 0.58 dB from the converged figure.
+     - make convergence, recorded in the datasheet; model_agreement at tt.

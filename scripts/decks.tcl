@@ -73,17 +73,22 @@ proc decks::start_deck {source name directory includes} {
     start_text [text::read $source "deck"] $name $directory $includes
 }
 
+# the figures of a finished run, which fails on any error that ngspice reported
+proc decks::read_log {path log} {
+    set text [text::read $log "ngspice log"]
+    if {[regexp -line {^.*(Error|error:|doAnalyses|simulation\(s\) aborted).*$} $text match]} {
+        fail "ngspice reported '$match' in $log"
+    }
+    return [figures $text]
+}
+
 proc decks::finish_deck {run} {
     set path [dict get $run path]
     set log [dict get $run log]
     if {[catch {close [dict get $run channel]}]} {
         fail "ngspice failed on $path, see $log"
     }
-    set text [text::read $log "ngspice log"]
-    if {[regexp -line {^.*(Error|error:|doAnalyses|simulation\(s\) aborted).*$} $text match]} {
-        fail "ngspice reported '$match' in $log"
-    }
-    return [figures $text]
+    read_log $path $log
 }
 
 proc decks::stop_deck {run} {

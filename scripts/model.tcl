@@ -3,6 +3,7 @@ package require Tcl 8.6
 package require cmdline
 
 source [file join [file dirname [file normalize [info script]]] text.tcl]
+source [file join [file dirname [file normalize [info script]]] decks.tcl]
 source [file join [file dirname [file normalize [info script]]] sfdr.tcl]
 
 namespace eval model {
@@ -43,27 +44,6 @@ namespace eval model {
 
 proc model::fail {message} {
     return -code error -errorcode MODEL "model: $message"
-}
-
-proc model::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# every "name = value" line of a log; a value that is not a number fails
-proc model::figures {text} {
-    set found [dict create]
-    foreach {line name value} [regexp -all -inline -line {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(.*?)\s*$} $text] {
-        if {[string match {* *} $value]} {
-            continue
-        }
-        if {![string is double -strict $value]} {
-            fail "figure $name is not a number: '$value'"
-        }
-        dict set found $name $value
-    }
-    return $found
 }
 
 proc model::figure {figures name what} {
@@ -204,17 +184,6 @@ proc model::view_text {corner parameters} {
     return "[join $lines \n]\n"
 }
 
-# the deck's title, then the corner's header and netlist, then the rest with the top level made
-# absolute, because the decks run in the signoff folder
-proc model::deck_text {deck includes} {
-    variable root
-    set lines [split $deck \n]
-    set body [join [lrange $lines 1 end] \n]
-    set top [file join $root spice turret_track.spice]
-    regsub -all -line {^\.include\s+spice/turret_track\.spice\s*$} $body ".include $top" body
-    return "[lindex $lines 0]\n$includes\n$body\n"
-}
-
 # ngspice runs in the background on the deck, so that the sfdr run can overlap the others
 proc model::start_deck {source name directory includes} {
     start_text [text::read $source "deck"] $name $directory $includes
@@ -226,7 +195,7 @@ proc model::start_text {deck name directory includes} {
     variable next_run
     variable waiting
     set path [file join $directory $name.sp]
-    write_text $path [deck_text $deck $includes]
+    decks::write_text $path [decks::deck_text $deck $includes]
     set run [incr next_run]
     set runs($run) [dict create path $path log [file join $directory $name.log] \
         cpu [file join $directory $name.cpu] directory $directory state waiting]
@@ -281,11 +250,7 @@ proc model::finish_deck {run} {
     if {[dict get $runs($run) state] ne "done"} {
         fail "ngspice failed on $path, see $log"
     }
-    set text [text::read $log "ngspice log"]
-    if {[regexp -line {^.*(Error|error:|doAnalyses|simulation\(s\) aborted).*$} $text match]} {
-        fail "ngspice reported '$match' in $log"
-    }
-    return [figures $text]
+    decks::read_log $path $log
 }
 
 # user and system seconds of a finished run
@@ -403,7 +368,7 @@ proc model::merge_parts {directory} {
         lappend lines [string trim [text::read [file join $directory part$part part.txt] "samples of part $part"]]
     }
     set path [file join $directory samples.txt]
-    write_text $path "[join $lines \n]\n"
+    decks::write_text $path "[join $lines \n]\n"
     return $path
 }
 
@@ -455,7 +420,7 @@ proc model::view {benches directory corner includes} {
     }
     puts [format "fit_cpu_s = %.1f" $cpu]
     set view [file join $directory turret_track_$corner.svh]
-    write_text $view [view_text $corner $parameters]
+    decks::write_text $view [view_text $corner $parameters]
     return $view
 }
 
@@ -482,15 +447,7 @@ proc model::main {arguments} {
         puts [format "setting_%s = %g" $name [dict get $settings $name]]
     }
 
-    # the sequencer's kit cells, where the netlist does not carry them
-    set includes ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)"
-    set netlist [text::read $::env(SIGNOFF_NETLIST) "netlist"]
-    if {![regexp -nocase -line {^\s*\.subckt\s+sg13g2_inv_1\s} $netlist]} {
-        if {![info exists ::env(PDK_ROOT)]} {
-            fail "PDK_ROOT is not set, so the standard cells of the sequencer cannot be found"
-        }
-        append includes "\n.include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
-    }
+    set includes [decks::signoff_includes]
 
     # the transistor sfdr is by far the longest run, so its parts start first and the parameter
     # runs and the model share their wall time

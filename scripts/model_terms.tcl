@@ -41,7 +41,7 @@ proc model_terms::write_view {path values} {
     dict for {name value} $values {
         lappend lines "localparam real $name = $value;"
     }
-    model::write_text $path "[join $lines \n]\n"
+    decks::write_text $path "[join $lines \n]\n"
 }
 
 # "mean" stands for the mean of the rising and falling plates' value

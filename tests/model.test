@@ -27,22 +27,22 @@ proc transfer_figures {offset gain square cube} {
 }
 
 test model-figures-read "figures are read from a log, lines with more than a number skipped" -body {
-    set figures [model::figures [read_case model_transfer.log]]
+    set figures [decks::figures [read_case model_transfer.log]]
     list [dict get $figures pedestal_3_uv] [dict get $figures settle_tau_ns] [dict exists $figures slew]
 } -result {-64.1 1.47923 0}
 
 test model-figures-garbled "a garbled figure fails" -body {
-    model::figures [read_case model_garbled.log]
-} -returnCodes error -result "model: figure pedestal_3_uv is not a number: '-6a4.1'"
+    decks::figures [read_case model_garbled.log]
+} -returnCodes error -result "decks: figure pedestal_3_uv is not a number: '-6a4.1'"
 
 test model-figure-missing "a figure the run did not print fails" -body {
-    model::parameters [model::figures [read_case model_no_settling.log]] {} {}
+    model::parameters [decks::figures [read_case model_no_settling.log]] {} {}
 } -returnCodes error -match glob -result "model: the track run printed no *"
 
 test model-figure-missing-settling "a missing settling figure fails" -body {
     set track [dict create track_tau_xhigh_rise_ns 0.1 track_tau_xhigh_fall_ns 0.1 \
         track_tau_xmid_rise_ns 0.1 track_tau_xmid_fall_ns 0.1 track_tau_xlow_rise_ns 0.1 track_tau_xlow_fall_ns 0.1]
-    model::parameters [model::figures [read_case model_no_settling.log]] $track {}
+    model::parameters [decks::figures [read_case model_no_settling.log]] $track {}
 } -returnCodes error -result "model: the transfer run printed no settle_tau_ns"
 
 test model-transfer-cubic "a planted cubic is recovered from the four levels" -body {
@@ -154,7 +154,7 @@ test model-decks-one-at-a-time "with one job the second deck waits for the first
 
 test model-agreement-tolerance "the transistor sfdr of the agreement run comes after the corner's options" -body {
     set settings [dict create reltol 1e-6 vntol 1e-9]
-    set deck [model::deck_text "title\n.tran 1n 10n" [model::agreement_includes ".include header.spice" $settings]]
+    set deck [decks::deck_text "title\n.tran 1n 10n" [model::agreement_includes ".include header.spice" $settings]]
     lrange [split $deck \n] 0 3
 } -result {title {.include header.spice} {.options reltol=1e-6 vntol=1e-9} {.tran 1n 10n}}
 
