@@ -700,9 +700,9 @@ each), the phases and the summing nodes already carry route estimates in their o
      - 80 um
      - 8 fF each
    * - cm_init
-     - sequencer to the CMFB
-     - 100 um
-     - 10 fF
+     - sequencer to the CMFB and to the sampler
+     - 200 um
+     - 20 fF
    * - run
      - sequencer to the clock generator
      - 40 um
