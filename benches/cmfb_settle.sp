@@ -26,7 +26,7 @@ xclkgen clk vdd phi1 phi1a phi1b phi2 phi2b vdd 0 clkgen
 vcminit cm_init 0 pwl(0 {vdd} 80n {vdd} 80.3n 0)
 
 * hold loop
-xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b 0 vdd 0 sampler
+xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b vdd 0 sampler
 xota sn sp outp outn vcmfb vbp vbpc vbnc vbn vdd 0 ota
 xcmfb outp outn vcmfb vocm vcmref phi1 phi2 cm_init vdd 0 cmfb
 xroutes outp outn vcmfb vocm vsum 0 routes

@@ -29,13 +29,13 @@ vcminit cm_init 0 dc 0 pwl(0 {vdd} 4n {vdd} 4.3n 0)
 vfclk fclksrc 0 pulse({vdd} 0 20n 0.5n 0.5n 19.5n 40n)
 rfclk fclksrc fclk 50
 xfclkgen fclk vdd fphi1 fphi1a fphi1b fphi2 fphi2b vdd 0 clkgen
-xfsampler fin fin fsp fsn fout fout fsum fphi1 fphi1a fphi1b fphi2b 0 vdd 0 sampler
+xfsampler fin fin fsp fsn fout fout fsum fphi1 fphi1a fphi1b fphi2b vdd 0 sampler
 vfin fin 0 0.5
 vfout fout 0 0.5
 efsum fsum 0 vsum 0 1
 
 * hold configuration
-xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b 0 vdd 0 sampler
+xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b vdd 0 sampler
 xota sn sp outp outn vcmfb vbp vbpc vbnc vbn vdd 0 ota
 xcmfb outp outn vcmfb vocm vcmref phi1 phi2 cm_init vdd 0 cmfb
 xroutes outp outn vcmfb vocm vsum 0 routes
@@ -45,7 +45,7 @@ ibetap 0 outp dc 0 ac 0
 ibetan 0 outn dc 0 ac 0 180
 
 * second sampler held in track, Cs from the current its summing nodes return to vsum
-xcs csinp csinn cssp cssn csoutp csoutn cssum 0 csphi1a csphi1b 0 0 vdd 0 sampler
+xcs csinp csinn cssp cssn csoutp csoutn cssum 0 csphi1a csphi1b 0 vdd 0 sampler
 vcsinp csinp 0 dc 0.5 ac 0
 vcsinn csinn 0 dc 0.5 ac 0
 vcssum cssum 0 0.2

@@ -29,13 +29,13 @@ vcminit cm_init 0 dc 0 pwl(0 {vdd} 4n {vdd} 4.3n 0)
 vfclk fclksrc 0 pulse({vdd} 0 20n 0.5n 0.5n 19.5n 40n)
 rfclk fclksrc fclk 50
 xfclkgen fclk vdd fphi1 fphi1a fphi1b fphi2 fphi2b vdd 0 clkgen
-xfsampler fin fin fsp fsn fout fout fsum fphi1 fphi1a fphi1b fphi2b 0 vdd 0 sampler
+xfsampler fin fin fsp fsn fout fout fsum fphi1 fphi1a fphi1b fphi2b vdd 0 sampler
 vfin fin 0 0.5
 vfout fout 0 0.5
 efsum fsum 0 vsum 0 1
 
 * hold configuration, loop broken at the ota outputs
-xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b 0 vdd 0 sampler
+xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b vdd 0 sampler
 xota sn sp otap otan vcmfb vbp vbpc vbnc vbn vdd 0 ota
 xcmfb outp outn vcmfb vocm vcmref phi1 phi2 cm_init vdd 0 cmfb
 vinjp outp otap dc 0 ac 0

@@ -700,9 +700,9 @@ each), the phases and the summing nodes already carry route estimates in their o
      - 80 um
      - 8 fF each
    * - cm_init
-     - sequencer to the CMFB and to the sampler
-     - 200 um
-     - 20 fF
+     - sequencer to the CMFB
+     - 100 um
+     - 10 fF
    * - run
      - sequencer to the clock generator
      - 40 um
@@ -1137,8 +1137,10 @@ Known limitations
   vocm. During the preset the summing nodes float about 80 mV above vsum, where the OTA needs
   about 1.5 mV less on vcmfb than the common-mode replica gives, so the OTA pulls the outputs
   3.4 mV under vocm, while in operation the held output common mode at +FS lies 3.6 mV above it
-  (ss_cold, startup deck run by hand). Holding the summing nodes at vsum during the preset would
-  remove that step. The attempts are in the design failures.
+  (ss_cold, startup deck run by hand). A switch that held the summing nodes at vsum during the
+  preset removed that step, but the outputs then left the preset high while vcmref was still
+  settling, and the first track phase missed instead (120.05 ns at ss_cold), so it was taken out
+  again. The attempts are in the design failures.
 * Vocm and vsum are fixed fractions of vdd, so the output common mode follows the supply: it is
   442 mV at ss_cold (1.14 V) and 549 mV at ff_hot (1.26 V) in the stability bench of the last CI
   run. With the common-mode replica it settles at 474.8 mV at ss_cold in a single stability run

@@ -206,8 +206,38 @@ operation. It therefore sinks current through the preset switches, which leaves 
 3.4 mV under vocm and vocm 0.8 mV under its level, while the held output common mode at +FS in
 operation lies 3.6 mV above vocm. That read is 7.9 mV under the value 1 us later, against 4.8 mV
 allowed. Holding the summing nodes at vsum during the preset, for example by closing the
-bottom-plate switches while cm_init is high, would remove the step. That changes the clock
-generator or the sampler's ports and has not been built.
+bottom-plate switches while cm_init is high, would remove the step. A switch of that kind was
+built next and is the subject of the next entry.
+
+Summing nodes held at vsum during the preset
+--------------------------------------------
+
+A 1/0.13 um NMOS switch from each summing node to vsum, gated by cm_init, was added to the
+sampler to remove the step of the previous entry. It made the row worse and was taken out again.
+With it the startup bench gave 40.05 ns at tt and ff_hot as before, 60.05 ns at ss_hot instead of
+40.05 ns and 120.05 ns at ss_cold instead of 100.05 ns, and at the crossings 160.05 ns at
+ss_cold_bcs instead of 120.05 ns and 120.05 ns at ss_hot_bcs, unchanged (single `signoff sim`
+runs, extracted OTA and CMFB). The cm_init route estimate was raised from 10 fF to 20 fF for the
+branch to the sampler. The ss_cold and ss_cold_bcs runs still had 10 fF, and the deck run by hand
+below, with 20 fF, gave the same 120.05 ns at ss_cold.
+
+The switch did what it was meant to do. In the startup deck at ss_cold, run by hand with the
+summing nodes saved, they sat at 189 mV at the end of the preset instead of 307 mV, with vsum at
+189 mV, and the last read of the preset came within 0.4 mV of its later value instead of 12.3 mV
+under it (the same deck with the switches' gates on vss). The failing read moved to the end of
+the first track phase, which lay 5.8 mV above its later value against 4.7 mV allowed. At the end
+of the preset vcmref was still rising (364.9, 365.3 and 365.6 mV at the last three reads against
+365.8 mV later), and vcmfb with it. The OTA, no longer pulled down by its raised inputs, drove
+the outputs above vocm through the preset switches by 16.8, 5.0 and 1.5 mV at those reads, about
+ten to fifteen times the remaining shortfall of vcmfb, and lifted vocm 1.8 mV above its later
+level through the restart divider. The CMFB's sensing capacitors were therefore left with
+109.7 mV between the outputs and vcmfb, against 106.0 mV at the end of a track phase in
+operation. Without the switch the raised inputs pulled the preset low, and the first track phase
+then rose by 5.3 mV, so the two errors partly cancelled.
+
+With the switch the row needs vcmref and vcmfb settled well within 0.1 mV before the end of the
+preset, or a preset that does not pass the OTA's common-mode current through vocm. The circuit
+was returned to the one before this attempt, whose best figure at ss_cold is 100.05 ns.
 
 Wiring of the drawn OTA's fold nodes
 ------------------------------------

@@ -267,16 +267,3 @@ C {devices/lab_pin.sym} 2460 -1140 0 1 {name=l329 lab=groundn}
 C {devices/lab_pin.sym} 2420 -1170 0 0 {name=l330 lab=releasen}
 C {devices/lab_pin.sym} 2460 -1200 0 1 {name=l331 lab=vdd}
 C {devices/lab_pin.sym} 2460 -1170 0 1 {name=l332 lab=vdd}
-T {summing-node preset} 1240 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -440 0 0 {name=Mprep_sum l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -470 0 1 {name=l401 lab=sp}
-C {devices/lab_pin.sym} 1280 -440 0 0 {name=l402 lab=cm_init}
-C {devices/lab_pin.sym} 1320 -410 0 1 {name=l403 lab=vsum}
-C {devices/lab_pin.sym} 1320 -440 0 1 {name=l404 lab=vss}
-T {holds the summing node at vsum while the phases are stopped, so the ota presets at its track-phase input level. 1 um settles the node within a nanosecond and adds about 1 fF. In operation its gate is low with both terminals near 0.2 V, so it is well off} 1240 -520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=Mpren_sum l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -330 0 1 {name=l405 lab=sn}
-C {devices/lab_pin.sym} 1280 -300 0 0 {name=l406 lab=cm_init}
-C {devices/lab_pin.sym} 1320 -270 0 1 {name=l407 lab=vsum}
-C {devices/lab_pin.sym} 1320 -300 0 1 {name=l408 lab=vss}
-C {devices/ipin.sym} 440 -600 0 0 {name=p14 lab=cm_init}

@@ -17,7 +17,6 @@ L 4 -100 -60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}
 L 4 -100 -20 -80 -20 {}
 L 4 -100 0 -80 0 {}
-L 4 -100 20 -80 20 {}
 L 4 -100 60 -80 60 {}
 L 4 80 -120 100 -120 {}
 L 4 80 -100 100 -100 {}
@@ -37,7 +36,6 @@ B 5 -102.5 -62.5 -97.5 -57.5 {name=phi1 dir=in}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=phi1a dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=phi1b dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=phi2b dir=in}
-B 5 -102.5 17.5 -97.5 22.5 {name=cm_init dir=in}
 B 5 -2.5 -162.5 2.5 -157.5 {name=vdd dir=inout}
 B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
 T {@symname} -30 -20 0 0 0.3 0.3 {}
@@ -48,7 +46,6 @@ T {phi1} -75 -67 0 0 0.15 0.15 {}
 T {phi1a} -75 -47 0 0 0.15 0.15 {}
 T {phi1b} -75 -27 0 0 0.15 0.15 {}
 T {phi2b} -75 -7 0 0 0.15 0.15 {}
-T {cm_init} -75 13 0 0 0.15 0.15 {}
 T {sp} 55 -127 0 0 0.15 0.15 {}
 T {sn} 55 -107 0 0 0.15 0.15 {}
 T {outp} 45 -67 0 0 0.15 0.15 {}

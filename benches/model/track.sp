@@ -21,7 +21,7 @@ vrise rise 0 pwl(0 {level - slope * (read - 70n)} 70n {level - slope * (read - 7
 vfall fall 0 pwl(0 {1 - level + slope * (read - 70n)} 70n {1 - level + slope * (read - 70n)} 110n {1 - level - slope * (110n - read)})
 rrise rise inp 50
 rfall fall inn 50
-xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b 0 vdd 0 sampler
+xsampler inp inn sp sn outp outn vsum phi1 phi1a phi1b phi2b vdd 0 sampler
 .ends
 
 xhigh phi1 phi1a phi1b phi2b outp outn vsum vdd copy level=0.625
