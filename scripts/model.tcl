@@ -390,12 +390,14 @@ proc model::run_model {view directory} {
     return [sfdr::read_samples $samples 64]
 }
 
-# parameter runs side by side, then the view file of the corner
-proc model::view {benches directory corner includes} {
+# parameter runs side by side, then the view file of the corner. The noise deck keeps the
+# corner's tolerance: its figure comes from .noise at the operating point, and its clock
+# generator fixture finds no transient operating point at reltol 1e-6 and vntol 1e-9.
+proc model::view {benches directory corner includes fit} {
     set runs [dict create]
-    foreach {name source} [list transfer [file join $benches model transfer.sp] \
-            track [file join $benches model track.sp] noise [file join $benches noise.sp]] {
-        dict set runs $name [start_deck $source $name $directory $includes]
+    foreach {name source tolerance} [list transfer [file join $benches model transfer.sp] $fit \
+            track [file join $benches model track.sp] $fit noise [file join $benches noise.sp] $includes] {
+        dict set runs $name [start_deck $source $name $directory $tolerance]
     }
     set figures [dict create]
     try {
@@ -458,7 +460,7 @@ proc model::main {arguments} {
             [dict get $settings step_ps]]
     }
     try {
-        set view [view $benches $directory $corner [fit_includes $includes $settings]]
+        set view [view $benches $directory $corner $includes [fit_includes $includes $settings]]
         if {$view_only} {
             file mkdir [file dirname $option(view-only)]
             file copy -force $view $option(view-only)
