@@ -132,7 +132,7 @@ of an OTA booster against a copy of the OTA's fold reference. The cm sink's gate
 replica's output node, so vcmref settles at the gate level where the half side balances, which is
 the level that the OTA's cm sinks need at that corner. The CMFB presets vcmfb to vcmref until the
 third edge and refreshes from it, so the switched-capacitor loop is left with mismatch only. In
-an operating-point run by hand of the bias schematic with the extracted OTA, its inputs at vsum
+an operating-point run outside signoff of the bias schematic with the extracted OTA, its inputs at vsum
 and its outputs held at vocm, vcmref lies within 0.4 mV of the vcmfb at which the OTA carries no
 common-mode current, at the four corners and the four crossings. The replica draws 150 uA, and the
 vbp and vbn diodes carry 200 uA and 100 uA, so that the bias has settled when the preset ends. In
@@ -382,7 +382,7 @@ Under mismatch the SFDR of five fixed seeds at tt lies between 98.7 dB and 101.9
 pedestal spread between 0.253 mV and 0.257 mV. The untrimmed offset is 2.56 mV at 3 sigma of 20
 fixed seeds at tt, within the 4 mV stretch goal. It was 3.60 mV in the CI run before the sequencer
 gained two cells, which reorders the mismatch draws of every device, and a block deck of the OTA
-with 200 seeds, run by hand, puts it at 3.7 to 4.0 mV, so 20 seeds do not settle the margin. The noise figure is an estimate, because
+with 200 seeds, run outside CI, puts it at 3.7 to 4.0 mV, so 20 seeds do not settle the margin. The noise figure is an estimate, because
 ngspice has no periodic noise analysis: it is the output noise of the hold configuration from
 .noise plus the sampled term 2kT/(beta Cs) for both sides. The start-up figures in the table
 predate the common-mode replica in the bias cell. The known limitations give the present ones.
@@ -1161,14 +1161,14 @@ ngspice runs at a time, and their CPU times below are unloaded. With all eight c
 same runs took about 1.45 times as long in CI.
 
 Nearly all of the CPU goes into evaluating the transistors. In the whole sfdr record at tt (run
-stat_sfdr_tt, the deck by hand with ngspice's rusage) the matrix load took 574 s of 630 s. The
+stat_sfdr_tt, the deck run outside signoff with ngspice's rusage) the matrix load took 574 s of 630 s. The
 record has 85483 time points, 7147 of them rejected, and 2.6 Newton iterations a point, at the
 40 ps limit for most of its 2.71 us. The whole circuit holds 594 transistors: 202 in the mapped
 sequencer, 185 in the OTA, 102 in the clock generator, 43 in the bias, 35 in the sampler and 27 in
 the CMFB, with 290 extracted capacitors in the OTA and CMFB. The first sfdr part run to 700 ns at
 tt took 155.5 s, and 100.4 s with the sequencer replaced by ideal sources that step its outputs
 at the edges that its RTL gives, with the same number of time points and iterations (run seq_cost,
-by hand and outside CI). The mapped sequencer thus costs about a third of every transient run,
+outside signoff and CI). The mapped sequencer thus costs about a third of every transient run,
 although its outputs stand still while the sfdr, function, pedestal, settle and offset benches
 read their samples. The eight-copy wake deck (run stat_wake_tt) had 16851 equations, 6033 time
 points with 1151 rejected, and 3.3 iterations a point.
@@ -1259,7 +1259,7 @@ Known limitations
   vocm. During the preset the summing nodes float about 80 mV above vsum, where the OTA needs
   about 1.5 mV less on vcmfb than the common-mode replica gives, so the OTA pulls the outputs
   3.4 mV under vocm, while in operation the held output common mode at +FS lies 3.6 mV above it
-  (ss_cold, startup deck run by hand). A switch that held the summing nodes at vsum during the
+  (ss_cold, startup deck run outside signoff). A switch that held the summing nodes at vsum during the
   preset removed that step, but the outputs then left the preset high while vcmref was still
   settling, and the first track phase missed instead (120.05 ns at ss_cold), so it was taken out
   again. The attempts are in the design failures.

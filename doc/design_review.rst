@@ -132,7 +132,7 @@ Review of the first cut
 -----------------------
 
 The first cut was reviewed against the specification and the architecture by reading its
-schematics, benches and sign-off logs and by hand calculation, and a second reading ran a few of
+schematics, benches and sign-off logs and by calculation, and a second reading ran a few of
 the project's benches at other stimuli and corners. Each finding has the test or run below.
 
 .. list-table::

@@ -3,7 +3,7 @@ Design failures
 
 Each entry is a failure met while the design was built, with its cause and the fix that was made.
 The entries up to the floating sampler plates come from the first cut, whose figures are from block
-decks of the schematics run by hand outside CI, except where an entry names a sign-off bench. The
+decks of the schematics run outside CI, except where an entry names a sign-off bench. The
 later entries name the bench, corner and view of each figure; those runs were single
 `signoff sim` runs outside CI.
 
@@ -167,7 +167,7 @@ Preset level of the common-mode feedback
 vcmref, the CMFB's preset and refresh level, now comes from a replica of half of one OTA side in
 the bias cell, with its cm sink diode-connected through a boosted cascode, so that it settles at
 the gate level where that half side balances. Five failures were met on the way. The figures come
-from the startup deck run by hand at each corner with the extracted OTA and CMFB and the bias
+from the startup deck run outside signoff at each corner with the extracted OTA and CMFB and the bias
 schematic swapped in, read as the bench reads it, and from an operating-point deck of the bias
 schematic with the extracted OTA, its inputs at vsum and its outputs held at vocm, which gives the
 vcmfb at which the OTA carries no common-mode current. The first three were design failures of
@@ -218,10 +218,10 @@ With it the startup bench gave 40.05 ns at tt and ff_hot as before, 60.05 ns at 
 40.05 ns and 120.05 ns at ss_cold instead of 100.05 ns, and at the crossings 160.05 ns at
 ss_cold_bcs instead of 120.05 ns and 120.05 ns at ss_hot_bcs, unchanged (single `signoff sim`
 runs, extracted OTA and CMFB). The cm_init route estimate was raised from 10 fF to 20 fF for the
-branch to the sampler. The ss_cold and ss_cold_bcs runs still had 10 fF, and the deck run by hand
+branch to the sampler. The ss_cold and ss_cold_bcs runs still had 10 fF, and the deck run outside signoff
 below, with 20 fF, gave the same 120.05 ns at ss_cold.
 
-The switch did what it was meant to do. In the startup deck at ss_cold, run by hand with the
+The switch did what it was meant to do. In the startup deck at ss_cold, run outside signoff with the
 summing nodes saved, they sat at 189 mV at the end of the preset instead of 307 mV, with vsum at
 189 mV, and the last read of the preset came within 0.4 mV of its later value instead of 12.3 mV
 under it (the same deck with the switches' gates on vss). The failing read moved to the end of
