@@ -78,11 +78,12 @@ test: netlist rtl layout rules model-view tcltest signoff
 tcltest: layout
 	tclsh tests/all.tcl
 
-signoff: netlist rtl layout model-view
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
-	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
-	done; exit $$status
+# the configurations run side by side, since the two blocks' take minutes beside the whole
+# circuit's half hour
+signoff: $(CONFIGS:signoff/%.toml=build/%.signoff.log)
+
+build/%.signoff.log: netlist rtl layout model-view
+	signoff run signoff/$*.toml 2>&1 | tee $@; exit $${PIPESTATUS[0]}
 
 # datasheet plots from the last sign-off run and make crossings
 RUNS := build/signoff/turret_track/spec

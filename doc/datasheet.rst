@@ -154,8 +154,9 @@ on a node whose voltage suits it.
   stacked pair, so no device sees more than 1.5 V and no junction is forward-biased by
   more than 0.3 V. A fixed boosted gate left the SFDR at 68.6 dB at ss_cold in an earlier CI run
   on the schematics.
-* The flip switches carry the output and have their gates boosted to about VDD + 0.4 V by a
-  bootstrapped booster on phi2b, stacked so that no device sees more than 1.5 V.
+* The flip switches carry the output and have their gates boosted by a bootstrapped booster on
+  phi2b, stacked so that no device sees more than 1.5 V. At the end of a hold phi2b stands
+  0.23 V above VDD at ff_hot to 0.39 V above it at ss_cold (stability bench, CI run).
 * The summing nodes are not reset to ground but to vsum = 0.2 V. At the flip they are kicked
   down by about 0.68 (Vin - Vocm), which stays above 0 V, so the off bottom-plate switches never
   conduct in hold.
@@ -450,10 +451,10 @@ The sign-off corners pair slow devices with low supply and fast devices with hig
 crossings` runs each block's shortest bench at the crossings below, outside CI, with the extracted
 OTA and CMFB, and the sfdr and pedestal benches at ss_cold and ff_hot with the input common mode at
 the edges of its window, and sfdr at the slow and cold crossing with the common mode at 0.55 V.
-The figures come from one run of `make -j4 crossings` on the analog circuit of the last CI run,
-made before sample_valid moved one edge earlier and before the function, pedestal and start-up
-benches took their present steps. Each of those steps agrees with its half step within 0.4 %,
-and the benches read the same samples. Passives are fast (bcs) at every crossing.
+The figures come from one run of `make -k -j4 crossings` at 2206ce3, whose analog circuit is the
+one of the CI run named under results. Passives are fast (bcs) at every crossing. The two
+start-up runs that miss the row end the make with an error, so the summary file of the target was
+not written and the figures were read from the runs' logs.
 
 .. list-table::
    :header-rows: 1
@@ -466,70 +467,70 @@ and the benches read the same samples. Passives are fast (bcs) at every crossing
      - ss, 1.14 V, 85 C
    * - phase margin (stability)
      - at least 60 deg
-     - 66.6
-     - 68.8
-     - 66.2
-     - 69.3
+     - 65.7
+     - 68.0
+     - 65.6
+     - 68.4
    * - common-mode phase margin (stability)
      - at least 45 deg
-     - 81.3
-     - 82.7
-     - 82.6
-     - 82.3
+     - 81.8
+     - 83.4
+     - 83.2
+     - 83.1
    * - booster loop phase margin (stability)
      - at least 45 deg
-     - 51.9
-     - 56.0
-     - 49.5
-     - 57.7
+     - 51.4
+     - 56.8
+     - 49.3
+     - 58.3
    * - noise at 85 C (noise)
      - at most 300 uV
-     - 238
-     - 241
-     - 241
-     - 238
+     - 244
+     - 246
+     - 245
+     - 244
    * - start-up (startup)
      - at most 100 ns
-     - 220, missed
      - 120, missed
+     - 40
+     - 40
      - 120, missed
-     - 200, missed
    * - pedestal spread (pedestal)
      - at most 1 mV
-     - 0.26
-     - 0.36
+     - 0.27
+     - 0.39
      - 0.22
-     - 0.37
+     - 0.41
    * - bottom-plate advance (pedestal)
      - at least 0.3 ns
      - 0.57
      - 0.49
      - 0.34
      - 0.68
-   * - power-down current (power_down)
+   * - power-down current, clock stopped (power_down)
      - at most 5 uA
      - 0.001
-     -
-     -
-     -
-     - 0.74
+     - 0.76
+     - 0.020
+     - 0.034
+   * - largest held-sample error (function)
      - at most 5 mV
      - 0.57
-     - 0.52
+     - 0.53
      - 0.40
      - 0.63
    * - largest boosted-device voltage (function)
      - at most 1.5 V
-     - 1.451
+     - 1.452
      - 1.165
      - 1.294
      - 1.222
    * - largest junction forward bias (function)
      - at most 0.3 V
-     - 0.280
+     - 0.277
      - 0.206
      - 0.220
-     - 0.213
+     - 0.211
 
 The noise bench runs at 85 C by the specification, so its figures at the cold crossings are
 those of the same process and supply at 85 C.
@@ -543,30 +544,25 @@ those of the same process and supply at 85 C.
      - pedestal spread at ss_cold
      - pedestal spread at ff_hot
    * - 0.45 V
-     - 91.8 dB
-     - 104.4 dB
-     - 0.25 mV
-     - 0.30 mV
-   * - 0.50 V (CI run)
-     - 89.3 dB
-     - 106.9 dB
+     - 88.3 dB
+     - 98.2 dB
      - 0.27 mV
-     - 0.31 mV
+     - 0.33 mV
    * - 0.55 V
-     - 86.8 dB
-     - 109.3 dB
+     - 85.6 dB
+     - 100.1 dB
      - 0.29 mV
-     - 0.31 mV
+     - 0.34 mV
 
-At ss_cold_bcs with the input common mode at 0.55 V the SFDR is 91.6 dB. The start-up figures in
-the table predate the common-mode replica. The known limitations give the present ones.
+The figures at 0.50 V are the sfdr and pedestal rows of the CI run under results. At ss_cold_bcs
+with the input common mode at 0.55 V the SFDR is 89.2 dB.
 
 .. image:: plots/sfdr_common_mode.png
 
 The same target also runs the sfdr bench at tt and ss_cold with 5, 13 and 21 cycles in the 64
-samples, on the present circuit. At ss_cold the SFDR does not depend on the input frequency, so
-the distortion there is static. At tt it falls with frequency, and the tracking of the input
-switches sets it, but every figure at tt lies within a few decibels of the simulator's own floor
+samples. At ss_cold the SFDR hardly depends on the input frequency, so the distortion there is
+static. At tt it falls with frequency, and the tracking of the input switches sets it, but every
+figure at tt lies within a few decibels of the simulator's own floor at the corner's tolerance
 (see the model's agreement).
 
 .. list-table::
@@ -576,17 +572,16 @@ switches sets it, but every figure at tt lies within a few decibels of the simul
      - SFDR at tt
      - SFDR at ss_cold
    * - 1.95 MHz (5 cycles)
-     - 117.2 dB
-     - 88.5 dB
+     - 116.2 dB
+     - 86.3 dB
    * - 5.08 MHz (13 cycles)
-     - 110.3 dB
-     - 88.2 dB
+     - 107.1 dB
+     - 86.0 dB
    * - 8.20 MHz (21 cycles)
-     - 106.5 dB
-     - 89.1 dB
-   * - 11.33 MHz (29 cycles, CI run)
-     - 101.8 dB
-     - 88.8 dB
+     - 105.6 dB
+     - 87.0 dB
+
+The 29-cycle figures (11.33 MHz) are the sfdr row of the CI run under results.
 
 .. image:: plots/sfdr_frequency.png
 
@@ -597,6 +592,21 @@ The OTA and the CMFB are drawn by layout/ota.tcl and layout/cmfb.tcl, which plac
 Magic device generators and draw every wire. `make layout` builds the GDS, and every sign-off run
 checks it with the kit's KLayout DRC and netgen LVS, extracts its capacitance and simulates the
 top level with the extracted OTA and CMFB. The other blocks are simulated from their schematics.
+
+Magic writes the extracted OTA with one device for each of its 185 fingers and dummies, and the
+whole-circuit benches spend most of their time evaluating transistors. `make layout` therefore
+also writes build/merged/ota.spice from `signoff extract`: scripts/merge_fingers.tcl turns the
+fingers that are equal in every parameter into one instance of the kit's device with m set to
+their count, and drops the dummies whose terminals are all on one supply. The kit passes m to the
+model's multiplier, so the 45 instances are the same circuit, with every extracted capacitor
+kept. signoff/turret_track.toml simulates this netlist (its extracted key). The stability bench
+at ss_cold gave the same figures to five digits with it and with Magic's netlist, and the
+function bench at tt 0.51736 mV against 0.51678 mV in 84 s instead of 109 s of CPU (single runs
+at c296723). Summing the fingers into the schematic's devices with ng instead was tried and gave
+a different circuit (design failures). Under mismatch the kit scales an instance's draw by
+1/sqrt(m w l), so a merged instance draws as the mean of its fingers would, and the seeded
+figures differ from a per-finger run only by the draws themselves. The OTA and CMFB
+configurations keep Magic's netlist.
 
 .. list-table::
    :header-rows: 1
@@ -1041,6 +1051,16 @@ starts at the first sample a consumer accepts, as the whole record does. The sec
 on its own and throws two samples away, with the sine advanced so that every kept sample and the
 one before it see the inputs of the whole record. The part deck with its defaults is the whole
 record.
+
+The stability, noise and cmfb_settle benches build the hold loop from the sampler, OTA, CMFB and
+bias with the route capacitors of the floorplan. cmfb_settle takes every phase from the clock
+generator, driven by a clock through 50 ohm. The stability and noise decks drive the phases from
+sources, because their .op, .ac and .noise analyses need fixed levels. Each first runs the clock
+generator on its own clock with a sampler as its load, reads phi2b at the end of its third hold,
+sets the phi2b source to that level and resets the circuit before its own analyses. All three
+print phi2b_high_v. ota_gain holds the output common mode at the level that the closed hold loop
+settles at in each corner (a parameter of each corner in signoff/ota.toml) and at that level
++-45 mV.
 
 Each transient bench's time step was chosen by a convergence run at tt, in which the bench was
 run again at half its step, and is kept where the two agree within 2 %. The figures below come

@@ -306,7 +306,7 @@ the CI run that the datasheet names.
      - stability, settle and cmfb_settle at every corner.
    * - E4
      - The stability, noise and cmfb_settle decks drove phi2b from an ideal source at VDD + 0.4 V,
-       while the booster makes VDD + 0.29 V to VDD + 0.40 V over the corners.
+       while the booster makes VDD + 0.23 V at ff_hot to VDD + 0.39 V at ss_cold.
      - minor
      - cmfb_settle takes every phase from the clock generator. The stability and noise decks run
        the clock generator with a sampler as its load, read phi2b at the end of its third hold,

@@ -102,7 +102,9 @@ sequencer through the OpenROAD flow as the flow bench does. `make plots` redraws
 plots in doc/plots from the last sign-off run and the crossing runs, with ImageMagick's convert
 and KLayout. `make -j4 crossings` runs the crossings of the supply, temperature and passive
 ranges and an input-frequency sweep of the SFDR outside CI, and collects their rows in
-build/crossings/summary.txt.
+build/crossings/summary.txt. `make convergence` runs the model bench's transistor reference at tt
+over the simulator's reltol, vntol and time step outside CI, and writes each figure and its CPU
+to build/convergence/summary.txt.
 
 ## Layout of the repository
 
@@ -110,13 +112,14 @@ build/crossings/summary.txt.
 |---|---|
 | xschem/ | leaf cells (sampler, ota, cmfb, bias, clkgen) and the scripts that type out the generated ones |
 | layout/ | Magic Tcl scripts that draw the OTA and the CMFB |
-| spice/ | top level turret_track.spice |
+| spice/ | top level turret_track.spice and the estimated routes between the blocks |
 | rtl/ | wake-up sequencer |
 | model/ | real-number model and its generated typical parameters |
-| benches/ | ngspice decks, one per bench, and the model's block decks and testbench |
+| benches/ | ngspice decks, one per bench (the four wake benches share an include), and the model's block decks and testbench |
 | flow/ | OpenROAD flow configuration and constraints of the sequencer |
-| scripts/ | SFDR, stability, centroid, model and flow scripts, the rule script, sequencer synthesis and its SPICE netlister, plots |
+| scripts/ | SFDR and its parts, stability, centroid, model, finger merge and flow scripts, the rule script, sequencer synthesis and its SPICE netlister, plots |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | configuration of the crossing corners |
+| convergence/ | configuration of the model reference's convergence runs |
 | tests/ | tcltest suite, its cases, the sequencer's testbench and reset test, and the planted faults |
 | doc/ | datasheet, design review, design failures and plots |
