@@ -79,10 +79,13 @@ tcltest: layout
 	tclsh tests/all.tcl
 
 # the configurations run side by side, since the two blocks' take minutes beside the whole
-# circuit's half hour
+# circuit's half hour; they start while the model's view is built, which only the whole circuit's
+# rebuilt check needs
 signoff: $(CONFIGS:signoff/%.toml=build/%.signoff.log)
 
-build/%.signoff.log: netlist rtl layout model-view
+build/turret_track.signoff.log: model-view
+
+build/%.signoff.log: netlist rtl layout
 	signoff run signoff/$*.toml 2>&1 | tee $@; exit $${PIPESTATUS[0]}
 
 # datasheet plots from the last sign-off run and make crossings

@@ -168,17 +168,14 @@ on a node whose voltage suits it.
 Results
 -------
 
-The table lists each row of the specification and of the project with its figure from the last
-CI run, `signoff run` on the three configurations in signoff/. In the view "extracted OTA and
-CMFB" the whole circuit is simulated with those two blocks extracted from their layouts and the
-sampler, bias, clock generator and mapped sequencer from their schematics.
-
-The last CI run, at ea6921f, printed only its open and stretch figures (startup 80.05 ns to
-200.05 ns, model_agreement 4.336 dB, sfdr_typical 101.83 dB, offset 2.56 mV), which equal those
-of the CI run at 3bf50e3, and a later `signoff run --release` emptied its run folder. The table
-therefore gives the figures of the run at 3bf50e3, whose benches differ only in the wake and
-function run lengths and the flow, which failed there under the parallel make; the flow figures
-come from the flow bench on the present sources. The plots come from the same run.
+The table lists each row of the specification and of the project with its figure from the CI run
+at 88fb9af, `.ci/run` in a clean clone, which took 1891 s on 8 cores and ran `signoff run` on the
+three configurations in signoff/. In the view "extracted OTA and CMFB" the whole circuit is
+simulated with those two blocks extracted from their layouts (the OTA's fingers merged, see
+layout) and the sampler, bias, clock generator and mapped sequencer from their schematics with
+estimated routes. The commits after 88fb9af change the documents and the order in which CI runs
+the three configurations, which moves no figure. The plots come from the same run and from the
+crossing runs, by `make plots`.
 
 .. list-table::
    :header-rows: 1
@@ -196,43 +193,44 @@ come from the flow bench on the present sources. The plots come from the same ru
      - 0.52
      - 0.65
      - 0.71
-     - 0.45
+     - 0.46
    * - hold settling after a full-scale step (settle)
      - at most 0.5 mV
      - extracted OTA and CMFB
-     - 0.0007
-     - 0.029
-     - 0.0037
-     - 0.0033
+     - 0.0003
+     - 0.036
+     - 0.0038
+     - 0.0027
    * - SFDR at 11.33 MHz (sfdr)
      - at least 58 dB
      - extracted OTA and CMFB
-     - 101.8
-     - 88.8
-     - 103.7
-     - 98.0
+     - 96.9
+     - 86.6
+     - 104.1
+     - 96.8
    * - pedestal spread, -FS to +FS (pedestal)
      - at most 1 mV
      - extracted OTA and CMFB
      - 0.26
-     - 0.27
+     - 0.28
      - 0.32
-     - 0.31
-   * - release to the end of the first settled hold (wake)
+     - 0.33
+   * - release to the end of the first settled hold, worst of the four release phases (wake
+       benches)
      - at most 240 ns
      - extracted OTA and CMFB
      - 159.95
      - 159.95
      - 159.95
      - 159.95
-   * - release to the first sample a consumer accepts (wake)
+   * - release to the first sample a consumer accepts, worst of the four phases (wake benches)
      - at most 240 ns
      - extracted OTA and CMFB
      - 159.95
      - 159.95
      - 159.95
      - 159.95
-   * - unsettled samples flagged valid (wake)
+   * - unsettled samples flagged valid, four phases (wake benches)
      - 0
      - extracted OTA and CMFB
      - 0
@@ -245,77 +243,77 @@ come from the flow bench on the present sources. The plots come from the same ru
      -
      -
      -
-     - 0.74
+     - 0.83
    * - active current (active)
      - at most 1.6 mA
      - extracted OTA and CMFB
-     - 0.82
+     - 1.17
      -
      -
      -
    * - hold-mode noise at 85 C, estimate (noise)
      - at most 300 uV
      - extracted OTA and CMFB
-     - 231
-     - 223
-     - 223
-     - 241
+     - 234
+     - 226
+     - 226
+     - 245
    * - differential phase margin (stability)
      - at least 60 deg
      - extracted OTA and CMFB
-     - 68.2
-     - 66.8
-     - 69.6
-     - 68.3
+     - 67.5
+     - 66.1
+     - 68.9
+     - 67.6
    * - common-mode phase margin (stability)
      - at least 45 deg
      - extracted OTA and CMFB
-     - 82.5
-     - 80.8
-     - 82.2
-     - 82.9
+     - 83.0
+     - 81.1
+     - 82.7
+     - 83.5
    * - gain-boost loop phase margin (stability)
      - at least 45 deg
      - extracted OTA and CMFB
-     - 53.0
-     - 51.2
-     - 56.0
-     - 54.7
+     - 52.8
+     - 50.6
+     - 55.9
+     - 55.4
    * - start-up of bias, vocm, vsum, vcmfb and output common mode to 1 % (startup)
      - at most 100 ns
      - extracted OTA and CMFB
-     - 80
-     - 200, unmet
-     - 180, unmet
-     - 160, unmet
-   * - largest boosted-device voltage over the wake-up (wake)
+     - 40.05
+     - 100.05, missed
+     - 40.05
+     - 40.05
+   * - largest boosted-device voltage over the wake-up, four phases (wake benches)
      - at most 1.5 V
      - extracted OTA and CMFB
-     - 1.25
-     - 1.45
-     - 1.24
-     - 1.29
+     - 1.252
+     - 1.452
+     - 1.246
+     - 1.286
    * - largest boosted-device voltage in operation (function)
      - at most 1.5 V
      - extracted OTA and CMFB
-     - 1.25
-     - 1.45
-     - 1.24
-     - 1.29
-   * - largest junction forward bias over the wake-up (wake)
+     - 1.247
+     - 1.452
+     - 1.241
+     - 1.286
+   * - largest junction forward bias over the wake-up, four phases (wake benches)
      - at most 0.3 V
      - extracted OTA and CMFB
-     - 0.21
-     - 0.24
-     - 0.20
-     - 0.22
+     - 0.209
+     - 0.239
+     - 0.195
+     - 0.220
    * - largest junction forward bias in operation (function)
      - at most 0.3 V
      - extracted OTA and CMFB
-     - 0.21
-     - 0.24
-     - 0.20
-     - 0.22
+     - 0.209
+     - 0.238
+     - 0.195
+     - 0.220
    * - bottom-plate advance (pedestal)
      - at least 0.3 ns
      - extracted OTA and CMFB
@@ -323,24 +321,25 @@ come from the flow bench on the present sources. The plots come from the same ru
      - 0.58
      - 0.69
      - 0.43
-   * - open-loop gain of the OTA over the output swing (ota_gain)
+   * - open-loop gain of the OTA over the output swing, at the settled common mode and +-45 mV
+       (ota_gain)
      - at least 66 dB
-     - extracted OTA
-     - 70.7
-     - 72.0
-     - 67.9
-     - 69.2
+     - extracted OTA, schematic bias
+     - 70.33
+     - 71.79
+     - 66.88
+     - 67.90
    * - CMFB common-mode settling (cmfb_settle)
      - at most 1 mV
-     - extracted CMFB
-     - 0.088
-     - 0.70
-     - 0.36
-     - 0.17
+     - extracted OTA and CMFB
+     - 0.014
+     - 0.196
+     - 0.178
+     - 0.019
    * - model SFDR less transistor SFDR, magnitude (model)
      - at most 3 dB
      - model against extracted OTA and CMFB
-     - 4.34, unmet
+     - 1.81
      -
      -
      -
@@ -379,14 +378,20 @@ come from the flow bench on the present sources. The plots come from the same ru
      -
      -
      -
-Under mismatch the SFDR of five fixed seeds at tt lies between 98.7 dB and 101.9 dB and the
-pedestal spread between 0.253 mV and 0.257 mV. The untrimmed offset is 2.56 mV at 3 sigma of 20
-fixed seeds at tt, within the 4 mV stretch goal. It was 3.60 mV in the CI run before the sequencer
-gained two cells, which reorders the mismatch draws of every device, and a block deck of the OTA
-with 200 seeds, run outside CI, puts it at 3.7 to 4.0 mV, so 20 seeds do not settle the margin. The noise figure is an estimate, because
-ngspice has no periodic noise analysis: it is the output noise of the hold configuration from
-.noise plus the sampled term 2kT/(beta Cs) for both sides. The start-up figures in the table
-predate the common-mode replica in the bias cell. The known limitations give the present ones.
+
+
+Under mismatch the SFDR of five fixed seeds at tt lies between 99.7 dB and 104.7 dB and the
+pedestal spread between 0.252 mV and 0.260 mV. The untrimmed offset of 20 fixed seeds at tt has a
+mean of 0.085 mV and a standard deviation of 1.054 mV (samples from -1.51 mV to 1.99 mV), so
+3 sigma about the mean reaches 3.25 mV, within the 4 mV stretch goal. A block deck of the OTA with
+200 seeds, run outside CI on the OTA as first drawn, gave 3.7 to 4.0 mV, so 20 seeds do not settle
+the margin. The noise figure is an estimate, because ngspice has no periodic noise analysis: it is
+the output noise of the hold configuration from .noise plus the sampled term 2kT/(beta Cs) for
+both sides. The SFDR at ss_cold, 86.6 dB, is 2.2 dB below the previous CI run's, and the typical
+figure 96.9 dB against 101.8 dB. That run had neither the common-mode replica, the lower fold
+reference, the route capacitors nor the new OTA rows, and which of them moved it was not run
+apart. The start-up row is missed at ss_cold by one 20 ns read, for the reason given under known
+limitations.
 
 .. image:: plots/sfdr_spectrum.png
 
@@ -801,8 +806,8 @@ see the inputs of the whole record.
 
 Both spectra lie near -110 dBc, which is inside the simulator's default tolerances. Reltol 1e-4 of
 a 0.6 V node is 60 uV, and the default vntol of 1 uV is -108 dB of the 0.25 V peak. The transistor
-runs and the parameter decks therefore run at reltol 1e-6 and vntol 1e-9, with the transistor runs
-at a step of 80 ps. The settings can be changed through MODEL_RELTOL, MODEL_VNTOL, MODEL_STEP_PS,
+runs and the transfer and track decks therefore run at reltol 1e-6 and vntol 1e-9, with the
+transistor runs at a step of 80 ps. The settings can be changed through MODEL_RELTOL, MODEL_VNTOL, MODEL_STEP_PS,
 MODEL_FIT_RELTOL and MODEL_FIT_VNTOL, and MODEL_JOBS limits the ngspice runs at once, which
 otherwise all start together. Each run's CPU seconds are printed (transistor_cpu_s, fit_cpu_s).
 
@@ -813,14 +818,18 @@ otherwise all start together. Each run's CPU seconds are printed (transistor_cpu
      - Value
      - Run
    * - model SFDR, noise off
-     - 109.72 dB
-     - model bench at 6c03d9f, model with the view built in that run
+     - 109.61 dB
+     - CI run at 88fb9af, model with the view built in that run
    * - transistor SFDR, same stimulus
-     - 112.60 dB
-     - model bench at 6c03d9f, extracted OTA and CMFB
+     - 111.42 dB
+     - CI run at 88fb9af, extracted OTA and CMFB
    * - magnitude of the difference (model_agreement, at most 3 dB)
-     - 2.87 dB
-     - model bench at 6c03d9f
+     - 1.81 dB
+     - CI run at 88fb9af
+
+The noise deck keeps the corner's tolerance, because its figure comes from .noise at the operating point and the clock
+generator that it runs for phi2b's level finds no transient operating point at the tighter
+setting.
 
 The transistor figure was taken over the simulator's settings with `make convergence`, which runs
 the model bench at tt for each setting and writes build/convergence/summary.txt. The figure
@@ -892,9 +901,12 @@ transistor runs on the shared machine, in minutes where it was recorded so with 
      -
      - model bench at 6c1ed0c
 
-On the converged transistor figure the model lies 3.46 dB off, outside the 3 dB of the
-specification, while the bench's setting gives 2.87 dB. The row is met in the bench only because
-its reference sits 0.58 dB below the converged figure. In both records the largest spur is the
+The convergence path was run on the circuit before the common-mode replica, the lower fold
+reference, the route capacitors and the merged OTA netlist (6c1ed0c to 305f88a). There the model
+lay 3.46 dB from the converged transistor figure, outside the 3 dB of the specification, while the
+bench's setting gave 2.87 dB, so the row was met there only because the reference sat 0.58 dB
+below the converged figure. On the present circuit the bench's setting gives 1.81 dB (CI run at
+88fb9af), and the converged figure was not run again on it. In both records the largest spur is the
 third harmonic, at -113.2 dBc in the converged transistor run and -109.7 dBc in the model, 9
 degrees apart in phase, so the model overstates the same harmonic.
 
@@ -1063,107 +1075,119 @@ settles at in each corner (a parameter of each corner in signoff/ota.toml) and a
 +-45 mV.
 
 Each transient bench's time step was chosen by a convergence run at tt, in which the bench was
-run again at half its step, and is kept where the two agree within 2 %. The figures below come
-from single `signoff sim` runs with the extracted OTA and CMFB on the present circuit, except
-where a row names the last CI run or an earlier circuit. The CPU times are the longest run of each
-bench in the last CI run, with all eight cores loaded.
+run again at half its step, and is kept where the two agree within 2 %. The step figures come from
+single `signoff sim` runs with the extracted OTA and CMFB on the circuit of their time, or the run
+that a row names. The last column gives the wall time of each run in the CI run at 88fb9af, with
+all eight cores loaded, from the times of the files in its run folders. ngspice runs one thread
+a run, but the sfdr and model benches run several ngspice runs side by side, so for part of the
+CI run the machine had more runs than cores and these times are upper bounds of the CPU.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Prints
+     - Runs in CI
      - Step
      - Figure at the step
      - Figure at half the step
-     - CPU time
+     - Time a run in CI
    * - function
-     - error_mv, stress_v, junction_v
+     - 4
      - 160 ps
      - 0.5169 mV
      - 0.5178 mV
-     - 117 s
+     - 92 s to 119 s
    * - settle
-     - error_mv
+     - 4
      - 80 ps
      - 0.029445 mV at ss_cold
      - 0.043555 mV at 40 ps and ss_cold with the first-cut OTA pair (0.043525 mV at 80 ps)
-     - 92 s
+     - 60 s to 63 s
    * - sfdr
-     - sfdr_db, from scripts/sfdr.tcl on the 64 held samples of both parts
+     - 9, each of two parts side by side
      - 40 ps
-     - 101.83 dB (last CI run, whole record)
+     - 101.83 dB (whole record, CI run at ea6921f)
      - 103.4 dB (whole record)
-     - 870 s for the whole record; 297 s and 338 s for the two parts at tt, unloaded
+     - 359 s to 592 s, two ngspice runs each
    * - pedestal
-     - spread_mv, advance_ns
+     - 9
      - 160 ps
      - 0.2567 mV, 0.4819 ns
      - 0.2558 mV, 0.4817 ns
-     - 91 s
+     - 67 s to 86 s
    * - wake, wake_mid, wake_late, wake_edge
-     - wake_ns, consumer_wake_ns, valid_unsettled, stress_v, junction_v
+     - 16
      - 160 ps
      - 159.95 ns, 159.95 ns, 0, 1.2518 V, 0.2088 V, the largest of the four benches
      - 159.95 ns, 159.95 ns, 0, 1.2521 V, 0.2088 V, eight-copy deck in a run to 420 ns
-     - 937 s at ss_cold for the eight-copy deck; 157 s to 174 s a bench at ss_cold, unloaded
+     - 85 s to 162 s
    * - power_down
-     - idd_ua
+     - 1
      - 1 ns
      - 0.71361 uA at ff_hot
      - 0.71361 uA at ff_hot, before the input bootstraps
-     - 14 s
+     - 13 s
    * - active
-     - idd_ma
+     - 1
      - 80 ps
      - 0.82417 mA
      - 0.82419 mA, before the input bootstraps
-     - 77 s
+     - 62 s
    * - startup
-     - settle_ns and one settle time for each line
+     - 4
      - 400 ps
      - 80 ns at tt and 200 ns at ss_cold, every line as at 200 ps
      - 80 ns and 200 ns
-     - 397 s, at ff_hot
+     - 234 s to 275 s
    * - offset
-     - offset_mv
+     - 20
      - 80 ps
      - samples within 0.4 uV of the 40 ps run, before the input bootstraps
      -
-     - 30 s to 51 s per sample, in the CI run at 3bf50e3
+     - 20 s to 37 s
    * - reference
-     - pedestal_mv, formula_mv, overlap_mv at five input levels
+     - 4
      - 10 ps
      - -7.9185 mV
      - -7.9138 mV
-     - 9 s
+     - 12 s to 19 s
    * - model
-     - model_sfdr_db, transistor_sfdr_db, sfdr_delta_db, the parameters, the settings and the CPU
-       seconds
-     - 80 ps for the transistor samples and the transfer deck, 10 ps for the track deck, all at
+     - 1, with up to seven ngspice runs side by side
+     - 80 ps for the transistor samples and the transfer deck, 10 ps for the track deck, at
        reltol 1e-6 and vntol 1e-9
      - 112.60 dB (model bench at 6c03d9f); track time constants as at 2 ps within 0.02 ps
      - 111.86 dB (make convergence at 02fc518); 113.18 dB at reltol 1e-7 (see the model)
-     - 1550 s over the four transistor runs and 213 s for the parameter decks, two ngspice runs
-       at a time (model bench at 6c03d9f)
-   * - cmfb_settle
-     - error_mv
+     - 485 s; its four transistor runs took 1337 s of CPU and its parameter decks 214 s
+   * - cmfb_settle (cmfb configuration)
+     - 4
      - 20 ps
-     - 0.0878 mV
+     - 0.0878 mV (first cut of the deck)
      - 0.0877 mV
-     - 32 s for the four corners
-   * - noise, stability
-     - noise_uvrms; pm_deg, cm_pm_deg, booster_pm_deg
+     - 134 s to 145 s
+   * - ota_gain (ota configuration)
+     - 12
+     - DC sweep
+     -
+     -
+     - 14 s to 29 s
+   * - noise
+     - 4
      - 20 ps, for the end-of-phase levels only
      -
      -
-     - 15 s; 31 s
+     - 48 s to 50 s
+   * - stability
+     - 4
+     - 20 ps, for the end-of-phase levels only
+     -
+     -
+     - 95 s to 102 s
    * - logic, flow
-     - failures, unknown_outputs; setup_slack_ns, hold_slack_ns, route_violations
+     - 1 each
      -
      -
      -
-     - 42 s; 131 s
+     - 45 s; 80 s
 
 The settle figure at tt is 0.7 uV, where the change between steps is numerical (0.58 uV at
 160 ps), so its convergence is given at ss_cold, where 160 ps gives 0.029507 mV. The sfdr figure
@@ -1272,36 +1296,34 @@ Known limitations
 -----------------
 
 * The start-up row is missed at ss_cold by one read, 100.05 ns against 100 ns, and at the
-  crossings ss_cold_bcs and ss_hot_bcs by two, 120.05 ns. tt, ss_hot and ff_hot give 40.05 ns, as
-  do the crossings ff_hot_low and ff_cold_high. These figures come from single `signoff sim` runs
-  of the startup bench on the present circuit with the extracted OTA and CMFB, made after the
-  last CI run. The failing read is the last one of the preset, where the outputs are held at
-  vocm. During the preset the summing nodes float about 80 mV above vsum, where the OTA needs
-  about 1.5 mV less on vcmfb than the common-mode replica gives, so the OTA pulls the outputs
-  3.4 mV under vocm, while in operation the held output common mode at +FS lies 3.6 mV above it
-  (ss_cold, startup deck run outside signoff). A switch that held the summing nodes at vsum during the
-  preset removed that step, but the outputs then left the preset high while vcmref was still
-  settling, and the first track phase missed instead (120.05 ns at ss_cold), so it was taken out
-  again. The attempts are in the design failures.
-* Vocm and vsum are fixed fractions of vdd, so the output common mode follows the supply: it is
-  442 mV at ss_cold (1.14 V) and 549 mV at ff_hot (1.26 V) in the stability bench of the last CI
-  run. With the common-mode replica it settles at 474.8 mV at ss_cold in a single stability run
-  on the present circuit. The input common-mode range of 0.45 V to 0.55 V holds at both supplies,
-  where the crossing runs give at least 86.8 dB of SFDR and at most 0.31 mV of pedestal spread.
-* The largest junction forward bias is 0.28 V at the crossing of slow devices, fast passives,
+  crossings ss_cold_bcs and ss_hot_bcs by two, 120.05 ns. tt, ss_hot and ff_hot give 40.05 ns
+  (CI run at 88fb9af), as do the crossings ff_hot_low and ff_cold_high (make crossings at
+  2206ce3). The failing read is the last one of the preset, where the outputs are held at vocm.
+  During the preset the summing nodes float above vsum, where the OTA needs less on vcmfb than
+  the common-mode replica gives, so the OTA pulls the outputs under vocm, while in operation the
+  held output common mode at +FS lies a few millivolts above it. A switch that held the summing
+  nodes at vsum during the preset removed that step, but the outputs then left the preset high
+  while vcmref was still settling, and the first track phase missed instead (120.05 ns at
+  ss_cold), so it was taken out again. The attempts are in the design failures.
+* Vocm and vsum are fixed fractions of vdd, so the output common mode follows the supply: the
+  closed hold loop settles at 475 mV at ss_cold (1.14 V) and 525 mV at ff_hot (1.26 V) in the
+  stability bench (CI run at 88fb9af). The input common-mode range of 0.45 V to 0.55 V holds at
+  both supplies, where the crossing runs give at least 85.6 dB of SFDR and at most 0.34 mV of
+  pedestal spread.
+* The largest junction forward bias is 0.277 V at the crossing of slow devices, fast passives,
   1.14 V and -40 C, in the phi2b booster's plate well, against the 0.3 V bound.
-* The offset of 3.60 mV at 3 sigma rests on 20 seeds, which give it to about 16 %.
-* The sfdr bench's figures at tt, ss_hot and ff_hot, above 100 dB, lie near the simulator's own
-  floor at the project's reltol of 1e-4: the same deck at tt gave 101.8 dB in CI, 103.4 dB at
-  20 ps and 107.9 dB at reltol 1e-5. The figure that sets the row, at ss_cold, is static
-  distortion near -89 dBc, well above that floor.
-* The model's SFDR agreement at tt is 2.87 dB in the model bench, whose transistor reference at
-  reltol 1e-6 and 80 ps lies 0.58 dB below the converged 113.18 dB. Against the converged figure
-  the model is 3.46 dB off, outside the 3 dB of the specification. Its third harmonic comes from
-  the tracking asymmetry of the plates and from the cubic (see the model).
+* The offset of 3.25 mV at 3 sigma rests on 20 seeds, which give it to about 16 %.
+* The sfdr bench's figures at tt, ss_hot and ff_hot, near or above 100 dB, lie near the
+  simulator's own floor at the project's reltol of 1e-4. The figure that sets the row, at
+  ss_cold, is static distortion near -87 dBc, well above that floor.
+* The model's agreement at tt is 1.81 dB against the bench's reference at reltol 1e-6 and 80 ps.
+  On the circuit on which the convergence path was run, that reference lay 0.58 dB below the
+  converged transistor figure, and the model 3.46 dB from it. The model's third harmonic comes
+  from the tracking asymmetry of the plates and from the cubic (see the model).
+* The ci-wall-time item of the pending list: see the CPU table.
 * Only the OTA and the CMFB are drawn. The sampler, the bias, the clock generator and the
-  sequencer's cells are simulated from their schematics, and their wiring is estimated. The
-  sequencer is placed and routed on its own, for timing.
+  sequencer's cells are simulated from their schematics, and the routes between the blocks are
+  estimated from a floorplan. The sequencer is placed and routed on its own, for timing.
 * The logic bench resolves a release inside the synchroniser's recovery window in one way only,
   so metastability is not simulated, and it draws no input below 20 mV, where the unsettled
   output is as close to steady state as a settled one.

@@ -29,56 +29,55 @@ described in doc/datasheet.rst.
 
 ## Results
 
-The figures below come from the last CI run, `.ci/run` in a clean clone, which took 2146 s on 8
-cores (over the 30 minutes that CI aims at) and whose `signoff run signoff/turret_track.toml` ended with SIGNOFF OPEN. The analog rows
-simulate the whole circuit with the OTA and the CMFB extracted from their drawn layouts and the
-sampler, bias, clock generator and sequencer (mapped to sg13g2_stdcell) from their schematics. The
-model row compares the real-number model with those transistors, the logic rows run the model and
-the sequencer's RTL in Icarus, and the flow rows time the routed sequencer. Rows that are not met
-stand in signoff/pending with their reasons.
-The table gives the figures of the CI run at 3bf50e3. The last CI run, at ea6921f, printed the same
-open and stretch figures, and its run folder was emptied by a later `signoff run --release`, as the
-datasheet's results section explains.
+The figures below come from the CI run at 88fb9af, `.ci/run` in a clean clone with an empty
+HOME, which took 1891 s on 8 cores and printed 163 passed, 0 failed. Its `signoff run` gave
+SIGNOFF PASS on signoff/ota.toml and signoff/cmfb.toml and SIGNOFF OPEN on
+signoff/turret_track.toml, where the start-up row at ss_cold is the only failure and stands in
+signoff/pending. The analog rows simulate the whole circuit with the OTA and the CMFB extracted
+from their drawn layouts and the sampler, bias, clock generator and sequencer (mapped to
+sg13g2_stdcell) from their schematics, with estimated routes between the blocks. The model row
+compares the real-number model with those transistors, the logic rows run the model and the
+sequencer's RTL in Icarus, and the flow rows time the routed sequencer. The commits after 88fb9af
+change the documents and run the three configurations side by side.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| function_typical, function: largest held-sample error | <= 5 mV | 0.52 | 0.65 | 0.71 | 0.45 | function |
-| hold_settling: error after a full-scale step | <= 0.5 mV | 0.0007 | 0.029 | 0.0037 | 0.0033 | settle |
-| sfdr: 29 cycles in 64 samples, 11.33 MHz | >= 58 dB | 101.8 | 88.8 | 103.7 | 98.0 | sfdr |
-| sfdr_mismatch: five fixed seeds at tt | >= 58 dB | 98.7 to 101.9 | | | | sfdr |
-| sfdr_typical (stretch) | >= 66 dB | 101.8 | | | | sfdr |
-| pedestal_spread: -FS, 0 and +FS | <= 1 mV | 0.26 | 0.27 | 0.32 | 0.31 | pedestal |
-| wake: release to the end of the first settled hold | <= 240 ns | 159.95 | 159.95 | 159.95 | 159.95 | wake |
-| power_down_current | <= 5 uA | | | | 0.74 | power_down |
-| active_current | <= 1.6 mA | 0.82 | | | | active |
-| noise at 85 C, estimate from .noise and kT/(beta Cs) | <= 300 uV | 231 | 223 | 223 | 241 | noise |
-| stability: differential phase margin | >= 60 deg | 68.2 | 66.8 | 69.6 | 68.3 | stability |
-| cm_stability: common-mode phase margin | >= 45 deg | 82.5 | 80.8 | 82.2 | 82.9 | stability |
-| startup: bias, vocm, vsum, vcmfb and output common mode within 1 % | <= 100 ns | 80 | 200, unmet | 180, unmet | 160, unmet | startup |
-| model_agreement: model SFDR less transistor SFDR, magnitude | <= 3 dB | 4.34, unmet | | | | model |
+| function_typical, function: largest held-sample error | <= 5 mV | 0.52 | 0.65 | 0.71 | 0.46 | function |
+| hold_settling: error after a full-scale step | <= 0.5 mV | 0.0003 | 0.036 | 0.0038 | 0.0027 | settle |
+| sfdr: 29 cycles in 64 samples, 11.33 MHz | >= 58 dB | 96.9 | 86.6 | 104.1 | 96.8 | sfdr |
+| sfdr_mismatch: five fixed seeds at tt | >= 58 dB | 99.7 to 104.7 | | | | sfdr |
+| sfdr_typical (stretch) | >= 66 dB | 96.9 | | | | sfdr |
+| pedestal_spread: -FS, 0 and +FS | <= 1 mV | 0.26 | 0.28 | 0.32 | 0.33 | pedestal |
+| wake: release to the end of the first settled hold, four release phases | <= 240 ns | 159.95 | 159.95 | 159.95 | 159.95 | wake, wake_mid, wake_late, wake_edge |
+| power_down_current | <= 5 uA | | | | 0.83 | power_down |
+| active_current | <= 1.6 mA | 1.17 | | | | active |
+| noise at 85 C, estimate from .noise and kT/(beta Cs) | <= 300 uV | 234 | 226 | 226 | 245 | noise |
+| stability: differential phase margin | >= 60 deg | 67.5 | 66.1 | 68.9 | 67.6 | stability |
+| cm_stability: common-mode phase margin | >= 45 deg | 83.0 | 81.1 | 82.7 | 83.5 | stability |
+| startup: bias, vocm, vsum, vcmfb and output common mode within 1 % | <= 100 ns | 40.05 | 100.05, unmet | 40.05 | 40.05 | startup |
+| model_agreement: model SFDR less transistor SFDR, magnitude | <= 3 dB | 1.81 | | | | model |
 | logic_bench: failed checks of the sequencer's testbench | 0 | 0 | | | | logic |
 | logic_reset: unknown outputs after reset, RTL and netlist | 0 | 0 | | | | logic |
 | flow_setup: worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | 0.514 | | | | flow |
 | flow_hold: worst hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.124 | | | | flow |
 | flow_route: violations after detailed routing | 0 | 0 | | | | flow |
-| offset (stretch): 3 sigma of 20 fixed seeds | +-4 mV | 2.56 | | | | offset |
+| offset (stretch): 3 sigma about the mean of 20 fixed seeds | +-4 mV | 3.25 | | | | offset |
 | reference_pedestal (stretch, printed): plain switch at 0.5 V | none | -7.92 | -6.39 | -6.41 | -9.90 | reference |
-| consumer_wake (project): first sample a consumer accepts | <= 240 ns | 159.95 | 159.95 | 159.95 | 159.95 | wake |
-| valid_unsettled (project): unsettled samples flagged valid | 0 | 0 | 0 | 0 | 0 | wake |
-| pedestal_mismatch (project): five fixed seeds at tt | <= 1 mV | 0.253 to 0.257 | | | | pedestal |
-| wake_stress (project): boosted devices over the wake-up | <= 1.5 V | 1.25 | 1.45 | 1.24 | 1.29 | wake |
+| consumer_wake and its three phase rows (project): first sample a consumer accepts | <= 240 ns | 159.95 | 159.95 | 159.95 | 159.95 | wake benches |
+| valid_unsettled and its three phase rows (project): unsettled samples flagged valid | 0 | 0 | 0 | 0 | 0 | wake benches |
+| pedestal_mismatch (project): five fixed seeds at tt | <= 1 mV | 0.252 to 0.260 | | | | pedestal |
+| wake_stress and its three phase rows (project): boosted devices over the wake-up | <= 1.5 V | 1.25 | 1.45 | 1.25 | 1.29 | wake benches |
 | function_stress (project): boosted devices in operation | <= 1.5 V | 1.25 | 1.45 | 1.24 | 1.29 | function |
-| wake_junction (project): junction forward bias over the wake-up | <= 0.3 V | 0.21 | 0.24 | 0.20 | 0.22 | wake |
-| function_junction (project): junction forward bias in operation | <= 0.3 V | 0.21 | 0.24 | 0.20 | 0.22 | function |
+| wake_junction and its three phase rows (project): junction forward bias over the wake-up | <= 0.3 V | 0.21 | 0.24 | 0.19 | 0.22 | wake benches |
+| function_junction (project): junction forward bias in operation | <= 0.3 V | 0.21 | 0.24 | 0.19 | 0.22 | function |
 | advance (project): bottom plate ahead of the input switch | >= 0.3 ns | 0.48 | 0.58 | 0.69 | 0.43 | pedestal |
-| booster_stability (project): gain-boost loop phase margin | >= 45 deg | 53.0 | 51.2 | 56.0 | 54.7 | stability |
-| ota_gain (ota configuration, OTA alone): open-loop gain over the output swing | >= 66 dB | 70.7 | 72.0 | 67.9 | 69.2 | ota_gain |
-| cmfb_settle (cmfb configuration): common-mode settling | <= 1 mV | 0.088 | 0.70 | 0.36 | 0.17 | cmfb_settle |
+| booster_stability (project): gain-boost loop phase margin | >= 45 deg | 52.8 | 50.6 | 55.9 | 55.4 | stability |
+| ota_gain (ota configuration, OTA alone): open-loop gain over the output swing at the settled common mode and +-45 mV | >= 66 dB | 70.3 | 71.8 | 66.9 | 67.9 | ota_gain |
+| cmfb_settle (cmfb configuration): common-mode settling | <= 1 mV | 0.014 | 0.196 | 0.178 | 0.019 | cmfb_settle |
 
-The model's agreement cannot be decided at tt, because both spectra lie below -110 dBc, where
-the transistor figure moves by more than 3 dB with the simulator's settings. The datasheet gives
-the runs. The crossings of the ranges and an input-frequency sweep, run by `make crossings` outside
-CI, are recorded in the datasheet.
+The crossings of the ranges, an input-frequency sweep and the convergence of the model's
+transistor reference, run by `make crossings` and `make convergence` outside CI, are recorded in
+the datasheet.
 
 ## Set-up
 
