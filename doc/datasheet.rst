@@ -174,7 +174,8 @@ three configurations in signoff/. In the view "extracted OTA and CMFB" the whole
 simulated with those two blocks extracted from their layouts (the OTA's fingers merged, see
 layout) and the sampler, bias, clock generator and mapped sequencer from their schematics with
 estimated routes. The commits after 88fb9af change the documents and the order in which CI runs
-the three configurations, which moves no figure. The plots come from the same run and from the
+the three configurations and the benches, which moves no figure: the CI run at 74ab6a1 gave the
+same figures in 1697 s. The plots come from the same run and from the
 crossing runs, by `make plots`.
 
 .. list-table::
@@ -1198,99 +1199,73 @@ quarter slower at ss_cold, so it is not used.
 CPU time
 --------
 
-A CI run in a clean clone before the split took 2589 s of wall time and 301 CPU minutes on 8
-cores. Of those, the nine sfdr runs took about 920 s each and the four wake runs about 990 s each,
-and the wake runs could start only when the sfdr runs freed the pool. The split benches were run alone, one or two
-ngspice runs at a time, and their CPU times below are unloaded. With all eight cores loaded the
-same runs took about 1.45 times as long in CI.
+CI aims at 30 minutes on 8 cores, and must finish within 120 minutes on a machine of 2 cores, so
+the whole run must stay near 200 CPU minutes with no run that holds the pool's end. A CI run in a
+clean clone at 6c1ed0c took 2589 s of wall time and 301 CPU minutes on 8 cores. Its nine sfdr runs
+took about 920 s each and its four wake runs about 990 s each, and the wake runs could start only
+when the sfdr runs freed the pool.
 
-Nearly all of the CPU goes into evaluating the transistors. In the whole sfdr record at tt (run
-stat_sfdr_tt, the deck run outside signoff with ngspice's rusage) the matrix load took 574 s of 630 s. The
-record has 85483 time points, 7147 of them rejected, and 2.6 Newton iterations a point, at the
-40 ps limit for most of its 2.71 us. The whole circuit holds 594 transistors: 202 in the mapped
-sequencer, 185 in the OTA, 102 in the clock generator, 43 in the bias, 35 in the sampler and 27 in
-the CMFB, with 290 extracted capacitors in the OTA and CMFB. The first sfdr part run to 700 ns at
-tt took 155.5 s, and 100.4 s with the sequencer replaced by ideal sources that step its outputs
-at the edges that its RTL gives, with the same number of time points and iterations (run seq_cost,
-outside signoff and CI). The mapped sequencer thus costs about a third of every transient run,
-although its outputs stand still while the sfdr, function, pedestal, settle and offset benches
-read their samples. The eight-copy wake deck (run stat_wake_tt) had 16851 equations, 6033 time
-points with 1151 rejected, and 3.3 iterations a point.
-Each two-copy wake deck has 4221 equations and about 5700 time points, so the split saves 30 % of
-the wake CPU at tt (runs split_wake*_tt). At ss_cold it saves 5 % (runs split_wake*_ss_cold and
-stat_wake_ss_cold), because there the small decks need 3.8 to 5.0 iterations a point against 3.5
-in the eight-copy deck. The stress figure at ss_cold depends on where the time points fall on the
-boosted edges: the four two-copy decks give 1.4515 V to 1.4525 V, wake at half the step 1.4479 V
-(run half_wake_ss_cold), and the eight-copy deck 1.4674 V, against 1.5 V. The junction figure
-there is 0.2395 V to 0.2405 V in the two-copy decks and 0.2341 V in the eight-copy deck. The
-wake times and flags agree, and the held samples at tt agree within 0.2 uV.
+Nearly all of the CPU goes into evaluating transistors. In the whole sfdr record at tt (run
+stat_sfdr_tt, the deck run outside signoff with ngspice's rusage) the matrix load took 574 s of
+630 s. The record has 85483 time points, 7147 of them rejected, and 2.6 Newton iterations a point,
+at the 40 ps limit for most of its 2.71 us. The whole circuit then held 594 transistors: 202 in the
+mapped sequencer, 185 in the extracted OTA (one for each finger and dummy), 102 in the clock
+generator, 43 in the bias, 35 in the sampler and 27 in the CMFB. The first sfdr part run to 700 ns
+at tt took 155.5 s, and 100.4 s with the sequencer replaced by ideal sources that step its outputs
+at the edges its RTL gives (run seq_cost, outside signoff and CI). The mapped sequencer thus costs
+about a third of every transient run, although its outputs stand still while the sfdr, function,
+pedestal, settle and offset benches read their samples. It stays, because the specification asks
+for the logic that acts during a run on transistors.
 
-The sfdr record simulates 140 ns of wake-up before its first sample and, before this change,
-50 ns after its last. Every part now ends 1 ns after its last read, and the offset and settle
-benches end 1.2 ns after theirs instead of 81 ns and 50 ns.
+Five changes cut the CPU and the pool's tail, each keeping every row, corner, sample, fault and
+case:
 
-The second sfdr part's own wake-up and its two thrown samples add 220 ns, about 5 % of the whole
-record's CPU, and halve its wall time. The parts agree with the whole record: 101.90 dB against
-101.83 dB at tt (runs parts2_tt and stat_sfdr_tt) and 88.64 dB against 88.77 dB at ss_cold (runs
-parts2_ss_cold and whole_ss_cold, the part deck run as one part). The first part's samples equal
-the whole record's, and the second part's lie within 0.4 uV of them at tt and 7.4 uV at ss_cold.
-Four parts, as in the model bench, would add about a fifth (776 s against 631 s at tt in run
-parts4_tt), for little gain in a pool that is full anyway. That run also threw two samples away in
-its first part, and gave 104.45 dB at tt. The first sample a consumer accepts lies 18 uV from the
-value that the same input gives two samples later, and this wake-up residue alone raises the
-third harmonic from -104.4 dBc to -101.8 dBc in the whole record.
+* The eight-copy wake deck became four decks of two copies, one for each release phase, with the
+  project's rows holding the three new benches to the wake limits. Each two-copy deck has 4221
+  equations against 16851, and the split saves 30 % of the wake CPU at tt and 5 % at ss_cold
+  (runs split_wake*_tt, split_wake*_ss_cold and stat_wake_ss_cold), where the small decks need
+  more iterations a point.
+* The sfdr bench runs its record as two parts of 32 samples side by side (scripts/sfdr_parts.tcl).
+  The second part's own wake-up and two thrown samples add about 5 % of the record's CPU and halve
+  its wall time. The parts agree with the whole record: 101.90 dB against 101.83 dB at tt and
+  88.64 dB against 88.77 dB at ss_cold (runs parts2_tt, stat_sfdr_tt, parts2_ss_cold and
+  whole_ss_cold). Four parts, as in the model bench, added about a fifth (run parts4_tt).
+* The sfdr parts, the offset and the settle decks end 1 ns after their last read, instead of 50 ns,
+  81 ns and 50 ns after it, which halves the offset runs.
+* The whole circuit simulates the extracted OTA with its equal fingers merged into m copies of one
+  instance (45 instances instead of 185), which is the same circuit and takes a quarter off the
+  function bench (see layout).
+* The three sign-off configurations run side by side, the two blocks' while the model's view is
+  built, and the three wake phases' project rows come first among the project's rows, so that
+  their benches do not start last.
 
-The totals below are CI minutes with all cores loaded, and the estimates scale them by the ratio of
-the unloaded runs after and before. Two seeds of the offset bench (runs offset_old and offset_new)
-and the settle bench at ss_cold (runs settle_old and settle_new) gave the same figures to the last
-digit printed.
+The model bench's transistor reference at reltol 1e-6 and vntol 1e-9 (see the model) added about
+600 s of CPU, and the review's repairs added the clock generator fixtures, the three common modes
+of ota_gain and the clock generator and extracted OTA in cmfb_settle.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Runs in CI
-     - Step
-     - CPU a run, before
-     - CPU a run, after
-     - CPU total, before
-     - CPU total, after (estimate)
-   * - wake
-     - 4, then 16
-     - 160 ps
-     - 655 s at tt, 698 s at ss_cold, one eight-copy deck
-     - 101 s to 119 s at tt, 157 s to 174 s at ss_cold, each of four decks
-     - 66 min
-     - 54 min
-   * - sfdr
-     - 9, each of one part, then of two side by side
-     - 40 ps
-     - 631 s at tt to 2.71 us, 626 s at ss_cold to 2.661 us, whole record
-     - 642 s at tt, 657 s at ss_cold, both parts
-     - 138 min
-     - 143 min
-   * - offset
-     - 20
-     - 80 ps
-     - about 35 s at tt
-     - about 18 s at tt
-     - 13 min
-     - 7 min
-   * - settle
-     - 4
-     - 80 ps
-     - about 92 s at ss_cold
-     - about 89 s at ss_cold
-     - 6 min
-     - 6 min
+   * - CI run
+     - Wall time on 8 cores
+     - CPU
+   * - 6c1ed0c, before these changes
+     - 2589 s
+     - 301 min
+   * - 88fb9af, configurations one after another
+     - 1891 s
+     - not measured
+   * - 956647d, configurations side by side
+     - 1828 s
+     - 214 min (user and system time of .ci/run and its children)
+   * - 74ab6a1, the blocks' sign-off during the model's view, wake phase rows first
+     - 1697 s
+     - 207 min
 
-With these changes and the model bench's tighter transistor reference, which adds about 22 CPU
-minutes, CI is estimated at about 310 CPU minutes with all cores loaded, against 301 before. That
-is at least 39 minutes of wall time on 8 cores, so the 30 minutes that CI aims at are still
-missed. On 2 cores it is about 107 minutes if each core runs as fast as one core of this machine
-with the others idle, and about 155 minutes if it runs as fast as a loaded one. The longest single
-runs are now a startup run (about 400 s loaded) and an sfdr part (about 490 s loaded), so no run
-holds the end of the pool by itself.
+The last run is within the 30 minutes that CI aims at, by 103 s. On 2 cores its 207 CPU minutes
+take at least 104 minutes of wall time, and less if each core runs faster than on a loaded 8-core
+machine, within the 120 minutes of CI's limit but with little margin. The longest single runs are an sfdr run of two parts (about 600 s loaded), the model bench
+(about 500 s, with up to seven ngspice runs) and a startup run (about 250 s).
 
 Known limitations
 -----------------
@@ -1320,7 +1295,8 @@ Known limitations
   On the circuit on which the convergence path was run, that reference lay 0.58 dB below the
   converged transistor figure, and the model 3.46 dB from it. The model's third harmonic comes
   from the tracking asymmetry of the plates and from the cubic (see the model).
-* The ci-wall-time item of the pending list: see the CPU table.
+* CI took 1697 s on 8 cores in the last run, within its 30 minutes by 103 s, and needs about
+  104 minutes on 2 cores (see the CPU time).
 * Only the OTA and the CMFB are drawn. The sampler, the bias, the clock generator and the
   sequencer's cells are simulated from their schematics, and the routes between the blocks are
   estimated from a floorplan. The sequencer is placed and routed on its own, for timing.

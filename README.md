@@ -38,7 +38,8 @@ from their drawn layouts and the sampler, bias, clock generator and sequencer (m
 sg13g2_stdcell) from their schematics, with estimated routes between the blocks. The model row
 compares the real-number model with those transistors, the logic rows run the model and the
 sequencer's RTL in Icarus, and the flow rows time the routed sequencer. The commits after 88fb9af
-change the documents and run the three configurations side by side.
+change the documents and the order in which CI runs the configurations and the benches, which
+moves no figure: the CI run at 74ab6a1 printed the same figures, 163 passed, 0 failed, in 1697 s.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
