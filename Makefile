@@ -30,7 +30,7 @@ xschem/cmfb.sch xschem/cmfb.sym &: xschem/cmfb.tcl xschem/schematic.tcl
 
 layout: $(LAYOUTS) build/merged/ota.spice
 
-# the ota's fingers merged into the schematic's devices for the whole-circuit benches, which spend
+# the ota's equal fingers merged into m copies of one instance for the whole-circuit benches, which spend
 # most of their time evaluating transistors
 build/merged/ota.spice: build/layout/ota.gds build/xschem/ota.spice scripts/merge_fingers.tcl
 	signoff extract signoff/ota.toml ota
