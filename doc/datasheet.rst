@@ -28,6 +28,11 @@ release. The common-mode feedback is preset to its references until the third ri
 the clock generator begins its first track phase, and the falling edge that follows raises
 sample_valid.
 
+pd is the sequencer's only reset, so it must be high while vdd ramps up, or be raised once before
+the block is first used. With pd held low from power-up the registers start in an unknown state.
+If armed and steady come up high, the preset is skipped and sample_valid rises at the first
+falling edge of clk while the bias is still starting, so a consumer accepts unsettled samples.
+
 Ports
 -----
 
@@ -57,7 +62,7 @@ Ports
    * - pd
      - digital input
      - high is power-down
-     - asynchronous
+     - asynchronous, high while vdd ramps up
    * - iref
      - analog input
      - 10 uA into the pin
@@ -301,14 +306,16 @@ crossing runs, by `make plots`.
      - 1.452
      - 1.241
      - 1.286
-   * - largest junction forward bias over the wake-up, four phases (wake benches)
+   * - largest junction forward bias in the phi2b booster and the input bootstraps over the
+       wake-up, four phases (wake benches)
      - at most 0.3 V
      - extracted OTA and CMFB
      - 0.209
      - 0.239
      - 0.195
      - 0.220
-   * - largest junction forward bias in operation (function)
+   * - largest junction forward bias in the phi2b booster and the input bootstraps in operation
+       (function)
      - at most 0.3 V
      - extracted OTA and CMFB
      - 0.209
@@ -531,7 +538,7 @@ not written and the figures were read from the runs' logs.
      - 1.165
      - 1.294
      - 1.222
-   * - largest junction forward bias (function)
+   * - largest junction forward bias in the phi2b booster and the input bootstraps (function)
      - at most 0.3 V
      - 0.277
      - 0.206
@@ -1285,8 +1292,11 @@ Known limitations
   stability bench (CI run at 88fb9af). The input common-mode range of 0.45 V to 0.55 V holds at
   both supplies, where the crossing runs give at least 85.6 dB of SFDR and at most 0.34 mV of
   pedestal spread.
-* The largest junction forward bias is 0.277 V at the crossing of slow devices, fast passives,
-  1.14 V and -40 C, in the phi2b booster's plate well, against the 0.3 V bound.
+* The largest junction forward bias in the phi2b booster and the input bootstraps is 0.277 V at
+  the crossing of slow devices, fast passives, 1.14 V and -40 C, in the phi2b booster's plate
+  well, against the 0.3 V bound. The clock generator's feedback nodes fb1 and fb2 are pulled below
+  vss in every period, which forward-biases the drain junction of XMfb2_n by more than 0.3 V and
+  puts more than 1.5 V across XMfb2_p, and no row holds them.
 * The offset of 3.25 mV at 3 sigma rests on 20 seeds, which give it to about 16 %.
 * The sfdr bench's figures at tt, ss_hot and ff_hot, near or above 100 dB, lie near the
   simulator's own floor at the project's reltol of 1e-4. The figure that sets the row, at

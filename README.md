@@ -69,8 +69,8 @@ moves no figure: the CI run at 74ab6a1 printed the same figures, 163 passed, 0 f
 | pedestal_mismatch (project): five fixed seeds at tt | <= 1 mV | 0.252 to 0.260 | | | | pedestal |
 | wake_stress and its three phase rows (project): boosted devices over the wake-up | <= 1.5 V | 1.25 | 1.45 | 1.25 | 1.29 | wake benches |
 | function_stress (project): boosted devices in operation | <= 1.5 V | 1.25 | 1.45 | 1.24 | 1.29 | function |
-| wake_junction and its three phase rows (project): junction forward bias over the wake-up | <= 0.3 V | 0.21 | 0.24 | 0.19 | 0.22 | wake benches |
-| function_junction (project): junction forward bias in operation | <= 0.3 V | 0.21 | 0.24 | 0.19 | 0.22 | function |
+| wake_junction and its three phase rows (project): junction forward bias in the phi2b booster and the input bootstraps over the wake-up | <= 0.3 V | 0.21 | 0.24 | 0.19 | 0.22 | wake benches |
+| function_junction (project): junction forward bias in the phi2b booster and the input bootstraps in operation | <= 0.3 V | 0.21 | 0.24 | 0.19 | 0.22 | function |
 | advance (project): bottom plate ahead of the input switch | >= 0.3 ns | 0.48 | 0.58 | 0.69 | 0.43 | pedestal |
 | booster_stability (project): gain-boost loop phase margin | >= 45 deg | 52.8 | 50.6 | 55.9 | 55.4 | stability |
 | ota_gain (ota configuration, OTA alone): open-loop gain over the output swing at the settled common mode and +-45 mV | >= 66 dB | 70.3 | 71.8 | 66.9 | 67.9 | ota_gain |
