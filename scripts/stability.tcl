@@ -42,15 +42,24 @@ proc stability::subckt {netlist name} {
     fail "no complete .subckt $name in the netlist"
 }
 
-# the ota with each booster loop cut at the cascode gates: every nmos gated by gbp or gbn
-# takes its gate from a new port, and gbp, gbn become ports too
-proc stability::open_boosters {lines} {
+# a cell with loops cut at gates: every nmos gated by one of the nets takes its gate from a new
+# port net_gate, and an inner net becomes a port too
+proc stability::open_gates {lines nets} {
     set header [lindex $lines 0]
     if {![regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $header -> name ports]} {
         fail "cannot read the subckt line '$header'"
     }
-    set opened [list ".subckt ${name}_open [string trim $ports] gbp gbp_gate gbn gbn_gate"]
-    set cut [dict create gbp 0 gbn 0]
+    set ports [regexp -all -inline {\S+} $ports]
+    set opened {}
+    set cut [dict create]
+    foreach net $nets {
+        dict set cut $net 0
+        if {$net ni $ports} {
+            lappend ports $net
+        }
+        lappend ports ${net}_gate
+    }
+    lappend opened ".subckt ${name}_open [join $ports { }]"
     foreach line [lrange $lines 1 end] {
         set fields [regexp -all -inline {\S+} $line]
         if {[regexp -nocase {^x} [lindex $fields 0]] && [llength $fields] >= 6
@@ -65,20 +74,42 @@ proc stability::open_boosters {lines} {
     }
     dict for {net count} $cut {
         if {$count == 0} {
-            fail "no nmos gate on $net, so the booster loop cannot be cut"
+            fail "no nmos gate on $net in $name, so its loop cannot be cut"
         }
     }
     return $opened
 }
 
-# the stability deck with the opened ota and, after the hold-state op, the booster loops
-# measured as the differential loop is: voltage then current injection at the cascode gates.
+# the ota's booster loops, cut at the cascode gates
+proc stability::open_boosters {lines} {
+    open_gates $lines {gbp gbn}
+}
+
+# the common-mode replica's booster loop, cut at its cascode gate, and its vcmref loop, cut at
+# the gate of its diode-connected cm sink
+proc stability::open_replica {lines} {
+    open_gates $lines {cm_gb vcmref}
+}
+
+# each cut loop: its probe sources, the driven side and the gate side of the cut, and its figures
+namespace eval stability {
+    variable cut_loops {
+        {probe bstp driver gbpd gate gbpg pm booster_pm_p_deg unity booster_unity_p_mhz dc booster_dc_p_db}
+        {probe bstn driver gbnd gate gbng pm booster_pm_n_deg unity booster_unity_n_mhz dc booster_dc_n_db}
+        {probe repb driver cmgbd gate cmgbg pm replica_booster_pm_deg unity replica_booster_unity_mhz dc replica_booster_dc_db}
+        {probe repv driver vcmref gate vcmrefg pm replica_pm_deg unity replica_unity_mhz dc replica_dc_db}
+    }
+}
+
+# the stability deck with the opened ota and bias and, after the hold-state op, each cut loop
+# measured as the differential loop is: voltage then current injection at the gate.
 # the rest of the control section is dropped, because the track-state op of the opened ota
 # did not converge at ff and -40 C and its figures come from the plain deck anyway
-proc stability::booster_deck {deck} {
+proc stability::cut_deck {deck} {
+    variable cut_loops
     set lines [lrange [split $deck \n] 1 end]
     set out {}
-    set replaced 0
+    set replaced [dict create ota 0 bias 0]
     set inserted 0
     set hold 0
     set saved 0
@@ -87,29 +118,40 @@ proc stability::booster_deck {deck} {
             continue
         }
         if {[regexp {^xota\s+(.*\S)\s+ota\s*$} $line -> nodes]} {
-            set line "xota $nodes gbpd gbpg gbnd gbng ota_open"
-            lappend out $line
-            lappend out "vbstp gbpg gbpd dc 0 ac 0"
-            lappend out "ibstp 0 gbpg dc 0 ac 0"
-            lappend out "vbstn gbng gbnd dc 0 ac 0"
-            lappend out "ibstn 0 gbng dc 0 ac 0"
-            incr replaced
+            lappend out "xota $nodes gbpd gbpg gbnd gbng ota_open"
+            lappend out {*}[probes [lrange $cut_loops 0 1]]
+            dict incr replaced ota
+            continue
+        }
+        if {[regexp {^xbias\s+(.*\S)\s+bias\s*$} $line -> nodes]} {
+            lappend out "xbias $nodes cmgbd cmgbg vcmrefg bias_open"
+            lappend out {*}[probes [lrange $cut_loops 2 3]]
+            dict incr replaced bias
             continue
         }
         if {[regexp {^save\s} $line]} {
-            append line " gbpd gbpg gbnd gbng vbstp#branch vbstn#branch"
+            foreach loop $cut_loops {
+                append line " [dict get $loop driver] [dict get $loop gate]"
+            }
+            foreach loop $cut_loops {
+                append line " v[dict get $loop probe]#branch"
+            }
             incr saved
         }
         lappend out $line
         if {[string trim $line] eq "* hold state"} {
             set hold 1
         } elseif {$hold && !$inserted && [string trim $line] eq "op"} {
-            lappend out {*}[booster_control]
+            foreach loop $cut_loops {
+                lappend out {*}[loop_control $loop]
+            }
             incr inserted
         }
     }
-    if {$replaced != 1} {
-        fail "the deck has $replaced ota instances named xota, one is needed"
+    dict for {cell count} $replaced {
+        if {$count != 1} {
+            fail "the deck has $count $cell instances named x$cell, one is needed"
+        }
     }
     if {$saved != 1} {
         fail "the deck has $saved save lines in its control section, one is needed"
@@ -120,34 +162,43 @@ proc stability::booster_deck {deck} {
     return [join $out \n]
 }
 
-proc stability::booster_control {} {
+# a 0 V source across each cut and a current source into its gate side
+proc stability::probes {loops} {
     set lines {}
-    foreach side {p n} {
-        lappend lines \
-            "alter @vbst$side\[acmag\] = 1" \
+    foreach loop $loops {
+        dict with loop {
+            lappend lines "v$probe $gate $driver dc 0 ac 0" "i$probe 0 $gate dc 0 ac 0"
+        }
+    }
+    return $lines
+}
+
+proc stability::loop_control {loop} {
+    dict with loop {
+        return [list \
+            "alter @v$probe\[acmag\] = 1" \
             "ac dec 40 1k 10g" \
-            "let tv = -v(gb${side}d)/v(gb${side}g)" \
+            "let tv = -v($driver)/v($gate)" \
             "set vplot = \$curplot" \
-            "alter @vbst$side\[acmag\] = 0" \
-            "alter @ibst$side\[acmag\] = 1" \
+            "alter @v$probe\[acmag\] = 0" \
+            "alter @i$probe\[acmag\] = 1" \
             "ac dec 40 1k 10g" \
-            "let iv = vbst$side#branch" \
+            "let iv = v$probe#branch" \
             "let ti = iv/(1 - iv)" \
             "let tv = {\$vplot}.tv" \
             "let t = (tv*ti - 1)/(tv + ti + 2)" \
             "let tdb = db(t)" \
             "let tph = 180/pi*cph(t)" \
-            "meas ac booster_dc_$side find tdb at=1e3" \
-            "meas ac booster_unity_$side when tdb=0" \
-            "meas ac booster_phase_$side find tph when tdb=0" \
-            "let margin = 180 + booster_phase_$side" \
-            "let unity = booster_unity_$side/1e6" \
-            "echo booster_pm_${side}_deg = \$&margin" \
-            "echo booster_unity_${side}_mhz = \$&unity" \
-            "echo booster_dc_${side}_db = \$&booster_dc_$side" \
-            "alter @ibst$side\[acmag\] = 0"
+            "meas ac ${probe}_dc find tdb at=1e3" \
+            "meas ac ${probe}_unity when tdb=0" \
+            "meas ac ${probe}_phase find tph when tdb=0" \
+            "let margin = 180 + ${probe}_phase" \
+            "let unity = ${probe}_unity/1e6" \
+            "echo $pm = \$&margin" \
+            "echo $unity = \$&unity" \
+            "echo $dc = \$&${probe}_dc" \
+            "alter @i$probe\[acmag\] = 0"]
     }
-    return $lines
 }
 
 # the decks run in the run folder, so an include named from the project root gets its full path
@@ -214,22 +265,24 @@ proc stability::main {arguments} {
     }
 
     set opened [join [open_boosters [subckt $netlist ota]] \n]
-    set boosters [file join $directory boosters.sp]
-    write_text $boosters "booster loops of the ota\n$includes\n$opened\n[booster_deck $deck]\n"
-    set booster_figures [figures [run_deck $boosters] {^booster_}]
-    foreach name {booster_pm_p_deg booster_pm_n_deg} {
-        if {![dict exists $booster_figures $name]} {
-            fail "the booster deck printed no $name"
+    append opened \n[join [open_replica [subckt $netlist bias]] \n]
+    set cut [file join $directory cut.sp]
+    write_text $cut "booster loops of the ota and loops of the common-mode replica\n$includes\n$opened\n[cut_deck $deck]\n"
+    set cut_figures [figures [run_deck $cut] {^(booster|replica)_}]
+    variable cut_loops
+    foreach loop $cut_loops {
+        if {![dict exists $cut_figures [dict get $loop pm]]} {
+            fail "the cut-loop deck printed no [dict get $loop pm]"
         }
     }
 
     dict for {name value} $loop_figures {
         puts "$name = $value"
     }
-    dict for {name value} $booster_figures {
+    dict for {name value} $cut_figures {
         puts "$name = $value"
     }
-    set worst [expr {min([dict get $booster_figures booster_pm_p_deg], [dict get $booster_figures booster_pm_n_deg])}]
+    set worst [expr {min([dict get $cut_figures booster_pm_p_deg], [dict get $cut_figures booster_pm_n_deg])}]
     puts "booster_pm_deg = $worst"
 }
 
