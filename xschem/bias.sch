@@ -435,13 +435,13 @@ C {devices/lab_pin.sym} 6480 -800 0 0 {name=l342 lab=feed_gate}
 C {devices/lab_pin.sym} 6520 -770 0 1 {name=l343 lab=cm_at}
 C {devices/lab_pin.sym} 6520 -800 0 1 {name=l344 lab=vdd}
 T {25 uA like the ota booster tail, but from the feed line, which is up before vbp. on vbp the replica cascode came on late and vcmref swung from 0.44 V to 0.13 V} 6440 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6500 -660 0 0 {name=Mcm_ad l=1u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6500 -660 0 0 {name=Mcm_ad l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 6520 -690 0 1 {name=l345 lab=cm_at}
 C {devices/lab_pin.sym} 6480 -660 0 0 {name=l346 lab=cm_ref}
 C {devices/lab_pin.sym} 6520 -630 0 1 {name=l347 lab=cm_ad}
 C {devices/lab_pin.sym} 6520 -660 0 1 {name=l348 lab=vdd}
-T {copy of an ota booster, so cm_fold sits at the fold reference with the booster offset of the ota} 6440 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6500 -520 0 0 {name=Mcm_ao l=1u w=40u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {the ota booster's tail and mirror with a 10/1 pair, for less gm on the half cascode and a quarter of the gate load on cm_fold. the ota's 40/1 pair left this loop 8.5 deg at ss_cold, because vcmref also feeds cm_fold through the cm sink} 6440 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6500 -520 0 0 {name=Mcm_ao l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 6520 -550 0 1 {name=l349 lab=cm_at}
 C {devices/lab_pin.sym} 6480 -520 0 0 {name=l350 lab=cm_fold}
 C {devices/lab_pin.sym} 6520 -490 0 1 {name=l351 lab=cm_gb}
@@ -456,3 +456,28 @@ C {devices/lab_pin.sym} 6520 -270 0 1 {name=l357 lab=cm_gb}
 C {devices/lab_pin.sym} 6480 -240 0 0 {name=l358 lab=cm_ad}
 C {devices/lab_pin.sym} 6520 -210 0 1 {name=l359 lab=vss}
 C {devices/lab_pin.sym} 6520 -240 0 1 {name=l360 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3700 -660 0 0 {name=Cwire_cm_gb model=cparasitic C=17f spiceprefix=X}
+C {devices/lab_pin.sym} 3700 -690 0 1 {name=l361 lab=cm_gb}
+C {devices/lab_pin.sym} 3700 -630 0 1 {name=l362 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3780 -660 0 0 {name=Cwire_cm_ad model=cparasitic C=12f spiceprefix=X}
+C {devices/lab_pin.sym} 3780 -690 0 1 {name=l363 lab=cm_ad}
+C {devices/lab_pin.sym} 3780 -630 0 1 {name=l364 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3860 -660 0 0 {name=Cwire_cm_at model=cparasitic C=6f spiceprefix=X}
+C {devices/lab_pin.sym} 3860 -690 0 1 {name=l365 lab=cm_at}
+C {devices/lab_pin.sym} 3860 -630 0 1 {name=l366 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3940 -660 0 0 {name=Cwire_cm_fold model=cparasitic C=40f spiceprefix=X}
+C {devices/lab_pin.sym} 3940 -690 0 1 {name=l367 lab=cm_fold}
+C {devices/lab_pin.sym} 3940 -630 0 1 {name=l368 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4020 -660 0 0 {name=Cwire_cm_ref model=cparasitic C=19f spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -690 0 1 {name=l369 lab=cm_ref}
+C {devices/lab_pin.sym} 4020 -630 0 1 {name=l370 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4100 -660 0 0 {name=Cwire_cm_src model=cparasitic C=24f spiceprefix=X}
+C {devices/lab_pin.sym} 4100 -690 0 1 {name=l371 lab=cm_src}
+C {devices/lab_pin.sym} 4100 -630 0 1 {name=l372 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4180 -660 0 0 {name=Cwire_cm_tail model=cparasitic C=21f spiceprefix=X}
+C {devices/lab_pin.sym} 4180 -690 0 1 {name=l373 lab=cm_tail}
+C {devices/lab_pin.sym} 4180 -630 0 1 {name=l374 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4260 -660 0 0 {name=Cwire_cm_rd model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 4260 -690 0 1 {name=l375 lab=cm_rd}
+C {devices/lab_pin.sym} 4260 -630 0 1 {name=l376 lab=vss}
+T {replica inner nodes, from the wiring extracted on the same nodes of the ota} 3640 -600 0 0 0.2 0.2 {}
