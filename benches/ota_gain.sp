@@ -23,8 +23,10 @@ cloadn outn 0 0.5p
 ecm vcmfb 0 vol='v(vcmref) + 20 * ((v(outp) + v(outn)) / 2 - {cm_settled} - {cm_shift})'
 
 * starting guess at the balanced state, without which the operating point at ss_cold needs
-* ngspice's transient fallback
+* ngspice's transient fallback. the replica's fold node is guessed too, because without it that
+* fallback did not end within the bench's time-out at ff_hot with the common mode 45 mV high
 .nodeset v(outp)={0.417 * vdd} v(outn)={0.417 * vdd} v(xota.foldp)={0.167 * vdd} v(xota.foldn)={0.167 * vdd}
++ v(xbias.cm_fold)={0.167 * vdd}
 
 .control
 set noaskquit
