@@ -132,16 +132,25 @@ Blocks
 
 The common-mode reference vcmref comes from a replica of half of one OTA side in the bias cell:
 a branch source and PMOS cascode, half a tail side feeding half an input device whose gate is at
-vsum, a sink and a cm sink in the OTA's own 15 um fingers, and an NMOS cascode boosted by a copy
-of an OTA booster against a copy of the OTA's fold reference. The cm sink's gate is tied to the
-replica's output node, so vcmref settles at the gate level where the half side balances, which is
-the level that the OTA's cm sinks need at that corner. The CMFB presets vcmfb to vcmref until the
-third edge and refreshes from it, so the switched-capacitor loop is left with mismatch only. In
-an operating-point run outside signoff of the bias schematic with the extracted OTA, its inputs at vsum
-and its outputs held at vocm, vcmref lies within 0.4 mV of the vcmfb at which the OTA carries no
-common-mode current, at the four corners and the four crossings. The replica draws 150 uA, and the
-vbp and vbn diodes carry 200 uA and 100 uA, so that the bias has settled when the preset ends. In
-power-down the replica's gates sit at their rails and vcmref is clamped to vss.
+vsum, a sink and a cm sink in the OTA's own 15 um fingers, and an NMOS cascode boosted against a
+copy of the OTA's fold reference. The cm sink's gate is tied to the replica's output node, so
+vcmref settles at the gate level where the half side balances, which is the level that the OTA's
+cm sinks need at that corner. The CMFB presets vcmfb to vcmref until the third edge and refreshes
+from it, so the switched-capacitor loop is left with mismatch only. In an operating-point run
+outside signoff of the bias schematic with the merged extracted OTA, its inputs at vsum and its
+outputs held at vocm, vcmref lies within 0.34 mV of the vcmfb at which the OTA carries no
+common-mode current, at the four corners and the four crossings (run at 59cdae3). The replica
+draws 150 uA, and the vbp and vbn diodes carry 200 uA and 100 uA, so that the bias has settled
+when the preset ends. In power-down the replica's gates sit at their rails and vcmref is clamped
+to vss.
+
+The replica has two loops of its own: its booster loop, and the loop from vcmref through the cm
+sink to the fold node and back through the cascode. The replica's cascode is half the OTA's and
+drains into vcmref, which also drives the fold node through the cm sink. Its booster therefore
+has the tail and mirror of an OTA booster but a 10/1 pair in place of the 40/1 one, with less gm
+and a lighter gate on the fold node. The stability bench cuts both loops at their gates, and the
+results give their margins. Until the bias cell is drawn, the replica's inner nodes carry wire
+estimates taken from the extracted wiring of the same OTA nodes, 6 fF to 40 fF.
 
 Changes from the published circuit
 ----------------------------------
@@ -174,14 +183,13 @@ Results
 -------
 
 The table lists each row of the specification and of the project with its figure from the CI run
-at 88fb9af, `.ci/run` in a clean clone, which took 1891 s on 8 cores and ran `signoff run` on the
+at 0a4db9b, `.ci/run` in a clean clone, which took 2432 s on 8 cores and ran `signoff run` on the
 three configurations in signoff/. In the view "extracted OTA and CMFB" the whole circuit is
 simulated with those two blocks extracted from their layouts (the OTA's fingers merged, see
 layout) and the sampler, bias, clock generator and mapped sequencer from their schematics with
-estimated routes. The commits after 88fb9af change the documents and the order in which CI runs
-the three configurations and the benches, which moves no figure: the CI run at 74ab6a1 gave the
-same figures in 1697 s. The plots come from the same run and from the
-crossing runs, by `make plots`.
+estimated routes. The commits after 0a4db9b change the documents and the pending list only. The spectrum and wake
+plots come from the same run, and the other plots from the crossing runs at 2206ce3, by the
+commands of `make plots`.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +207,7 @@ crossing runs, by `make plots`.
      - 0.52
      - 0.65
      - 0.71
-     - 0.46
+     - 0.45
    * - hold settling after a full-scale step (settle)
      - at most 0.5 mV
      - extracted OTA and CMFB
@@ -210,10 +218,10 @@ crossing runs, by `make plots`.
    * - SFDR at 11.33 MHz (sfdr)
      - at least 58 dB
      - extracted OTA and CMFB
-     - 96.9
-     - 86.6
-     - 104.1
-     - 96.8
+     - 97.5
+     - 86.2
+     - 105.0
+     - 97.3
    * - pedestal spread, -FS to +FS (pedestal)
      - at most 1 mV
      - extracted OTA and CMFB
@@ -285,6 +293,20 @@ crossing runs, by `make plots`.
      - 50.6
      - 55.9
      - 55.4
+   * - gain-boost loop phase margin of the common-mode replica (stability)
+     - at least 45 deg
+     - extracted OTA and CMFB
+     - 60.9
+     - 57.2
+     - 63.5
+     - 76.2
+   * - vcmref loop phase margin of the common-mode replica (stability)
+     - at least 45 deg
+     - extracted OTA and CMFB
+     - 82.2
+     - 88.1
+     - 85.0
+     - 82.3
    * - start-up of bias, vocm, vsum, vcmfb and output common mode to 1 % (startup)
      - at most 100 ns
      - extracted OTA and CMFB
@@ -302,7 +324,7 @@ crossing runs, by `make plots`.
    * - largest boosted-device voltage in operation (function)
      - at most 1.5 V
      - extracted OTA and CMFB
-     - 1.247
+     - 1.246
      - 1.452
      - 1.241
      - 1.286
@@ -312,7 +334,7 @@ crossing runs, by `make plots`.
      - extracted OTA and CMFB
      - 0.209
      - 0.239
-     - 0.195
+     - 0.194
      - 0.220
    * - largest junction forward bias in the phi2b booster and the input bootstraps in operation
        (function)
@@ -340,14 +362,14 @@ crossing runs, by `make plots`.
    * - CMFB common-mode settling (cmfb_settle)
      - at most 1 mV
      - extracted OTA and CMFB
-     - 0.014
-     - 0.196
-     - 0.178
-     - 0.019
+     - 0.010
+     - 0.184
+     - 0.188
+     - 0.028
    * - model SFDR less transistor SFDR, magnitude (model)
      - at most 3 dB
      - model against extracted OTA and CMFB
-     - 1.81
+     - 1.80
      -
      -
      -
@@ -393,13 +415,15 @@ pedestal spread between 0.252 mV and 0.260 mV. The untrimmed offset of 20 fixed 
 mean of 0.085 mV and a standard deviation of 1.054 mV (samples from -1.51 mV to 1.99 mV), so
 3 sigma about the mean reaches 3.25 mV, within the 4 mV stretch goal. A block deck of the OTA with
 200 seeds, run outside CI on the OTA as first drawn, gave 3.7 to 4.0 mV, so 20 seeds do not settle
-the margin. The noise figure is an estimate, because ngspice has no periodic noise analysis: it is
-the output noise of the hold configuration from .noise plus the sampled term 2kT/(beta Cs) for
-both sides. The SFDR at ss_cold, 86.6 dB, is 2.2 dB below the previous CI run's, and the typical
-figure 96.9 dB against 101.8 dB. That run had neither the common-mode replica, the lower fold
-reference, the route capacitors nor the new OTA rows, and which of them moved it was not run
-apart. The start-up row is missed at ss_cold by one 20 ns read, for the reason given under known
-limitations.
+the margin. Seven of eight fixed seeds of the stability bench at ss_cold give the common-mode
+replica's booster loop 56.3 to 59.0 degrees and its vcmref loop 87.8 to 88.3 degrees (a
+`signoff sim` run at 59cdae3, outside CI). The eighth gave no figure, because the plain hold-loop
+deck found no operating point in the track state. The noise figure is an estimate, because
+ngspice has no periodic noise analysis: it is the output noise of the hold configuration from
+.noise plus the sampled term 2kT/(beta Cs) for both sides. The SFDR is 86.2 dB at ss_cold and
+97.5 dB at tt, against 86.6 dB and 96.9 dB in the CI run at 88fb9af, before the common-mode
+replica's booster pair and inner wire loads changed. The start-up row is missed at ss_cold by one
+20 ns read, for the reason given under known limitations.
 
 .. image:: plots/sfdr_spectrum.png
 
@@ -464,10 +488,12 @@ The sign-off corners pair slow devices with low supply and fast devices with hig
 crossings` runs each block's shortest bench at the crossings below, outside CI, with the extracted
 OTA and CMFB, and the sfdr and pedestal benches at ss_cold and ff_hot with the input common mode at
 the edges of its window, and sfdr at the slow and cold crossing with the common mode at 0.55 V.
-The figures come from one run of `make -k -j4 crossings` at 2206ce3, whose analog circuit is the
-one of the CI run named under results. Passives are fast (bcs) at every crossing. The two
-start-up runs that miss the row end the make with an error, so the summary file of the target was
-not written and the figures were read from the runs' logs.
+The stability and startup rows come from those benches' crossing runs at 59cdae3, the circuit of
+the CI run named under results. The other rows come from one run of `make -k -j4 crossings` at
+2206ce3, before the common-mode replica's booster pair and inner wire loads changed, and were not
+run again. Passives are fast (bcs) at every crossing. The start-up runs that miss the row end the
+make with an error, so the summary file of the target was not written and the figures were read
+from the runs' logs.
 
 .. list-table::
    :header-rows: 1
@@ -496,6 +522,18 @@ not written and the figures were read from the runs' logs.
      - 56.8
      - 49.3
      - 58.3
+   * - replica gain-boost loop phase margin (stability)
+     - at least 45 deg
+     - 56.7
+     - 75.9
+     - 58.2
+     - 63.6
+   * - replica vcmref loop phase margin (stability)
+     - at least 45 deg
+     - 85.4
+     - 82.6
+     - 79.5
+     - 82.8
    * - noise at 85 C (noise)
      - at most 300 uV
      - 244
@@ -654,7 +692,7 @@ from the last CI run.
    * - OTA fold nodes
      - 20 fF
      - 62.6 fF and 61.0 fF
-     - open-loop gain over the output swing at least 67.9 dB at every corner against 66 dB
+     - lowest open-loop gain over the output swing 66.88 dB, at ss_hot, against 66 dB
        (ota_gain)
    * - OTA outputs
      - 15 fF
@@ -663,7 +701,7 @@ from the last CI run.
    * - CMFB vcmfb
      - 5 fF
      - 10 fF
-     - CMFB settling within 0.70 mV at every corner against 1 mV (cmfb_settle)
+     - CMFB settling within 0.19 mV at every corner against 1 mV (cmfb_settle)
    * - CMFB refresh capacitor bottom plates
      - 1 fF
      - 7.3 fF to 9.1 fF
@@ -767,6 +805,8 @@ limited to the slew rate. Before the bias restart time has passed since pd fell,
 held at 0 V differential. The clock generator's enables are modelled as in the circuit, so the
 first track phase starts at the third edge after the release. The output common mode settles
 to its fraction of vdd with tau_s. The noise draw is seeded from the name "held sample noise".
+The typical view below is the one committed at 59cdae3, built by `make model-view` on the
+schematic bias and the extracted OTA and CMFB.
 
 .. list-table::
    :header-rows: 1
@@ -775,10 +815,10 @@ to its fraction of vdd with tau_s. The noise draw is seeded from the name "held 
      - Typical view
      - Block run
    * - gain, offset
-     - 0.999494, -0.093 uV
+     - 0.999494, -0.003 uV
      - benches/model/transfer.sp, whole circuit, DC inputs at -FS, 0, +FS/2 and +FS
    * - k2, k3
-     - -9.13e-7 /V, -9.94e-5 /V^2
+     - 5.00e-8 /V, -1.028e-4 /V^2
      - benches/model/transfer.sp
    * - tau0, tau1, tau2, rising plate
      - 97.4 ps, 15.4 ps/V, 4.3 ps/V^2
@@ -788,10 +828,10 @@ to its fraction of vdd with tau_s. The noise draw is seeded from the name "held 
      - 98.4 ps, 16.7 ps/V, 3.6 ps/V^2
      - benches/model/track.sp
    * - hold time constant tau_s, slew rate
-     - 1.491 ns, 0.500 V/ns
+     - 1.527 ns, 0.499 V/ns
      - benches/model/transfer.sp, the +FS hold
    * - hold noise
-     - 213 uV rms
+     - 215 uV rms
      - benches/noise.sp at 27 C, an estimate from .noise and kT/(beta Cs)
    * - bias restart time
      - 37.5 ns
@@ -826,14 +866,14 @@ otherwise all start together. Each run's CPU seconds are printed (transistor_cpu
      - Value
      - Run
    * - model SFDR, noise off
-     - 109.61 dB
-     - CI run at 88fb9af, model with the view built in that run
+     - 109.59 dB
+     - CI run at 0a4db9b, model with the view built in that run
    * - transistor SFDR, same stimulus
-     - 111.42 dB
-     - CI run at 88fb9af, extracted OTA and CMFB
+     - 111.39 dB
+     - CI run at 0a4db9b, extracted OTA and CMFB
    * - magnitude of the difference (model_agreement, at most 3 dB)
-     - 1.81 dB
-     - CI run at 88fb9af
+     - 1.80 dB
+     - CI run at 0a4db9b
 
 The noise deck keeps the corner's tolerance, because its figure comes from .noise at the operating point and the clock
 generator that it runs for phi2b's level finds no transient operating point at the tighter
@@ -913,8 +953,8 @@ The convergence path was run on the circuit before the common-mode replica, the 
 reference, the route capacitors and the merged OTA netlist (6c1ed0c to 305f88a). There the model
 lay 3.46 dB from the converged transistor figure, outside the 3 dB of the specification, while the
 bench's setting gave 2.87 dB, so the row was met there only because the reference sat 0.58 dB
-below the converged figure. On the present circuit the bench's setting gives 1.81 dB (CI run at
-88fb9af), and the converged figure was not run again on it. In both records the largest spur is the
+below the converged figure. On the present circuit the bench's setting gives 1.80 dB (CI run at
+0a4db9b), and the converged figure was not run again on it. In both records the largest spur is the
 third harmonic, at -113.2 dBc in the converged transistor run and -109.7 dBc in the model, 9
 degrees apart in phase, so the model overstates the same harmonic.
 
@@ -1078,7 +1118,10 @@ generator, driven by a clock through 50 ohm. The stability and noise decks drive
 sources, because their .op, .ac and .noise analyses need fixed levels. Each first runs the clock
 generator on its own clock with a sampler as its load, reads phi2b at the end of its third hold,
 sets the phi2b source to that level and resets the circuit before its own analyses. All three
-print phi2b_high_v. ota_gain holds the output common mode at the level that the closed hold loop
+print phi2b_high_v. The stability bench runs its deck a second time with the OTA's booster loops
+cut at the cascode gates and the common-mode replica's booster and vcmref loops cut at its
+cascode and cm sink gates, each measured after the hold-state operating point by voltage and
+current injection. ota_gain holds the output common mode at the level that the closed hold loop
 settles at in each corner (a parameter of each corner in signoff/ota.toml) and at that level
 +-45 mV.
 
@@ -1268,19 +1311,26 @@ of ota_gain and the clock generator and extracted OTA in cmfb_settle.
    * - 74ab6a1, the blocks' sign-off during the model's view, wake phase rows first
      - 1697 s
      - 207 min
+   * - 0a4db9b, the common-mode replica's loops cut
+     - 2432 s
+     - 296 min
 
-The last run is within the 30 minutes that CI aims at, by 103 s. On 2 cores its 207 CPU minutes
-take at least 104 minutes of wall time, and less if each core runs faster than on a loaded 8-core
-machine, within the 120 minutes of CI's limit but with little margin. The longest single runs are an sfdr run of two parts (about 600 s loaded), the model bench
-(about 500 s, with up to seven ngspice runs) and a startup run (about 250 s).
+The last run misses the 30 minutes that CI aims at by 632 s, and its 296 CPU minutes need at
+least 148 minutes on 2 cores, over the 120 minutes of CI's limit. The machine of this run was
+slower than that of the runs before it: on it the function bench at tt took 104 s of CPU, against
+84 s at c296723, and the circuit of 25b9df8, before the replica's booster changed, took 116 s in a
+run beside it. The
+change itself adds two loops to the stability bench's cut-loop deck. The longest single runs are
+an sfdr run of two parts (up to 778 s loaded), the model bench (720 s, with up to seven ngspice
+runs) and a startup run (up to 399 s).
 
 Known limitations
 -----------------
 
 * The start-up row is missed at ss_cold by one read, 100.05 ns against 100 ns, and at the
   crossings ss_cold_bcs and ss_hot_bcs by two, 120.05 ns. tt, ss_hot and ff_hot give 40.05 ns
-  (CI run at 88fb9af), as do the crossings ff_hot_low and ff_cold_high (make crossings at
-  2206ce3). The failing read is the last one of the preset, where the outputs are held at vocm.
+  (CI run at 0a4db9b), as do the crossings ff_hot_low and ff_cold_high (crossing runs at
+  59cdae3). The failing read is the last one of the preset, where the outputs are held at vocm.
   During the preset the summing nodes float above vsum, where the OTA needs less on vcmfb than
   the common-mode replica gives, so the OTA pulls the outputs under vocm, while in operation the
   held output common mode at +FS lies a few millivolts above it. A switch that held the summing
@@ -1288,10 +1338,10 @@ Known limitations
   while vcmref was still settling, and the first track phase missed instead (120.05 ns at
   ss_cold), so it was taken out again. The attempts are in the design failures.
 * Vocm and vsum are fixed fractions of vdd, so the output common mode follows the supply: the
-  closed hold loop settles at 475 mV at ss_cold (1.14 V) and 525 mV at ff_hot (1.26 V) in the
-  stability bench (CI run at 88fb9af). The input common-mode range of 0.45 V to 0.55 V holds at
-  both supplies, where the crossing runs give at least 85.6 dB of SFDR and at most 0.34 mV of
-  pedestal spread.
+  closed hold loop settles at 474.6 mV at ss_cold (1.14 V) and 525.4 mV at ff_hot (1.26 V) in
+  the stability bench (CI run at 0a4db9b). The input common-mode range of 0.45 V to 0.55 V holds
+  at both supplies, where the crossing runs at 2206ce3 give at least 85.6 dB of SFDR and at most
+  0.34 mV of pedestal spread.
 * The largest junction forward bias in the phi2b booster and the input bootstraps is 0.277 V at
   the crossing of slow devices, fast passives, 1.14 V and -40 C, in the phi2b booster's plate
   well, against the 0.3 V bound. The clock generator's feedback nodes fb1 and fb2 are pulled below
@@ -1301,12 +1351,12 @@ Known limitations
 * The sfdr bench's figures at tt, ss_hot and ff_hot, near or above 100 dB, lie near the
   simulator's own floor at the project's reltol of 1e-4. The figure that sets the row, at
   ss_cold, is static distortion near -87 dBc, well above that floor.
-* The model's agreement at tt is 1.81 dB against the bench's reference at reltol 1e-6 and 80 ps.
+* The model's agreement at tt is 1.80 dB against the bench's reference at reltol 1e-6 and 80 ps.
   On the circuit on which the convergence path was run, that reference lay 0.58 dB below the
   converged transistor figure, and the model 3.46 dB from it. The model's third harmonic comes
   from the tracking asymmetry of the plates and from the cubic (see the model).
-* CI took 1697 s on 8 cores in the last run, within its 30 minutes by 103 s, and needs about
-  104 minutes on 2 cores (see the CPU time).
+* CI took 2432 s and 296 CPU minutes on 8 cores in the last run, over its 30 minutes, and needs
+  at least 148 minutes on 2 cores, over CI's 120 (see the CPU time).
 * Only the OTA and the CMFB are drawn. The sampler, the bias, the clock generator and the
   sequencer's cells are simulated from their schematics, and the routes between the blocks are
   estimated from a floorplan. The sequencer is placed and routed on its own, for timing.

@@ -345,3 +345,26 @@ the CI run that the datasheet names.
        each figure and its CPU. The bench's reference and the model's parameter decks run at
        reltol 1e-6 and vntol 1e-9, 0.58 dB from the converged figure.
      - make convergence, recorded in the datasheet; model_agreement at tt.
+
+Review after closing
+--------------------
+
+The common-mode replica, the split benches and the repairs of the drawn core's review were read
+again. The row below has its fix and test. The other findings of that reading are not yet taken
+up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The replica's booster, a full OTA booster on half its cascode, had 8.5 degrees at ss_cold,
+       and no bench cut its loops.
+     - major
+     - A 10/1 booster pair, and wire loads on the replica's inner nodes.
+     - replica_booster_stability and replica_stability at every corner.

@@ -432,3 +432,47 @@ its own estimate of the gate fringe on top of the extracted wiring, 53 fF more a
 in a deck of the OTA alone. scripts/merge_fingers.tcl now merges only fingers that are equal in
 every parameter, as m copies of one instance with every parameter kept, which is the same
 circuit: 45 instances and the stability figures equal to Magic's to five digits.
+
+Gain-boost loop of the common-mode replica
+------------------------------------------
+
+The replica's booster was a full copy of the OTA's booster, with its 40/1 pair, driving a cascode
+of half the OTA's width. Cut at the replica's cascode gate in the stability bench, its loop had
+15.7 degrees of margin at tt, 8.5 at ss_cold, 23.0 at ss_hot and 42.0 at ff_hot, against the
+45 degrees that the OTA's boosters are held to (single `signoff sim` runs at tt and ss_cold, the
+same deck by hand at ss_hot and ff_hot). Half the gate load doubled the crossover, and the
+replica's cascode drains into vcmref, which also drives cm_fold through the cm sink, while the
+OTA's drains into a loaded output. The 40/1 pair's gate also loaded cm_fold, whose pole lay near
+the crossover. The figures of the attempts below come from the stability and startup benches
+with the extracted OTA and CMFB, in single `signoff sim` runs unless a deck run by hand is
+named.
+
+* A booster scaled to the half cascode (12.5 uA tail, 20/1 pair, 0.5/0.5 mirror) with wire loads
+  on the replica's inner nodes gave 44.9 degrees at ss_cold and 43.9 at ff, 1.26 V, -40 C (the
+  cut-loop deck by hand).
+* The same with a 7 um by 7 um cap_cmim on cm_gb gave 65.2 degrees at ss_cold, but half the tail
+  current now charged a larger load on cm_gb. Start-up went from 40.05 ns to 60.05 ns at tt and
+  from 100.05 ns to 120.05 ns at ss_cold. In the startup deck run by hand with its waveforms
+  saved, vcmref overshot by 16 mV at tt and 14 mV at ss_cold at the first read after the
+  release, and the preset pulled vocm and the outputs down with it.
+* A 5/1 pair on the booster's own 25 uA tail and mirror gave 71.6 degrees at ss_cold, but
+  start-up went from 40.05 ns to 60.05 ns at ss_hot. In the deck run by hand, vcmref overshot by
+  1.7 mV at the second read there, and the output common mode missed that read by 5.8 mV against
+  4.7 mV allowed.
+
+The booster now has a 10/1 pair on the 25 uA tail and 1/0.5 mirror of the OTA's booster, which
+gives 57.2 degrees at ss_cold and start-up as before, 40.05 ns at tt, ss_hot and ff_hot and
+100.05 ns at ss_cold. vcmref stays within 0.34 mV of the level at which the OTA carries no
+common-mode current at the four corners and the four crossings, against 0.37 mV with the 40/1
+pair (the operating-point deck of the previous entries, run by hand).
+
+Operating point of ota_gain with the new replica booster
+--------------------------------------------------------
+
+With the replica's 10/1 booster pair, the ota_gain deck at ff_hot with the output common mode
+45 mV high failed dynamic and true gmin stepping and source stepping, and ngspice's transient
+fallback did not end within the bench's time-out, in the first CI run at 59cdae3. The deck's
+starting guess held the OTA's nodes but none of the replica's, whose fold node closes two loops
+through the bias cell. A guess of 0.167 vdd on the replica's fold node, as on the OTA's, gives an
+operating point at once there, and the twelve points give the same gains as before, lowest
+66.88 dB at ss_hot (single `signoff sim` run of signoff/ota.toml, extracted OTA).

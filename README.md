@@ -29,25 +29,24 @@ described in doc/datasheet.rst.
 
 ## Results
 
-The figures below come from the CI run at 88fb9af, `.ci/run` in a clean clone with an empty
-HOME, which took 1891 s on 8 cores and printed 163 passed, 0 failed. Its `signoff run` gave
+The figures below come from the CI run at 0a4db9b, `.ci/run` in a clean clone with an empty
+HOME, which took 2432 s on 8 cores and printed 169 passed, 0 failed. Its `signoff run` gave
 SIGNOFF PASS on signoff/ota.toml and signoff/cmfb.toml and SIGNOFF OPEN on
 signoff/turret_track.toml, where the start-up row at ss_cold is the only failure and stands in
 signoff/pending. The analog rows simulate the whole circuit with the OTA and the CMFB extracted
 from their drawn layouts and the sampler, bias, clock generator and sequencer (mapped to
 sg13g2_stdcell) from their schematics, with estimated routes between the blocks. The model row
 compares the real-number model with those transistors, the logic rows run the model and the
-sequencer's RTL in Icarus, and the flow rows time the routed sequencer. The commits after 88fb9af
-change the documents and the order in which CI runs the configurations and the benches, which
-moves no figure: the CI run at 74ab6a1 printed the same figures, 163 passed, 0 failed, in 1697 s.
+sequencer's RTL in Icarus, and the flow rows time the routed sequencer. The commits after 0a4db9b
+change the documents and the pending list only.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| function_typical, function: largest held-sample error | <= 5 mV | 0.52 | 0.65 | 0.71 | 0.46 | function |
+| function_typical, function: largest held-sample error | <= 5 mV | 0.52 | 0.65 | 0.71 | 0.45 | function |
 | hold_settling: error after a full-scale step | <= 0.5 mV | 0.0003 | 0.036 | 0.0038 | 0.0027 | settle |
-| sfdr: 29 cycles in 64 samples, 11.33 MHz | >= 58 dB | 96.9 | 86.6 | 104.1 | 96.8 | sfdr |
-| sfdr_mismatch: five fixed seeds at tt | >= 58 dB | 99.7 to 104.7 | | | | sfdr |
-| sfdr_typical (stretch) | >= 66 dB | 96.9 | | | | sfdr |
+| sfdr: 29 cycles in 64 samples, 11.33 MHz | >= 58 dB | 97.5 | 86.2 | 105.0 | 97.3 | sfdr |
+| sfdr_mismatch: five fixed seeds at tt | >= 58 dB | 99.7 to 105.6 | | | | sfdr |
+| sfdr_typical (stretch) | >= 66 dB | 97.5 | | | | sfdr |
 | pedestal_spread: -FS, 0 and +FS | <= 1 mV | 0.26 | 0.28 | 0.32 | 0.33 | pedestal |
 | wake: release to the end of the first settled hold, four release phases | <= 240 ns | 159.95 | 159.95 | 159.95 | 159.95 | wake, wake_mid, wake_late, wake_edge |
 | power_down_current | <= 5 uA | | | | 0.83 | power_down |
@@ -56,7 +55,7 @@ moves no figure: the CI run at 74ab6a1 printed the same figures, 163 passed, 0 f
 | stability: differential phase margin | >= 60 deg | 67.5 | 66.1 | 68.9 | 67.6 | stability |
 | cm_stability: common-mode phase margin | >= 45 deg | 83.0 | 81.1 | 82.7 | 83.5 | stability |
 | startup: bias, vocm, vsum, vcmfb and output common mode within 1 % | <= 100 ns | 40.05 | 100.05, unmet | 40.05 | 40.05 | startup |
-| model_agreement: model SFDR less transistor SFDR, magnitude | <= 3 dB | 1.81 | | | | model |
+| model_agreement: model SFDR less transistor SFDR, magnitude | <= 3 dB | 1.80 | | | | model |
 | logic_bench: failed checks of the sequencer's testbench | 0 | 0 | | | | logic |
 | logic_reset: unknown outputs after reset, RTL and netlist | 0 | 0 | | | | logic |
 | flow_setup: worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | 0.514 | | | | flow |
@@ -72,9 +71,11 @@ moves no figure: the CI run at 74ab6a1 printed the same figures, 163 passed, 0 f
 | wake_junction and its three phase rows (project): junction forward bias in the phi2b booster and the input bootstraps over the wake-up | <= 0.3 V | 0.21 | 0.24 | 0.19 | 0.22 | wake benches |
 | function_junction (project): junction forward bias in the phi2b booster and the input bootstraps in operation | <= 0.3 V | 0.21 | 0.24 | 0.19 | 0.22 | function |
 | advance (project): bottom plate ahead of the input switch | >= 0.3 ns | 0.48 | 0.58 | 0.69 | 0.43 | pedestal |
-| booster_stability (project): gain-boost loop phase margin | >= 45 deg | 52.8 | 50.6 | 55.9 | 55.4 | stability |
+| booster_stability (project): gain-boost loop phase margin of the OTA | >= 45 deg | 52.8 | 50.6 | 55.9 | 55.4 | stability |
+| replica_booster_stability (project): gain-boost loop phase margin of the common-mode replica | >= 45 deg | 60.9 | 57.2 | 63.5 | 76.2 | stability |
+| replica_stability (project): vcmref loop phase margin of the common-mode replica | >= 45 deg | 82.2 | 88.1 | 85.0 | 82.3 | stability |
 | ota_gain (ota configuration, OTA alone): open-loop gain over the output swing at the settled common mode and +-45 mV | >= 66 dB | 70.3 | 71.8 | 66.9 | 67.9 | ota_gain |
-| cmfb_settle (cmfb configuration): common-mode settling | <= 1 mV | 0.014 | 0.196 | 0.178 | 0.019 | cmfb_settle |
+| cmfb_settle (cmfb configuration): common-mode settling | <= 1 mV | 0.010 | 0.184 | 0.188 | 0.028 | cmfb_settle |
 
 The crossings of the ranges, an input-frequency sweep and the convergence of the model's
 transistor reference, run by `make crossings` and `make convergence` outside CI, are recorded in
