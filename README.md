@@ -38,7 +38,7 @@ from their drawn layouts and the sampler, bias, clock generator and sequencer (m
 sg13g2_stdcell) from their schematics, with estimated routes between the blocks. The model row
 compares the real-number model with those transistors, the logic rows run the model and the
 sequencer's RTL in Icarus, and the flow rows time the routed sequencer. The commits after 0a4db9b
-change the documents and the pending list only.
+change the documents, the pending list and a line of .ci/run that prints its CPU time.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
