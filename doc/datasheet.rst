@@ -187,10 +187,9 @@ at 0a4db9b, `.ci/run` in a clean clone, which took 2432 s on 8 cores and ran `si
 three configurations in signoff/. In the view "extracted OTA and CMFB" the whole circuit is
 simulated with those two blocks extracted from their layouts (the OTA's fingers merged, see
 layout) and the sampler, bias, clock generator and mapped sequencer from their schematics with
-estimated routes. The commits after 0a4db9b change the documents, the pending list and a line of .ci/run
-that prints its CPU time. The spectrum and wake
-plots come from the same run, and the other plots from the crossing runs at 2206ce3, by the
-commands of `make plots`.
+estimated routes. The commits after 0a4db9b change the documents, the pending list and a line
+of .ci/run that prints its CPU time. The spectrum and wake plots come from the same run, and the
+other plots from the crossing runs at 2206ce3, by the commands of `make plots`.
 
 .. list-table::
    :header-rows: 1
