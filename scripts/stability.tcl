@@ -91,13 +91,18 @@ proc stability::open_replica {lines} {
     open_gates $lines {cm_gb vcmref}
 }
 
-# each cut loop: its probe sources, the driven side and the gate side of the cut, and its figures
+# each opened cell with the nodes its instance gains, in the order of its added ports, and each
+# cut loop with its cell, probe sources, driven and gate sides of the cut, and figures
 namespace eval stability {
+    variable cut_cells {
+        ota {gbpd gbpg gbnd gbng}
+        bias {cmgbd cmgbg vcmrefg}
+    }
     variable cut_loops {
-        {probe bstp driver gbpd gate gbpg pm booster_pm_p_deg unity booster_unity_p_mhz dc booster_dc_p_db}
-        {probe bstn driver gbnd gate gbng pm booster_pm_n_deg unity booster_unity_n_mhz dc booster_dc_n_db}
-        {probe repb driver cmgbd gate cmgbg pm replica_booster_pm_deg unity replica_booster_unity_mhz dc replica_booster_dc_db}
-        {probe repv driver vcmref gate vcmrefg pm replica_pm_deg unity replica_unity_mhz dc replica_dc_db}
+        {cell ota probe bstp driver gbpd gate gbpg pm booster_pm_p_deg unity booster_unity_p_mhz dc booster_dc_p_db}
+        {cell ota probe bstn driver gbnd gate gbng pm booster_pm_n_deg unity booster_unity_n_mhz dc booster_dc_n_db}
+        {cell bias probe repb driver cmgbd gate cmgbg pm replica_booster_pm_deg unity replica_booster_unity_mhz dc replica_booster_dc_db}
+        {cell bias probe repv driver vcmref gate vcmrefg pm replica_pm_deg unity replica_unity_mhz dc replica_dc_db}
     }
 }
 
@@ -106,10 +111,14 @@ namespace eval stability {
 # the rest of the control section is dropped, because the track-state op of the opened ota
 # did not converge at ff and -40 C and its figures come from the plain deck anyway
 proc stability::cut_deck {deck} {
+    variable cut_cells
     variable cut_loops
     set lines [lrange [split $deck \n] 1 end]
     set out {}
-    set replaced [dict create ota 0 bias 0]
+    set replaced [dict create]
+    dict for {cell added} $cut_cells {
+        dict set replaced $cell 0
+    }
     set inserted 0
     set hold 0
     set saved 0
@@ -117,16 +126,19 @@ proc stability::cut_deck {deck} {
         if {$inserted && ![regexp -nocase {^\s*\.endc} $line]} {
             continue
         }
-        if {[regexp {^xota\s+(.*\S)\s+ota\s*$} $line -> nodes]} {
-            lappend out "xota $nodes gbpd gbpg gbnd gbng ota_open"
-            lappend out {*}[probes [lrange $cut_loops 0 1]]
-            dict incr replaced ota
-            continue
+        set opened 0
+        dict for {cell added} $cut_cells {
+            if {[regexp "^x$cell\\s+(.*\\S)\\s+$cell\\s*\$" $line -> nodes]} {
+                lappend out "x$cell $nodes $added ${cell}_open"
+                lappend out {*}[probes [lmap loop $cut_loops {
+                    if {[dict get $loop cell] ne $cell} continue
+                    set loop
+                }]]
+                dict incr replaced $cell
+                set opened 1
+            }
         }
-        if {[regexp {^xbias\s+(.*\S)\s+bias\s*$} $line -> nodes]} {
-            lappend out "xbias $nodes cmgbd cmgbg vcmrefg bias_open"
-            lappend out {*}[probes [lrange $cut_loops 2 3]]
-            dict incr replaced bias
+        if {$opened} {
             continue
         }
         if {[regexp {^save\s} $line]} {
